@@ -1,0 +1,57 @@
+# ------------------------------------------------------------------
+# Makefile   build, simulate and sign off the fujclamp rail clamp
+# ------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := idle hbm ramp_fast ramp_slow overshoot
+CORNER  ?= tt
+
+.PHONY: all setup build pytest signoff pending test sim plots well-network clean
+
+all: build
+
+# ------------------------------------------------------------------
+# machine set-up
+# ------------------------------------------------------------------
+setup:
+	bash scripts/setup.sh
+
+# ------------------------------------------------------------------
+# build
+# ------------------------------------------------------------------
+# The circuits are netlists, so the build only reads every configuration.
+build:
+	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
+
+# ------------------------------------------------------------------
+# tests and sign-off
+# ------------------------------------------------------------------
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "--- signoff/pending ---"; cat signoff/pending
+
+test: build pytest
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+# ------------------------------------------------------------------
+# design loop
+# ------------------------------------------------------------------
+sim:
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/fujclamp.toml $$bench --corner $(CORNER) --samples 0 || exit 1; done
+
+plots:
+	$(PYTHON) scripts/plot_hbm.py build/signoff/fujclamp/spec/hbm doc/hbm.png
+
+# Diode unit current with the kit's bulk network and without it, outside CI.
+well-network:
+	$(PYTHON) scripts/well_network.py
+
+clean:
+	rm -rf build .pytest_cache tests/__pycache__ measure/__pycache__

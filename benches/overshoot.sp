@@ -1,0 +1,34 @@
+* overshoot bench: 3.3 to 8 V for 400 ns from 10 ohm (about 10 s a corner)
+
+.include ../circuits/fujclamp.sp
+
+* ------------------------------------------------------------------
+* settled 3.3 V rail, then the overshoot
+* ------------------------------------------------------------------
+* Edges of 10 ns at 5.00 us and 5.41 us; the measure takes 5.41 us as the
+* pulse end.
+vsup     s      0    pwl(0 3.3 5u 3.3 5.01u 8 5.41u 8 5.42u 3.3)
+rsup     s      pin  10
+cdec     pin    0    100p
+xdut     pin    0    sw   fujclamp
+vsw      sw     0    0
+
+.control
+tran 1n 10u 0 10n
+
+let isw   = i(vsw)
+let rail  = v(pin)
+let inner = v(xdut.rail)
+let n2    = v(xdut.n2)
+let src   = v(xdut.src)
+let gate  = v(xdut.g)
+let x     = v(xdut.x)
+let a     = v(xdut.xbuf.a)
+let b     = v(xdut.xbuf.b)
+
+set wr_singlescale
+set wr_vecnames
+wrdata overshoot.dat isw rail inner n2 src gate x a b
+.endc
+
+.end

@@ -1,0 +1,25 @@
+* ramp_fast bench: 0 to 3.6 V supply ramp of 20 us (about 5 s a corner)
+
+.include ../circuits/fujclamp.sp
+
+* ------------------------------------------------------------------
+* supply ramp, decoupled rail
+* ------------------------------------------------------------------
+vsup     s      0    pwl(0 0 20u 3.6)
+rsup     s      pin  1
+cdec     pin    0    100p
+xdut     pin    0    sw   fujclamp
+vsw      sw     0    0
+
+.control
+tran 10n 40u 0 50n
+
+let isw  = i(vsw)
+let rail = v(pin)
+
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.dat isw rail
+.endc
+
+.end

@@ -1,0 +1,54 @@
+# ------------------------------------------------------------------
+# __main__.py   prints a bench's figures for signoff
+# ------------------------------------------------------------------
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import figures
+from .waves import MeasureError, load
+
+
+def seconds(text):
+    scale = {"m": 1e-3, "u": 1e-6, "n": 1e-9}
+    text = text.strip().lower()
+    if text and text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure")
+    parser.add_argument("bench", choices=["hbm", "idle", "ramp", "overshoot"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--file")
+    parser.add_argument("--ramp-end", type=seconds)
+    parser.add_argument("--pulse-start", type=seconds)
+    parser.add_argument("--pulse-end", type=seconds)
+    args = parser.parse_args(argv)
+    path = Path(args.dir) / (args.file or f"{args.bench}.dat")
+    try:
+        if args.bench == "hbm":
+            found = figures.hbm(load(path, figures.HBM_COLUMNS))
+        elif args.bench == "idle":
+            found = figures.idle(load(path, figures.IDLE_COLUMNS))
+        elif args.bench == "ramp":
+            if args.ramp_end is None:
+                raise MeasureError("ramp needs --ramp-end")
+            found = figures.ramp(load(path, figures.RAMP_COLUMNS), args.ramp_end)
+        else:
+            if args.pulse_start is None or args.pulse_end is None:
+                raise MeasureError("overshoot needs --pulse-start and --pulse-end")
+            found = figures.overshoot(load(path, figures.OVERSHOOT_COLUMNS), args.pulse_start, args.pulse_end)
+        found = figures.checked(found)
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

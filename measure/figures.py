@@ -1,0 +1,111 @@
+# ------------------------------------------------------------------
+# figures.py   the printed figures of each bench
+# ------------------------------------------------------------------
+import numpy as np
+
+from .waves import MeasureError, average, finite, first_peak, first_rise, maximum, value_at
+
+RAIL_ARMED_V = 1.0       # gate timing starts once the rail passes this
+FIRST_PEAK_DROP_V = 0.2  # a fall that ends the first peak
+HOLD_TIME_S = 300e-9
+IDLE_WINDOW_S = 1e-3
+
+
+# ------------------------------------------------------------------
+# discharge
+# ------------------------------------------------------------------
+def gate_timing(time, rail, gate):
+    """(t90 in s, gate over rail at 300 ns) of one discharge network."""
+    armed = first_rise(time, rail, RAIL_ARMED_V)
+    if armed is None:
+        raise MeasureError(f"the rail never reaches {RAIL_ARMED_V:g} V")
+    t90 = first_rise(time, gate - 0.9 * rail, 0.0, after=armed)
+    if t90 is None:
+        raise MeasureError("the gate never reaches 90% of the rail")
+    rail_hold = value_at(time, rail, HOLD_TIME_S)
+    if rail_hold <= 0:
+        raise MeasureError("the rail is not above 0 V at 300 ns")
+    return t90, value_at(time, gate, HOLD_TIME_S) / rail_hold
+
+
+def hbm(waves):
+    time = waves["time"]
+    end = time[-1]
+    figures = {}
+    cases = {"pnp": ("rail", "gate"), "nopnp": ("rail_b", "gate_b")}
+    peaks, firsts, t90s, ratios = {}, {}, {}, {}
+    for case, (rail, gate) in cases.items():
+        peaks[case] = maximum(time, waves[rail], 0.0, end)[0]
+        firsts[case] = first_peak(time, waves[rail], RAIL_ARMED_V, FIRST_PEAK_DROP_V)
+        t90s[case], ratios[case] = gate_timing(time, waves[rail], waves[gate])
+        figures[f"peak_v_{case}"] = peaks[case]
+    worst_first = max(cases, key=lambda case: firsts[case][0])
+    figures["peak_v"] = max(peaks.values())
+    figures["first_peak_v"] = firsts[worst_first][0]
+    figures["first_peak_ns"] = firsts[worst_first][1] * 1e9
+    figures["gate_t90_ns"] = max(t90s.values()) * 1e9
+    figures["gate_ratio_300ns"] = min(ratios.values())
+    figures["peak_a"] = maximum(time, waves["ihbm"], 0.0, end)[0]
+    figures["switch_peak_a"] = max(maximum(time, waves[name], 0.0, end)[0] for name in ("isw", "isw_b"))
+    t90, ratio = gate_timing(time, waves["rail_c"], waves["gate_c"])
+    figures["peak_v_c100"] = maximum(time, waves["rail_c"], 0.0, end)[0]
+    figures["gate_t90_ns_c100"] = t90 * 1e9
+    figures["gate_ratio_300ns_c100"] = ratio
+    return figures
+
+
+HBM_COLUMNS = ["rail", "gate", "isw", "rail_b", "gate_b", "isw_b", "rail_c", "gate_c", "ihbm"]
+
+
+# ------------------------------------------------------------------
+# powered rail
+# ------------------------------------------------------------------
+def idle(waves):
+    time = waves["time"]
+    end = time[-1]
+    start = end - IDLE_WINDOW_S
+    figures = {"idd_na": average(time, waves["idd"], start, end) * 1e9}
+    figures["switch_na"] = average(time, waves["isw"], start, end) * 1e9
+    figures["ground_na"] = average(time, waves["iss"], start, end) * 1e9
+    figures["idd_nopnp_na"] = average(time, waves["idd_b"], start, end) * 1e9
+    for name in ("rail", "n1", "n2", "x", "gate"):
+        figures[f"{name}_v"] = value_at(time, waves[name], end)
+    return figures
+
+
+IDLE_COLUMNS = ["idd", "isw", "iss", "idd_b", "rail", "n1", "n2", "x", "gate"]
+
+
+def ramp(waves, ramp_end):
+    """Largest switch current, either sign, from 0 to 20 us after the ramp."""
+    time = waves["time"]
+    stop = ramp_end + 20e-6
+    largest = maximum(time, np.abs(waves["isw"]), 0.0, stop)
+    return {"switch_peak_ua": largest[0] * 1e6, "switch_peak_us": largest[1] * 1e6}
+
+
+RAMP_COLUMNS = ["isw", "rail"]
+
+
+def overshoot(waves, pulse_start, pulse_end):
+    time = waves["time"]
+    isw = np.abs(waves["isw"])
+    figures = {"switch_late_ua": maximum(time, isw, pulse_end + 2e-6, pulse_end + 4e-6)[0] * 1e6}
+    figures["rail_max_v"] = maximum(time, waves["rail"], pulse_start, pulse_end + 2e-6)[0]
+    figures["switch_pulse_ma"] = maximum(time, isw, pulse_start, pulse_end)[0] * 1e3
+    figures["switch_pulse_end_ma"] = value_at(time, isw, pulse_end) * 1e3
+    span = (time[0], time[-1])
+    figures["switch_vds_max_v"] = maximum(time, np.abs(waves["n2"] - waves["src"]), *span)[0]
+    figures["switch_vgs_max_v"] = maximum(time, np.abs(waves["gate"] - waves["src"]), *span)[0]
+    inner = waves["inner"]
+    nodes = [waves[name] for name in ("x", "a", "b", "gate")]
+    largest = np.max([np.maximum(np.abs(node), np.abs(inner - node)) for node in nodes], axis=0)
+    figures["buffer_v_max_v"] = maximum(time, largest, *span)[0]
+    return figures
+
+
+OVERSHOOT_COLUMNS = ["isw", "rail", "inner", "n2", "src", "gate", "x", "a", "b"]
+
+
+def checked(figures):
+    return {name: finite(name, value) for name, value in figures.items()}

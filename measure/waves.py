@@ -1,0 +1,119 @@
+# ------------------------------------------------------------------
+# waves.py   waveform reading and the basic measurements
+# ------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------
+# reading
+# ------------------------------------------------------------------
+def load(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two samples")
+    header, rows = [word.lower() for word in lines[0]], lines[1:]
+    if header[0] != "time":
+        raise MeasureError(f"{path}: the first column is {header[0]!r}, not time")
+    missing = [name for name in names if name.lower() not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    try:
+        table = np.array([[float(word) for word in row] for row in rows])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if table.ndim != 2 or table.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows do not have {len(header)} columns")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    waves = {"time": time}
+    for name in names:
+        waves[name] = table[:, header.index(name.lower())]
+    return waves
+
+
+# ------------------------------------------------------------------
+# single values
+# ------------------------------------------------------------------
+def _inside(time, start, stop):
+    if start < time[0] - 1e-15 or stop > time[-1] * (1 + 1e-9) or stop < start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+
+
+def value_at(time, values, when):
+    _inside(time, when, when)
+    return float(np.interp(when, time, values))
+
+
+def window(time, values, start, stop):
+    """Samples within the window, with interpolated values at its ends."""
+    _inside(time, start, stop)
+    keep = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[keep], [stop]))
+    return times, np.interp(times, time, values)
+
+
+def maximum(time, values, start, stop):
+    """Largest value in the window and its time."""
+    times, picked = window(time, values, start, stop)
+    index = int(np.argmax(picked))
+    return float(picked[index]), float(times[index])
+
+
+def average(time, values, start, stop):
+    """Time average over the window, trapezoidal."""
+    if stop <= start:
+        raise MeasureError("an average needs a window of some length")
+    times, picked = window(time, values, start, stop)
+    return float(np.trapezoid(picked, times) / (stop - start))
+
+
+def first_rise(time, values, level, after=None):
+    """First time at or after `after` that the values reach the level from below; None if never."""
+    start = time[0] if after is None else after
+    times, picked = window(time, values, start, time[-1])
+    if picked[0] >= level:
+        return float(times[0])
+    above = np.nonzero(picked >= level)[0]
+    if len(above) == 0:
+        return None
+    index = above[0]
+    t0, t1, y0, y1 = times[index - 1], times[index], picked[index - 1], picked[index]
+    return float(t0 + (level - y0) * (t1 - t0) / (y1 - y0))
+
+
+def first_peak(time, values, after_level, drop):
+    """The first local maximum after the values pass after_level, once they fall by drop below it.
+
+    With no such fall the global maximum is the first peak. Returns (value, time).
+    """
+    start = first_rise(time, values, after_level)
+    if start is None:
+        raise MeasureError(f"the values never reach {after_level:g}")
+    times, picked = window(time, values, start, time[-1])
+    best = 0
+    for index in range(1, len(picked)):
+        if picked[index] > picked[best]:
+            best = index
+        elif picked[best] - picked[index] >= drop:
+            return float(picked[best]), float(times[best])
+    return float(picked[best]), float(times[best])
+
+
+def finite(name, value):
+    if value is None or not math.isfinite(value):
+        raise MeasureError(f"{name} could not be measured")
+    return value

@@ -1,0 +1,283 @@
+# ------------------------------------------------------------------
+# test_measure.py   known-answer tests of the bench measurements
+# ------------------------------------------------------------------
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import figures
+from measure.__main__ import main
+from measure.waves import MeasureError, average, first_peak, first_rise, load, maximum, value_at
+
+ROOT = Path(__file__).resolve().parents[1]
+NS, US, MS = 1e-9, 1e-6, 1e-3
+
+
+# ------------------------------------------------------------------
+# synthetic wrdata files
+# ------------------------------------------------------------------
+def pwl(time, knots, unit):
+    """Piecewise-linear wave through (time in unit, value) knots."""
+    at, value = zip(*knots)
+    return np.interp(time, np.array(at) * unit, value)
+
+
+def wrdata_lines(time, columns):
+    lines = ["time " + " ".join(columns)]
+    for index, when in enumerate(time):
+        lines.append(" ".join(f"{value:.12e}" for value in [when] + [wave[index] for wave in columns.values()]))
+    return lines
+
+
+def write(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def network(first, t1, peak, rise, ratio, switch, hold=4.0):
+    """Rail, gate and switch current of one discharge network.
+
+    The rail has a first hump `first` at t1 ns, then a higher plateau `peak`
+    from 30 to 60 ns. The gate ramps from 20 ns to `peak` in `rise` ns, so it
+    crosses 90% of the plateau at 20 + 0.9 rise ns; at 300 ns it is `ratio`
+    times the rail.
+    """
+    rail = [(0, 0), (t1, first), (t1 + 5, first - 1), (30, peak), (60, peak), (300, hold), (400, hold / 2)]
+    gate = [(0, 0), (20, 0), (20 + rise, peak), (60, peak), (300, ratio * hold), (400, ratio * hold / 2)]
+    isw = [(0, 0), (15, switch), (200, 0), (400, 0)]
+    return rail, gate, isw
+
+
+HBM_TIME = np.linspace(0, 400 * NS, 401)
+NET_A = dict(first=5.0, t1=10, peak=6.0, rise=20, ratio=0.6, switch=0.8)   # t90 38 ns
+NET_B = dict(first=4.6, t1=12, peak=6.4, rise=30, ratio=0.8, switch=0.9)   # t90 47 ns
+NET_C = dict(first=4.5, t1=14, peak=5.0, rise=40, ratio=0.9, switch=0.0)   # t90 56 ns
+
+
+def hbm_columns(pnp=NET_A, nopnp=NET_B, c100=NET_C):
+    columns = {}
+    for suffix, params in (("", pnp), ("_b", nopnp), ("_c", c100)):
+        rail, gate, isw = network(**params)
+        columns["rail" + suffix] = pwl(HBM_TIME, rail, NS)
+        columns["gate" + suffix] = pwl(HBM_TIME, gate, NS)
+        columns["isw" + suffix] = pwl(HBM_TIME, isw, NS)
+    del columns["isw_c"]
+    columns["ihbm"] = pwl(HBM_TIME, [(0, 0), (10, 0.97), (160, 0), (400, 0)], NS)
+    return columns
+
+
+RAMP_TIME = np.linspace(0, 45 * US, 901)
+
+
+def ramp_columns():
+    """Switch current: +3 uA at 10 us, -7 uA at 25 us, 50 uA after the window."""
+    isw = [(0, 0), (10, 3e-6), (12, 0), (25, -7e-6), (30, 0), (40.5, 0), (41, 50e-6), (45, 50e-6)]
+    rail = [(0, 0), (20, 3.6), (45, 3.6)]
+    return {"isw": pwl(RAMP_TIME, isw, US), "rail": pwl(RAMP_TIME, rail, US)}
+
+
+OVERSHOOT_TIME = np.linspace(0, 10 * US, 1001)
+
+
+def overshoot_columns():
+    """Pulse 5 to 5.41 us; -0.8 uA at 8.41 us inside the late window, larger spikes outside it."""
+    isw = [(0, 0), (5, 0), (5.01, -2e-3), (5.41, -1.5e-3), (5.42, 0), (6.41, 5e-6), (7.0, 0),
+           (7.2, 3e-6), (7.3, 0), (7.5, 0), (8.41, -0.8e-6), (9.45, 0), (9.9, 9e-6), (10, 9e-6)]
+    rail = [(0, 3.3), (5, 3.3), (5.01, 8), (5.41, 8), (5.42, 3.3), (8.0, 3.3), (8.1, 9.5), (8.2, 3.3), (10, 3.3)]
+    rail = pwl(OVERSHOOT_TIME, rail, US)
+    zero = np.zeros_like(OVERSHOOT_TIME)
+    return {"isw": pwl(OVERSHOOT_TIME, isw, US), "rail": rail, "inner": rail, "n2": rail,
+            "src": zero, "gate": zero, "x": zero, "a": zero, "b": zero}
+
+
+def cli(argv, capsys):
+    """Return code and printed figures of one measure run."""
+    code = main(argv)
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        printed[name] = float(value)
+    return code, printed
+
+
+# ------------------------------------------------------------------
+# reading
+# ------------------------------------------------------------------
+def test_load_picks_columns_by_name(tmp_path):
+    time = np.array([0.0, 1.0, 2.0])
+    path = write(tmp_path / "w.dat", wrdata_lines(time, {"B": [4, 5, 6], "extra": [0, 0, 0], "a": [7, 8, 9]}))
+    waves = load(path, ["a", "b"])
+    assert list(waves["time"]) == [0, 1, 2]
+    assert list(waves["a"]) == [7, 8, 9]
+    assert list(waves["b"]) == [4, 5, 6]
+
+
+# ------------------------------------------------------------------
+# single values
+# ------------------------------------------------------------------
+def test_maximum_of_triangle():
+    time = np.linspace(0, 10, 11)
+    tri = pwl(time, [(0, 0), (3, 2.0), (10, -5)], 1)
+    assert maximum(time, tri, 0, 10) == pytest.approx((2.0, 3.0))
+    # window end interpolated on the rising side
+    assert maximum(time, tri, 0, 1.5) == pytest.approx((1.0, 1.5))
+
+
+def test_average_of_ramp():
+    # uneven steps, so a plain sample mean differs
+    time = np.array([0, 0.1, 0.2, 4])
+    assert average(time, 3 * time, 0, 4) == pytest.approx(6.0)
+    assert average(time, 2 * time + 1, 0.15, 4) == pytest.approx(5.15)
+
+
+def test_first_rise_takes_rising_edge():
+    time = np.linspace(0, 9, 10)
+    wave = pwl(time, [(0, 0), (3, 3), (6, 0), (9, 3)], 1)
+    assert first_rise(time, wave, 2.0) == pytest.approx(2.0)
+    assert first_rise(time, wave, 2.0, after=4.5) == pytest.approx(8.0)
+    assert first_rise(time, wave, 3.5) is None
+
+
+def test_first_peak_of_two_humps():
+    time = np.linspace(0, 10, 101)
+    wave = pwl(time, [(0, 0), (2, 4), (3, 3), (5, 6), (10, 0)], 1)
+    assert first_peak(time, wave, 1.0, 0.2) == pytest.approx((4.0, 2.0))
+
+
+def test_first_peak_ignores_small_dip():
+    time = np.linspace(0, 10, 101)
+    wave = pwl(time, [(0, 0), (2, 4), (3, 3.9), (5, 6), (10, 0)], 1)
+    assert first_peak(time, wave, 1.0, 0.2) == pytest.approx((6.0, 5.0))
+
+
+def test_window_outside_run():
+    time = np.linspace(1, 2, 11)
+    with pytest.raises(MeasureError):
+        maximum(time, time, 0.5, 2)
+    with pytest.raises(MeasureError):
+        average(time, time, 1, 2.5)
+    with pytest.raises(MeasureError):
+        value_at(time, time, 2.1)
+
+
+# ------------------------------------------------------------------
+# discharge
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("pnp, nopnp", [(NET_A, NET_B), (NET_B, NET_A)], ids=["a_first", "b_first"])
+def test_hbm_figures_take_worst_network(pnp, nopnp):
+    waves = {"time": HBM_TIME, **hbm_columns(pnp, nopnp)}
+    found = figures.hbm(waves)
+    assert found["peak_v_pnp"] == pytest.approx(pnp["peak"])
+    assert found["peak_v_nopnp"] == pytest.approx(nopnp["peak"])
+    assert found["peak_v"] == pytest.approx(6.4)
+    assert found["first_peak_v"] == pytest.approx(5.0)
+    assert found["first_peak_ns"] == pytest.approx(10.0)
+    assert found["gate_t90_ns"] == pytest.approx(47.0)
+    assert found["gate_ratio_300ns"] == pytest.approx(0.6)
+    assert found["switch_peak_a"] == pytest.approx(0.9)
+    assert found["peak_a"] == pytest.approx(0.97)
+    assert found["peak_v_c100"] == pytest.approx(5.0)
+    assert found["gate_t90_ns_c100"] == pytest.approx(56.0)
+    assert found["gate_ratio_300ns_c100"] == pytest.approx(0.9)
+
+
+# ------------------------------------------------------------------
+# powered rail
+# ------------------------------------------------------------------
+def test_idle_averages_last_millisecond():
+    time = np.linspace(0, 5 * MS, 5001)
+    idd = [(0, 0), (0.02, 1e-3), (0.1, 1e-6), (3.9, 1e-6), (4.0, 10e-9), (5.0, 30e-9)]
+    rail = pwl(time, [(0, 0), (0.02, 3.3), (5, 3.3)], MS)
+    isw = [(0, 0), (0.02, 5e-4), (0.1, 0), (3.9, 0), (4.0, 4e-9), (5.0, 2e-9)]
+    iss = [(0, 0), (3.9, 0), (3.95, -1e-6), (4.0, -17e-9), (5.0, -17e-9)]
+    idd_b = [(0, 0), (0.02, 1e-3), (0.1, 1e-6), (3.9, 1e-6), (4.0, 6e-9), (5.0, 10e-9)]
+    waves = {"time": time, "idd": pwl(time, idd, MS), "isw": pwl(time, isw, MS), "iss": pwl(time, iss, MS),
+             "idd_b": pwl(time, idd_b, MS), "rail": rail, "n1": pwl(time, [(0, 0), (5, 1.2)], MS),
+             "n2": 2.2 * np.ones_like(time), "x": rail, "gate": pwl(time, [(0, 0.1), (5, 0.05)], MS)}
+    found = figures.idle(waves)
+    assert found["idd_na"] == pytest.approx(20.0)
+    assert found["switch_na"] == pytest.approx(3.0)
+    assert found["ground_na"] == pytest.approx(-17.0)
+    assert found["idd_nopnp_na"] == pytest.approx(8.0)
+    assert found["rail_v"] == pytest.approx(3.3)
+    assert found["n1_v"] == pytest.approx(1.2)
+    assert found["gate_v"] == pytest.approx(0.05)
+
+
+def test_ramp_switch_peak_either_sign(tmp_path, capsys):
+    write(tmp_path / "ramp.dat", wrdata_lines(RAMP_TIME, ramp_columns()))
+    code, found = cli(["ramp", "--dir", str(tmp_path), "--ramp-end", "20u"], capsys)
+    assert code == 0
+    assert found["switch_peak_ua"] == pytest.approx(7.0)
+    assert found["switch_peak_us"] == pytest.approx(25.0)
+
+
+def test_overshoot_late_switch_current(tmp_path, capsys):
+    write(tmp_path / "overshoot.dat", wrdata_lines(OVERSHOOT_TIME, overshoot_columns()))
+    argv = ["overshoot", "--dir", str(tmp_path), "--pulse-start", "5u", "--pulse-end", "5.41u"]
+    code, found = cli(argv, capsys)
+    assert code == 0
+    assert found["switch_late_ua"] == pytest.approx(0.8)
+    assert found["rail_max_v"] == pytest.approx(8.0)
+    assert found["switch_pulse_ma"] == pytest.approx(2.0)
+    assert found["switch_pulse_end_ma"] == pytest.approx(1.5)
+    assert found["switch_vds_max_v"] == pytest.approx(9.5)
+
+
+# ------------------------------------------------------------------
+# failures
+# ------------------------------------------------------------------
+def bad_hbm(tmp_path, case):
+    path = tmp_path / "hbm.dat"
+    columns = hbm_columns()
+    if case == "missing column":
+        del columns["gate_b"]
+    if case == "gate below 90%":
+        columns["gate_b"] = 0.85 * columns["rail_b"]
+    lines = wrdata_lines(HBM_TIME, columns)
+    if case == "garbled value":
+        words = lines[50].split()
+        words[2] = "1.2.3"
+        lines[50] = " ".join(words)
+    if case == "time backwards":
+        lines[50], lines[51] = lines[51], lines[50]
+    if case == "truncated row":
+        lines[-1] = " ".join(lines[-1].split()[:4])
+    if case != "missing file":
+        write(path, lines)
+    return path
+
+
+HBM_FAULTS = ["missing file", "missing column", "garbled value", "time backwards", "truncated row", "gate below 90%"]
+
+
+@pytest.mark.parametrize("case", HBM_FAULTS)
+def test_hbm_fault_raises_and_fails_cli(tmp_path, capsys, case):
+    path = bad_hbm(tmp_path, case)
+    with pytest.raises(MeasureError):
+        figures.hbm(load(path, figures.HBM_COLUMNS))
+    assert main(["hbm", "--dir", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("measure hbm: ")
+
+
+def test_ramp_window_outside_run(tmp_path, capsys):
+    path = write(tmp_path / "slow.dat", wrdata_lines(RAMP_TIME, ramp_columns()))
+    with pytest.raises(MeasureError):
+        figures.ramp(load(path, figures.RAMP_COLUMNS), 1e-3)
+    assert main(["ramp", "--dir", str(tmp_path), "--file", "slow.dat", "--ramp-end", "1m"]) == 1
+    assert main(["ramp", "--dir", str(tmp_path), "--file", "slow.dat"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_cli_subprocess_exit_code(tmp_path):
+    bad_hbm(tmp_path, "garbled value")
+    run = subprocess.run([sys.executable, "-m", "measure", "hbm", "--dir", str(tmp_path)],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert "measure hbm: " in run.stderr
