@@ -1,4 +1,4 @@
-* hbm bench: 1.5 kV human-body model into the unpowered rail (about 10 s a corner)
+* hbm bench: 1.5 kV human-body model into the unpowered rail (about 30 s a corner)
 
 .include ../circuits/fujclamp.sp
 
@@ -27,8 +27,12 @@ xdec     pinc   0    swc  fujclamp pnp=1
 cdec     pinc   0    100p
 vsw_c    swc    0    0
 
+* The first peak comes 0.45 ns into the pulse, so the step is held at
+* 20 ps and the truncation error is tightened.
+.option trtol=1
+
 .control
-tran 0.05n 400n 0 0.1n
+tran 0.01n 400n 0 0.02n
 
 let rail   = v(pin)
 let gate   = v(xdut.g)

@@ -1,4 +1,4 @@
-* idle bench: supply current of the powered clamp (about 5 s a corner)
+* idle bench: supply current of the powered clamp (about 2 s a corner)
 
 .include ../circuits/fujclamp.sp
 

@@ -1,4 +1,4 @@
-* overshoot bench: 3.3 to 8 V for 400 ns from 10 ohm (about 10 s a corner)
+* overshoot bench: 3.3 to 8 V for 400 ns from 10 ohm (about 12 s a corner)
 
 .include ../circuits/fujclamp.sp
 

@@ -1,4 +1,4 @@
-* ramp_fast bench: 0 to 3.6 V supply ramp of 20 us (about 5 s a corner)
+* ramp_fast bench: 0 to 3.6 V supply ramp of 20 us (about 2 s a corner)
 
 .include ../circuits/fujclamp.sp
 

@@ -1,4 +1,4 @@
-* ramp_slow bench: 0 to 3.6 V supply ramp of 1 ms (about 5 s a corner)
+* ramp_slow bench: 0 to 3.6 V supply ramp of 1 ms (about 2 s a corner)
 
 .include ../circuits/fujclamp.sp
 

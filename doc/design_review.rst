@@ -39,7 +39,7 @@ its figures so far come from the schematic.
        slow buffer lets the first peak pass 6.5 V.
      - inv3 P is 200 um so that the gate follows the rail from below 1 V.
      - The hbm bench prints first_peak_v and first_peak_ns at every
-       corner (4.14 to 4.42 V near 0.45 ns in ``signoff``).
+       corner (4.27 to 4.49 V near 0.45 ns in ``signoff``).
    * - R3
      - serious
      - The peak rows were to be judged with 100 pF on the rail, with a
@@ -89,7 +89,9 @@ its figures so far come from the schematic.
      - The detector numbers did not match the drawn circuit (trip ratio,
        and rhigh length from the kit's effective width).
      - rhigh 231.5 um at w 0.5 um is 750 kOhm at 27 C with the kit's
-       card; with 2.0 pF of cap_cmim, tau is 1.5 us.
+       card; with 2.0 pF of cap_cmim, tau is 1.5 us. inv1 (N 2/0.6,
+       P 8/0.5) trips at 0.52 of a 3.3 V rail at tt in a DC sweep run
+       outside CI.
      - gate_hold and ramp_20us rows in ``signoff``. The detector unit bench
        and the crossing runs (ramp_fast at ff with wcs passives) are not
        run yet and are listed in signoff/pending.
@@ -137,5 +139,5 @@ simulated in the shortest form that shows it.
      - The hbm bench runs the clamp with the PNP estimates and without
        them, prints peak_v_pnp and peak_v_nopnp, and judges peak_v, the
        worse of the two. Without them the peak is higher at every corner
-       (4.60 to 4.69 V against 3.59 to 3.65 V). The idle and ramp benches
+       (4.60 to 4.69 V against 3.66 to 3.69 V). The idle and ramp benches
        keep the estimates.

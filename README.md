@@ -42,7 +42,7 @@ drawn yet. doc/datasheet.md has the figures at each corner.
 | quiescent | supply current at 3.3 V, 27 C, tt | 1.16 nA | 20 nA | met on the schematic |
 | clamp_typical | peak rail, 1.5 kV HBM, tt | 4.66 V | 6.5 V | met on the schematic |
 | peak_rail | peak rail, 1.5 kV HBM | 4.69 V (fast) | 6.5 V | met on the schematic |
-| gate_rise | gate above 90% of the rail | 1.29 ns (fast) | 20 ns | met on the schematic |
+| gate_rise | gate above 90% of the rail | 1.28 ns (fast) | 20 ns | met on the schematic |
 | gate_hold | gate over rail at 300 ns | 0.974 (fast) | 0.5 or more | met on the schematic |
 | gate_hold_mismatch | the same, 8 mismatch samples at tt | 0.9786 | 0.5 or more | met on the schematic |
 | ramp_20us | switch current, 20 us ramp to 3.6 V | 0.74 uA (slow) | 10 uA | met on the schematic |

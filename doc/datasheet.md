@@ -62,16 +62,21 @@ worse of the clamp with and without its vertical PNP estimates.
 | Figure | tt | slow | fast | Limit |
 |--------|----|------|------|-------|
 | peak rail (V) | 4.66 | 4.60 | 4.69 | 6.5 |
-| peak rail with PNP estimates (V) | 3.64 | 3.65 | 3.59 | |
-| first peak (V) | 4.33 | 4.42 | 4.14 | |
-| first peak time (ns) | 0.45 | 0.44 | 0.46 | |
-| gate above 90% of the rail (ns) | 1.21 | 1.16 | 1.29 | 20 |
+| peak rail with PNP estimates (V) | 3.67 | 3.69 | 3.66 | |
+| first peak (V) | 4.39 | 4.49 | 4.27 | |
+| first peak time (ns) | 0.45 | 0.46 | 0.43 | |
+| gate above 90% of the rail (ns) | 1.21 | 1.16 | 1.28 | 20 |
 | gate over rail at 300 ns | 0.979 | 0.983 | 0.974 | 0.5 or more |
 | peak discharge current (A) | 0.965 | 0.965 | 0.965 | |
 | peak rail with 100 pF on the rail (V) | 3.33 | 3.54 | 3.15 | |
 
 Under 8 mismatch samples at tt the gate over rail at 300 ns lies between
 0.97859 and 0.9786.
+
+The first peak is the highest value before the rail falls by 0.2 V, once it
+has passed 1 V. The bench holds the time step at 20 ps with trtol 1, and the
+first peak at the slow corner rose from 4.49 V to 4.52 V when the step was
+cut to 4 ps in a run outside CI, while the peak rail stayed at 4.602 V.
 
 ![Discharge waveforms](hbm.png)
 
