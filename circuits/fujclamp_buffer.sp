@@ -14,8 +14,8 @@ xn2  b a VSS VSS   sg13_hv_nmos  w=10u  l=0.6u ng=2
 xp2  b a VDD VDD   sg13_hv_pmos  w=20u  l=0.5u ng=4
 
 * output stage
-* The P device lifts the switch gate with the rail before the rail
-* reaches 1 V, so it is the widest device of the buffer.
+* The P device charges the 20 switch gates while the discharge is still
+* lifting the rail, so it is the widest device of the buffer.
 xn3  OUT b VSS VSS sg13_hv_nmos  w=40u  l=0.6u ng=8
 xp3  OUT b VDD VDD sg13_hv_pmos  w=200u l=0.5u ng=40
 

@@ -75,8 +75,9 @@ Under 8 mismatch samples at tt the gate over rail at 300 ns lies between
 
 The first peak is the highest value before the rail falls by 0.2 V, once it
 has passed 1 V. The bench holds the time step at 20 ps with trtol 1, and the
-first peak at the slow corner rose from 4.49 V to 4.52 V when the step was
-cut to 4 ps in a run outside CI, while the peak rail stayed at 4.602 V.
+first peak at the slow corner was 4.52 V with a 4 ps step and the default
+trtol in a run outside CI, against 4.49 V here, while the peak rail stayed
+at 4.602 V.
 
 ![Discharge waveforms](hbm.png)
 
