@@ -5,36 +5,7 @@
 .include fujclamp_buffer.sp
 .include fujclamp_diode_unit.sp
 .include fujclamp_switch_unit.sp
-
-* ------------------------------------------------------------------
-* vertical PNP of one diode unit, which Magic does not extract
-* ------------------------------------------------------------------
-* One kit pnpMPA a drawn drain (50 um x 0.34 um emitter, its share of the
-* n-well as collector). The model's reverse base current grows with the
-* square of the emitter area, so one device of the whole unit's area would
-* overstate the n-well leakage 20 times; forward, the two forms agree.
-.subckt fujclamp_pnp_estimate E B C
-xq01     C B E  pnpMPA  a=17p p=100.7u ac=75p pc=35u
-xq02     C B E  pnpMPA  a=17p p=100.7u ac=75p pc=35u
-xq03     C B E  pnpMPA  a=17p p=100.7u ac=75p pc=35u
-xq04     C B E  pnpMPA  a=17p p=100.7u ac=75p pc=35u
-xq05     C B E  pnpMPA  a=17p p=100.7u ac=75p pc=35u
-xq06     C B E  pnpMPA  a=17p p=100.7u ac=75p pc=35u
-xq07     C B E  pnpMPA  a=17p p=100.7u ac=75p pc=35u
-xq08     C B E  pnpMPA  a=17p p=100.7u ac=75p pc=35u
-xq09     C B E  pnpMPA  a=17p p=100.7u ac=75p pc=35u
-xq10     C B E  pnpMPA  a=17p p=100.7u ac=75p pc=35u
-xq11     C B E  pnpMPA  a=17p p=100.7u ac=75p pc=35u
-xq12     C B E  pnpMPA  a=17p p=100.7u ac=75p pc=35u
-xq13     C B E  pnpMPA  a=17p p=100.7u ac=75p pc=35u
-xq14     C B E  pnpMPA  a=17p p=100.7u ac=75p pc=35u
-xq15     C B E  pnpMPA  a=17p p=100.7u ac=75p pc=35u
-xq16     C B E  pnpMPA  a=17p p=100.7u ac=75p pc=35u
-xq17     C B E  pnpMPA  a=17p p=100.7u ac=75p pc=35u
-xq18     C B E  pnpMPA  a=17p p=100.7u ac=75p pc=35u
-xq19     C B E  pnpMPA  a=17p p=100.7u ac=75p pc=35u
-xq20     C B E  pnpMPA  a=17p p=100.7u ac=75p pc=35u
-.ends fujclamp_pnp_estimate
+.include fujclamp_pnp_estimate.sp
 
 * pnp = 1 keeps the vertical PNP estimates, pnp = 0 leaves them out. The
 * discharge bench runs both, because the estimate's gain is not known.
@@ -43,6 +14,7 @@ xq20     C B E  pnpMPA  a=17p p=100.7u ac=75p pc=35u
 * ------------------------------------------------------------------
 * bus resistance estimates
 * ------------------------------------------------------------------
+* Wide Metal2 to Metal5 buses from the pads, 0.3 V and 0.2 V at 1 A.
 xrail    VDD  rail  Rparasitic  R=0.3
 xgnd     src  VSSC  Rparasitic  R=0.2
 
@@ -91,6 +63,8 @@ xs20     n2 g src VSS           fujclamp_switch_unit
 * ------------------------------------------------------------------
 * wire load estimates
 * ------------------------------------------------------------------
+* Buses run the length of the 20 switch units (about 500 um); the rail,
+* string and source buses are a few um wide, the gate bus 2 um.
 xcrail   rail VSS               cparasitic  c=0.5p
 xcx      x    VSS               cparasitic  c=10f
 xcg      g    VSS               cparasitic  c=0.2p

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 CIRCUITS = Path(__file__).resolve().parent.parent / "circuits"
-OWN = {path.stem for path in CIRCUITS.glob("*.sp")} | {"fujclamp_pnp_estimate"}
+OWN = {path.stem for path in CIRCUITS.glob("*.sp")}
 RATED_LENGTH_UM = {"sg13_hv_nmos": 0.6, "sg13_hv_pmos": 0.5}
 
 

@@ -87,7 +87,7 @@ The project is laid out as follows.
 
 | Folder | Contents |
 |--------|----------|
-| circuits/ | one subcircuit a block, and the top |
+| circuits/ | one subcircuit a block, the vertical PNP estimate, and the top |
 | benches/ | ngspice decks of the idle, hbm, ramp and overshoot benches |
 | measure/ | the figures of each bench from its waveforms |
 | signoff/ | the configuration, the locked limits and the open list |
