@@ -35,7 +35,8 @@ signoff: build
 pending:
 	@echo "--- signoff/pending ---"; cat signoff/pending
 
-test: build pytest
+# signoff validates every configuration first, so test does not build again.
+test: pytest
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

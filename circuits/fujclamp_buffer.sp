@@ -10,7 +10,7 @@ xn1  a IN VSS VSS  sg13_hv_nmos  w=2u   l=0.6u ng=1
 xp1  a IN VDD VDD  sg13_hv_pmos  w=8u   l=0.5u ng=1
 
 * second stage
-* About five times inv1, to drive inv3's gates without slowing the edge.
+* Taper from inv1 to inv3: N 2, 10, 40 um and P 8, 20, 200 um.
 xn2  b a VSS VSS   sg13_hv_nmos  w=10u  l=0.6u ng=2
 xp2  b a VDD VDD   sg13_hv_pmos  w=20u  l=0.5u ng=4
 

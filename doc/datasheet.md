@@ -81,6 +81,9 @@ at 4.602 V.
 
 ![Discharge waveforms](hbm.png)
 
+The plot is drawn by scripts/plot_hbm.py (`make plots`) from the waveforms
+of the last sign-off run, for the clamp without its PNP estimates.
+
 ## 5 Powered rail
 
 The ramp benches raise the supply from 0 to 3.6 V through 1 Ohm with
