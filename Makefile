@@ -4,9 +4,10 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := idle hbm ramp_fast ramp_slow overshoot
+CROSSINGS := slow_cold_bcs fast_hot_wcs fast_hot_low
 CORNER  ?= tt
 
-.PHONY: all setup build pytest signoff pending test sim plots well-network clean
+.PHONY: all setup build pytest signoff pending test sim crossings plots well-network clean
 
 all: build
 
@@ -47,8 +48,15 @@ sim:
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/fujclamp.toml $$bench --corner $(CORNER) --samples 0 || exit 1; done
 
+# Every bench at the crossed corners of crossings/, outside CI. signoff sim
+# prints every row at every corner, the typical-only quiescent row too.
+crossings:
+	@for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
+	  signoff sim crossings/fujclamp_crossings.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
+
 plots:
 	$(PYTHON) scripts/plot_hbm.py build/signoff/fujclamp/spec/hbm doc/hbm.png
+	$(PYTHON) scripts/plot_overshoot.py build/signoff/fujclamp/spec/overshoot doc/overshoot.png
 
 # Diode unit current with the kit's bulk network and without it, outside CI.
 well-network:

@@ -23,12 +23,13 @@ let n2    = v(xdut.n2)
 let src   = v(xdut.src)
 let gate  = v(xdut.g)
 let x     = v(xdut.x)
-let a     = v(xdut.xbuf.a)
+let a     = v(xdut.a)
 let b     = v(xdut.xbuf.b)
+let hold  = v(xdut.h)
 
 set wr_singlescale
 set wr_vecnames
-wrdata overshoot.dat isw rail inner n2 src gate x a b
+wrdata overshoot.dat isw rail inner n2 src gate x a b hold
 .endc
 
 .end

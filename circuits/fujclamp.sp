@@ -3,6 +3,7 @@
 * ------------------------------------------------------------------
 .include fujclamp_detector.sp
 .include fujclamp_buffer.sp
+.include fujclamp_hold.sp
 .include fujclamp_diode_unit.sp
 .include fujclamp_switch_unit.sp
 .include fujclamp_pnp_estimate.sp
@@ -22,7 +23,8 @@ xgnd     src  VSSC  Rparasitic  R=0.2
 * trigger
 * ------------------------------------------------------------------
 xdet     rail VSS x             fujclamp_detector
-xbuf     rail VSS x g           fujclamp_buffer
+xbuf     rail VSS x h a g       fujclamp_buffer
+xhold    rail VSS a h           fujclamp_hold
 
 * ------------------------------------------------------------------
 * diode string, 4 units a diode
@@ -67,6 +69,7 @@ xs20     n2 g src VSS           fujclamp_switch_unit
 * string and source buses are a few um wide, the gate bus 2 um.
 xcrail   rail VSS               cparasitic  c=0.5p
 xcx      x    VSS               cparasitic  c=10f
+xch      h    VSS               cparasitic  c=10f
 xcg      g    VSS               cparasitic  c=0.2p
 xcn1     n1   VSS               cparasitic  c=0.3p
 xcn2     n2   VSS               cparasitic  c=0.3p

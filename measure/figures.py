@@ -3,11 +3,12 @@
 # ------------------------------------------------------------------
 import numpy as np
 
-from .waves import MeasureError, average, finite, first_peak, first_rise, maximum, value_at
+from .waves import MeasureError, average, falling_crossings, finite, first_peak, first_rise, maximum, value_at
 
 RAIL_ARMED_V = 1.0       # gate timing starts once the rail passes this
 FIRST_PEAK_DROP_V = 0.2  # a fall that ends the first peak
 HOLD_TIME_S = 300e-9
+SETTLE_S = 20e-9         # swings are counted from this long after the overshoot starts
 IDLE_WINDOW_S = 1e-3
 
 
@@ -94,17 +95,25 @@ def overshoot(waves, pulse_start, pulse_end):
     figures["rail_max_v"] = maximum(time, waves["rail"], pulse_start, pulse_end + 2e-6)[0]
     figures["switch_pulse_ma"] = maximum(time, isw, pulse_start, pulse_end)[0] * 1e3
     figures["switch_pulse_end_ma"] = value_at(time, isw, pulse_end) * 1e3
+    held = (pulse_start + SETTLE_S, pulse_end)
+    margin = waves["gate"] - 0.5 * waves["rail"]
+    figures["gate_swings"] = len(falling_crossings(time, margin, 0.0, *held))
+    falls = falling_crossings(time, margin, 0.0, pulse_start, time[-1])
+    if not falls:
+        raise MeasureError("the gate never falls through half the rail after the pulse start")
+    figures["release_us"] = (falls[-1] - pulse_end) * 1e6
+    figures["rail_min_v"] = -maximum(time, -waves["rail"], *held)[0]
     span = (time[0], time[-1])
     figures["switch_vds_max_v"] = maximum(time, np.abs(waves["n2"] - waves["src"]), *span)[0]
     figures["switch_vgs_max_v"] = maximum(time, np.abs(waves["gate"] - waves["src"]), *span)[0]
     inner = waves["inner"]
-    nodes = [waves[name] for name in ("x", "a", "b", "gate")]
+    nodes = [waves[name] for name in ("x", "a", "b", "hold", "gate")]
     largest = np.max([np.maximum(np.abs(node), np.abs(inner - node)) for node in nodes], axis=0)
     figures["buffer_v_max_v"] = maximum(time, largest, *span)[0]
     return figures
 
 
-OVERSHOOT_COLUMNS = ["isw", "rail", "inner", "n2", "src", "gate", "x", "a", "b"]
+OVERSHOOT_COLUMNS = ["isw", "rail", "inner", "n2", "src", "gate", "x", "a", "b", "hold"]
 
 
 def checked(figures):

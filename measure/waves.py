@@ -113,6 +113,23 @@ def first_peak(time, values, after_level, drop):
     return float(picked[best]), float(times[best])
 
 
+def falling_crossings(time, values, level, start, stop):
+    """Times at which the values pass downward through the level within the window.
+
+    Samples exactly at the level are skipped, so a wave that touches the
+    level and turns back is not counted.
+    """
+    times, picked = window(time, values, start, stop)
+    side = np.sign(picked - level)
+    keep = side != 0
+    times, picked, side = times[keep], picked[keep], side[keep]
+    found = []
+    for index in np.nonzero((side[:-1] > 0) & (side[1:] < 0))[0]:
+        t0, t1, y0, y1 = times[index], times[index + 1], picked[index], picked[index + 1]
+        found.append(float(t0 + (y0 - level) * (t1 - t0) / (y0 - y1)))
+    return found
+
+
 def finite(name, value):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name} could not be measured")

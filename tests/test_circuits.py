@@ -35,7 +35,7 @@ def microns(text):
 # ------------------------------------------------------------------
 # gate lengths where a gate holds the rail
 # ------------------------------------------------------------------
-@pytest.mark.parametrize("name", ["fujclamp_buffer", "fujclamp_switch_unit"])
+@pytest.mark.parametrize("name", ["fujclamp_buffer", "fujclamp_hold", "fujclamp_switch_unit"])
 def test_rail_gates_at_rated_length(name):
     listed = []
     for instance, nodes, model, parameters in devices(CIRCUITS / f"{name}.sp"):
@@ -73,6 +73,7 @@ def test_top_instances():
     assert models.count("fujclamp_switch_unit") == 20
     assert models.count("fujclamp_detector") == 1
     assert models.count("fujclamp_buffer") == 1
+    assert models.count("fujclamp_hold") == 1
     assert models.count("fujclamp_pnp_estimate") == 8
 
 

@@ -10,7 +10,7 @@ import pytest
 
 from measure import figures
 from measure.__main__ import main
-from measure.waves import MeasureError, average, first_peak, first_rise, load, maximum, value_at
+from measure.waves import MeasureError, average, falling_crossings, first_peak, first_rise, load, maximum, value_at
 
 ROOT = Path(__file__).resolve().parents[1]
 NS, US, MS = 1e-9, 1e-6, 1e-3
@@ -79,18 +79,28 @@ def ramp_columns():
     return {"isw": pwl(RAMP_TIME, isw, US), "rail": pwl(RAMP_TIME, rail, US)}
 
 
-OVERSHOOT_TIME = np.linspace(0, 10 * US, 1001)
+OVERSHOOT_TIME = np.union1d(np.linspace(0, 10 * US, 1001), np.linspace(5 * US, 5.5 * US, 501))
 
 
 def overshoot_columns():
-    """Pulse 5 to 5.41 us; -0.8 uA at 8.41 us inside the late window, larger spikes outside it."""
+    """Pulse 5 to 5.41 us; -0.8 uA at 8.41 us inside the late window, larger spikes outside it.
+
+    The gate falls through half the rail at 5.0129 us (before the count
+    starts), at 5.1133, 5.2104 and 5.3900 us, and at 5.4600 us after the pulse.
+    The rail dips to 6.5 V at 5.25 us while the gate is low.
+    """
     isw = [(0, 0), (5, 0), (5.01, -2e-3), (5.41, -1.5e-3), (5.42, 0), (6.41, 5e-6), (7.0, 0),
            (7.2, 3e-6), (7.3, 0), (7.5, 0), (8.41, -0.8e-6), (9.45, 0), (9.9, 9e-6), (10, 9e-6)]
-    rail = [(0, 3.3), (5, 3.3), (5.01, 8), (5.41, 8), (5.42, 3.3), (8.0, 3.3), (8.1, 9.5), (8.2, 3.3), (10, 3.3)]
+    rail = [(0, 3.3), (5, 3.3), (5.01, 8), (5.2, 8), (5.25, 6.5), (5.3, 8), (5.41, 8), (5.42, 3.3),
+            (8.0, 3.3), (8.1, 9.5), (8.2, 3.3), (10, 3.3)]
+    gate = [(0, 0), (5.005, 0), (5.01, 8), (5.015, 1), (5.03, 8), (5.10, 8), (5.12, 2), (5.14, 8),
+            (5.20, 8), (5.22, 0), (5.25, 0), (5.30, 8), (5.38, 8), (5.40, 0), (5.43, 0), (5.45, 3.3),
+            (5.47, 0), (10, 0)]
     rail = pwl(OVERSHOOT_TIME, rail, US)
     zero = np.zeros_like(OVERSHOOT_TIME)
     return {"isw": pwl(OVERSHOOT_TIME, isw, US), "rail": rail, "inner": rail, "n2": rail,
-            "src": zero, "gate": zero, "x": zero, "a": zero, "b": zero}
+            "src": zero, "gate": pwl(OVERSHOOT_TIME, gate, US), "x": zero, "a": zero, "b": zero,
+            "hold": zero}
 
 
 def cli(argv, capsys):
@@ -151,6 +161,20 @@ def test_first_peak_ignores_small_dip():
     time = np.linspace(0, 10, 101)
     wave = pwl(time, [(0, 0), (2, 4), (3, 3.9), (5, 6), (10, 0)], 1)
     assert first_peak(time, wave, 1.0, 0.2) == pytest.approx((6.0, 5.0))
+
+
+def test_falling_crossings_of_triangle_wave():
+    time = np.linspace(0, 8, 81)
+    wave = pwl(time, [(0, 0), (1, 2), (2, 0), (3, 2), (4, 0), (5, 2), (6, 0), (7, 2), (8, 0)], 1)
+    assert falling_crossings(time, wave, 1.0, 0, 8) == pytest.approx([1.5, 3.5, 5.5, 7.5])
+    assert falling_crossings(time, -wave, -1.0, 0, 8) == pytest.approx([0.5, 2.5, 4.5, 6.5])
+    assert falling_crossings(time, wave, 1.0, 2.0, 6.0) == pytest.approx([3.5, 5.5])
+
+
+def test_falling_crossings_skip_a_touch():
+    time = np.arange(7.0)
+    touch = np.array([2.0, 1.5, 1.0, 1.5, 1.0, 0.5, 2.0])
+    assert falling_crossings(time, touch, 1.0, 0, 6) == pytest.approx([4.0])
 
 
 def test_window_outside_run():
@@ -225,6 +249,17 @@ def test_overshoot_late_switch_current(tmp_path, capsys):
     assert found["switch_pulse_ma"] == pytest.approx(2.0)
     assert found["switch_pulse_end_ma"] == pytest.approx(1.5)
     assert found["switch_vds_max_v"] == pytest.approx(9.5)
+    assert found["gate_swings"] == 3
+    assert found["rail_min_v"] == pytest.approx(6.5)
+    assert found["release_us"] == pytest.approx(0.05)
+
+
+def test_overshoot_swings_follow_the_window(tmp_path, capsys):
+    write(tmp_path / "overshoot.dat", wrdata_lines(OVERSHOOT_TIME, overshoot_columns()))
+    argv = ["overshoot", "--dir", str(tmp_path), "--pulse-start", "5.2u", "--pulse-end", "5.5u"]
+    code, found = cli(argv, capsys)
+    assert code == 0
+    assert found["gate_swings"] == 2
 
 
 # ------------------------------------------------------------------
@@ -272,6 +307,23 @@ def test_ramp_window_outside_run(tmp_path, capsys):
     assert main(["ramp", "--dir", str(tmp_path), "--file", "slow.dat", "--ramp-end", "1m"]) == 1
     assert main(["ramp", "--dir", str(tmp_path), "--file", "slow.dat"]) == 1
     assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("case", ["missing gate", "pulse past the run", "gate never falls"])
+def test_overshoot_fault_fails_cli(tmp_path, capsys, case):
+    columns = overshoot_columns()
+    end = "5.41u"
+    if case == "missing gate":
+        del columns["gate"]
+    elif case == "gate never falls":
+        columns["gate"] = columns["rail"].copy()
+    else:
+        end = "9.5u"
+    write(tmp_path / "overshoot.dat", wrdata_lines(OVERSHOOT_TIME, columns))
+    assert main(["overshoot", "--dir", str(tmp_path), "--pulse-start", "5u", "--pulse-end", end]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("measure overshoot: ")
 
 
 def test_cli_subprocess_exit_code(tmp_path):
