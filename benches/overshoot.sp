@@ -1,4 +1,4 @@
-* overshoot bench: 3.3 to 8 V for 400 ns from 10 ohm (about 12 s a corner)
+* overshoot bench: 3.3 to 8 V for 400 ns from 10 ohm (about 5 s a corner)
 
 .include ../circuits/fujclamp.sp
 
@@ -13,6 +13,14 @@ cdec     pin    0    100p
 xdut     pin    0    sw   fujclamp
 vsw      sw     0    0
 
+* The same clamp under a 2 us overshoot (end 7.01 us) shows how long a
+* sustained overshoot is held.
+vsup_l   sl     0    pwl(0 3.3 5u 3.3 5.01u 8 7.01u 8 7.02u 3.3)
+rsup_l   sl     pinl 10
+cdec_l   pinl   0    100p
+xlong    pinl   0    swl  fujclamp
+vsw_l    swl    0    0
+
 .control
 tran 1n 10u 0 10n
 
@@ -24,12 +32,14 @@ let src   = v(xdut.src)
 let gate  = v(xdut.g)
 let x     = v(xdut.x)
 let a     = v(xdut.a)
-let b     = v(xdut.xbuf.b)
+let b     = v(xdut.b)
 let hold  = v(xdut.h)
+let rail_l = v(pinl)
+let gate_l = v(xlong.g)
 
 set wr_singlescale
 set wr_vecnames
-wrdata overshoot.dat isw rail inner n2 src gate x a b hold
+wrdata overshoot.dat isw rail inner n2 src gate x a b hold rail_l gate_l
 .endc
 
 .end

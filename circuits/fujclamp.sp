@@ -22,9 +22,9 @@ xgnd     src  VSSC  Rparasitic  R=0.2
 * ------------------------------------------------------------------
 * trigger
 * ------------------------------------------------------------------
-xdet     rail VSS x             fujclamp_detector
-xbuf     rail VSS x h a g       fujclamp_buffer
-xhold    rail VSS a h           fujclamp_hold
+xdet     rail VSS b x           fujclamp_detector
+xbuf     rail VSS x h a b g     fujclamp_buffer
+xhold    rail VSS a b h         fujclamp_hold
 
 * ------------------------------------------------------------------
 * diode string, 4 units a diode

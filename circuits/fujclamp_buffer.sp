@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------
 * fujclamp_buffer.sp   tapered gate driver with hold input
 * ------------------------------------------------------------------
-.subckt fujclamp_buffer VDD VSS IN HOLD A OUT
+.subckt fujclamp_buffer VDD VSS IN HOLD A B OUT
 
 * first stage
 * P four times N sets the trip near 0.55 of the rail. Every gate here
@@ -10,17 +10,17 @@ xn1  A IN VSS VSS   sg13_hv_nmos  w=2u   l=0.6u ng=1
 xp1  A IN VDD VDD   sg13_hv_pmos  w=8u   l=0.5u ng=1
 
 * second stage, NOR of fire and hold
-* Either input pulls b low. The series P pair is twice the old
+* Either input pulls B low. The series P pair is twice the old
 * inverter's P so that the trip on A stays where it was.
-xn2a b A VSS VSS    sg13_hv_nmos  w=10u  l=0.6u ng=2
-xn2h b HOLD VSS VSS sg13_hv_nmos  w=10u  l=0.6u ng=2
+xn2a B A VSS VSS    sg13_hv_nmos  w=10u  l=0.6u ng=2
+xn2h B HOLD VSS VSS sg13_hv_nmos  w=40u  l=0.6u ng=8
 xp2h c HOLD VDD VDD sg13_hv_pmos  w=40u  l=0.5u ng=8
-xp2a b A c VDD      sg13_hv_pmos  w=40u  l=0.5u ng=8
+xp2a B A c VDD      sg13_hv_pmos  w=40u  l=0.5u ng=8
 
 * output stage
 * The P device charges the 20 switch gates while the discharge is still
 * lifting the rail, so it is the widest device of the buffer.
-xn3  OUT b VSS VSS  sg13_hv_nmos  w=40u  l=0.6u ng=8
-xp3  OUT b VDD VDD  sg13_hv_pmos  w=200u l=0.5u ng=40
+xn3  OUT B VSS VSS  sg13_hv_nmos  w=40u  l=0.6u ng=8
+xp3  OUT B VDD VDD  sg13_hv_pmos  w=200u l=0.5u ng=40
 
 .ends fujclamp_buffer

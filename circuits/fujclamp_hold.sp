@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------
 * fujclamp_hold.sp   timed hold of the fired clamp
 * ------------------------------------------------------------------
-.subckt fujclamp_hold VDD VSS A H
+.subckt fujclamp_hold VDD VSS A B H
 
 * fire sense
 * A is the buffer's first stage, high only while the detector fires.
@@ -17,11 +17,18 @@ xpi  ab A VDD VDD  sg13_hv_pmos  w=8u   l=0.5u ng=1
 xps  m ab VDD VDD  sg13_hv_pmos  w=20u  l=0.5u ng=2
 xpd  H H m VDD     sg13_hv_pmos  w=20u  l=0.5u ng=2
 
+* release
+* B rises as the hold runs out. Dumping H then makes the release
+* regenerative, so a rail that jumps on release and couples into H cannot
+* leave the buffer half on. The set device overpowers it for the fraction
+* of a nanosecond before B falls on firing.
+xnr  H B VSS VSS   sg13_hv_nmos  w=2u   l=0.6u ng=1
+
 * hold timer
 * H decays to ground, so a rail that jumps up on release cannot
 * restart the hold. The same rhigh and cap_cmim as the detector keep
 * the hold a fixed share of the detector's time constant at every corner.
 xr  H VSS VSS      rhigh     w=0.5u l=694.5u b=0
-xc  H VSS          cap_cmim  w=14.9u l=14.9u
+xc  H VSS          cap_cmim  w=17.3u l=17.3u
 
 .ends fujclamp_hold

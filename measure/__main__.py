@@ -20,12 +20,14 @@ def seconds(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure")
-    parser.add_argument("bench", choices=["hbm", "idle", "ramp", "overshoot"])
+    parser.add_argument("bench", choices=["hbm", "idle", "ramp", "overshoot", "turnon"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--file")
     parser.add_argument("--ramp-end", type=seconds)
     parser.add_argument("--pulse-start", type=seconds)
     parser.add_argument("--pulse-end", type=seconds)
+    parser.add_argument("--long-end", type=seconds)
+    parser.add_argument("--step-start", type=seconds)
     args = parser.parse_args(argv)
     path = Path(args.dir) / (args.file or f"{args.bench}.dat")
     try:
@@ -37,10 +39,15 @@ def main(argv=None):
             if args.ramp_end is None:
                 raise MeasureError("ramp needs --ramp-end")
             found = figures.ramp(load(path, figures.RAMP_COLUMNS), args.ramp_end)
+        elif args.bench == "turnon":
+            if args.step_start is None:
+                raise MeasureError("turnon needs --step-start")
+            found = figures.turnon(load(path, figures.TURNON_COLUMNS), args.step_start)
         else:
             if args.pulse_start is None or args.pulse_end is None:
                 raise MeasureError("overshoot needs --pulse-start and --pulse-end")
-            found = figures.overshoot(load(path, figures.OVERSHOOT_COLUMNS), args.pulse_start, args.pulse_end)
+            columns = figures.OVERSHOOT_COLUMNS + (figures.LONG_COLUMNS if args.long_end is not None else [])
+            found = figures.overshoot(load(path, columns), args.pulse_start, args.pulse_end, args.long_end)
         found = figures.checked(found)
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)

@@ -3,13 +3,14 @@
 # ------------------------------------------------------------------
 import numpy as np
 
-from .waves import MeasureError, average, falling_crossings, finite, first_peak, first_rise, maximum, value_at
+from .waves import MeasureError, average, falling_crossings, finite, first_peak, first_rise, maximum, value_at, window
 
 RAIL_ARMED_V = 1.0       # gate timing starts once the rail passes this
 FIRST_PEAK_DROP_V = 0.2  # a fall that ends the first peak
 HOLD_TIME_S = 300e-9
 SETTLE_S = 20e-9         # swings are counted from this long after the overshoot starts
 IDLE_WINDOW_S = 1e-3
+TURNON_LATE_S = (9e-6, 19e-6)   # after the supply step starts
 
 
 # ------------------------------------------------------------------
@@ -88,7 +89,7 @@ def ramp(waves, ramp_end):
 RAMP_COLUMNS = ["isw", "rail"]
 
 
-def overshoot(waves, pulse_start, pulse_end):
+def overshoot(waves, pulse_start, pulse_end, long_end=None):
     time = waves["time"]
     isw = np.abs(waves["isw"])
     figures = {"switch_late_ua": maximum(time, isw, pulse_end + 2e-6, pulse_end + 4e-6)[0] * 1e6}
@@ -102,6 +103,8 @@ def overshoot(waves, pulse_start, pulse_end):
     if not falls:
         raise MeasureError("the gate never falls through half the rail after the pulse start")
     figures["release_us"] = (falls[-1] - pulse_end) * 1e6
+    after = window(time, waves["x"] / np.maximum(waves["rail"], RAIL_ARMED_V), falls[-1], time[-1])[1]
+    figures["x_ratio_after_release"] = float(np.min(after))
     figures["rail_min_v"] = -maximum(time, -waves["rail"], *held)[0]
     span = (time[0], time[-1])
     figures["switch_vds_max_v"] = maximum(time, np.abs(waves["n2"] - waves["src"]), *span)[0]
@@ -110,10 +113,40 @@ def overshoot(waves, pulse_start, pulse_end):
     nodes = [waves[name] for name in ("x", "a", "b", "hold", "gate")]
     largest = np.max([np.maximum(np.abs(node), np.abs(inner - node)) for node in nodes], axis=0)
     figures["buffer_v_max_v"] = maximum(time, largest, *span)[0]
+    if long_end is not None:
+        long_margin = waves["gate_l"] - 0.5 * waves["rail_l"]
+        long_falls = falling_crossings(time, long_margin, 0.0, pulse_start, long_end)
+        if not long_falls:
+            raise MeasureError("the gate under the long overshoot never falls through half the rail")
+        figures["long_hold_us"] = (long_falls[0] - pulse_start) * 1e6
+        figures["long_swings"] = len(falling_crossings(time, long_margin, 0.0, pulse_start + SETTLE_S, long_end))
+        figures["long_rail_max_v"] = maximum(time, waves["rail_l"], long_falls[0], long_end)[0]
     return figures
 
 
 OVERSHOOT_COLUMNS = ["isw", "rail", "inner", "n2", "src", "gate", "x", "a", "b", "hold"]
+LONG_COLUMNS = ["rail_l", "gate_l"]
+
+
+def turnon(waves, step_start):
+    """Firings and the late switch current after a fast supply step."""
+    time = waves["time"]
+    margin = waves["gate"] - 0.5 * waves["rail"]
+    # Below 1 V of rail the gate and rail sit near zero and their
+    # difference changes sign on rounding alone.
+    margin = np.where(waves["rail"] < RAIL_ARMED_V, -1.0, margin)
+    rises = falling_crossings(time, -margin, 0.0, step_start, time[-1])
+    falls = falling_crossings(time, margin, 0.0, step_start, time[-1])
+    if not rises or not falls:
+        raise MeasureError("the clamp does not both fire and let go after the step")
+    late = (step_start + TURNON_LATE_S[0], step_start + TURNON_LATE_S[1])
+    return {"switch_late_ua": maximum(time, np.abs(waves["isw"]), *late)[0] * 1e6,
+            "firings": len(rises),
+            "release_us": (falls[-1] - step_start) * 1e6,
+            "rail_end_v": value_at(time, waves["rail"], time[-1])}
+
+
+TURNON_COLUMNS = ["isw", "rail", "gate", "x"]
 
 
 def checked(figures):

@@ -35,7 +35,7 @@ def microns(text):
 # ------------------------------------------------------------------
 # gate lengths where a gate holds the rail
 # ------------------------------------------------------------------
-@pytest.mark.parametrize("name", ["fujclamp_buffer", "fujclamp_hold", "fujclamp_switch_unit"])
+@pytest.mark.parametrize("name", ["fujclamp_detector", "fujclamp_buffer", "fujclamp_hold", "fujclamp_switch_unit"])
 def test_rail_gates_at_rated_length(name):
     listed = []
     for instance, nodes, model, parameters in devices(CIRCUITS / f"{name}.sp"):

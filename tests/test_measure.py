@@ -87,7 +87,8 @@ def overshoot_columns():
 
     The gate falls through half the rail at 5.0129 us (before the count
     starts), at 5.1133, 5.2104 and 5.3900 us, and at 5.4600 us after the pulse.
-    The rail dips to 6.5 V at 5.25 us while the gate is low.
+    The rail dips to 6.5 V at 5.25 us while the gate is low, and the
+    detector node is 2.5 V at 5.46 us.
     """
     isw = [(0, 0), (5, 0), (5.01, -2e-3), (5.41, -1.5e-3), (5.42, 0), (6.41, 5e-6), (7.0, 0),
            (7.2, 3e-6), (7.3, 0), (7.5, 0), (8.41, -0.8e-6), (9.45, 0), (9.9, 9e-6), (10, 9e-6)]
@@ -99,8 +100,38 @@ def overshoot_columns():
     rail = pwl(OVERSHOOT_TIME, rail, US)
     zero = np.zeros_like(OVERSHOOT_TIME)
     return {"isw": pwl(OVERSHOOT_TIME, isw, US), "rail": rail, "inner": rail, "n2": rail,
-            "src": zero, "gate": pwl(OVERSHOOT_TIME, gate, US), "x": zero, "a": zero, "b": zero,
-            "hold": zero}
+            "src": zero, "gate": pwl(OVERSHOOT_TIME, gate, US), "a": zero, "b": zero, "hold": zero,
+            "x": pwl(OVERSHOOT_TIME, [(0, 3.3), (5.3, 3.3), (5.5, 2.3), (10, 3.3)], US),
+            "rail_l": pwl(OVERSHOOT_TIME, LONG_RAIL, US), "gate_l": pwl(OVERSHOOT_TIME, LONG_GATE, US)}
+
+
+# Long overshoot to 7.01 us: the gate falls at 5.80 us (the hold), fires again
+# at 6.0 us and falls at 6.505 us; the rail peaks at 8.5 V at 6.2 us.
+LONG_RAIL = [(0, 3.3), (5, 3.3), (5.01, 8), (6.1, 8), (6.2, 8.5), (6.3, 8), (7.01, 8), (7.02, 3.3), (10, 3.3)]
+LONG_GATE = [(0, 0), (5.005, 0), (5.01, 8), (5.79, 8), (5.81, 0), (5.99, 0), (6.0, 8), (6.5, 8), (6.51, 0), (10, 0)]
+
+
+TURNON_TIME = np.union1d(np.linspace(0, 20 * US, 2001), np.linspace(0.9 * US, 3.2 * US, 2301))
+
+
+def turnon_columns():
+    """Step at 1 us: fires near 1.03 us, lets go at 1.604 us, fires again at 3.007 us, lets go at 3.104 us.
+
+    Switch current: 5 uA at 9.5 us, before the late window, and 0.5 uA at
+    12 us inside it. Before the step, gate and rail sit at 1e-15 V of
+    alternating sign.
+    """
+    rail = pwl(TURNON_TIME, [(0, 0), (1.0, 0), (1.05, 1.7), (1.6, 1.7), (1.62, 3.6), (3.0, 3.6), (3.01, 1.8),
+                             (3.1, 1.8), (3.12, 3.6), (20, 3.6)], US)
+    gate = pwl(TURNON_TIME, [(0, 0), (1.02, 0), (1.04, 1.7), (1.6, 1.7), (1.61, 0), (3.0, 0), (3.01, 1.8),
+                             (3.1, 1.8), (3.11, 0), (20, 0)], US)
+    noise = 1e-15 * (-1.0) ** np.arange(len(TURNON_TIME))
+    before = TURNON_TIME < 1 * US
+    rail[before], gate[before] = noise[before], -noise[before]
+    isw = pwl(TURNON_TIME, [(0, 0), (1.03, 0.08), (1.61, 0.08), (1.62, 0), (3.0, 0), (3.01, 0.09), (3.11, 0.09),
+                            (3.12, 0), (9.4, 0), (9.5, 5e-6), (9.6, 0), (11.9, 0), (12, -0.5e-6), (12.1, 0),
+                            (20, 0)], US)
+    return {"isw": isw, "rail": rail, "gate": gate, "x": rail}
 
 
 def cli(argv, capsys):
@@ -252,6 +283,20 @@ def test_overshoot_late_switch_current(tmp_path, capsys):
     assert found["gate_swings"] == 3
     assert found["rail_min_v"] == pytest.approx(6.5)
     assert found["release_us"] == pytest.approx(0.05)
+    # x over the rail is lowest on the rail spike at 8.1 us
+    assert found["x_ratio_after_release"] == pytest.approx((2.3 + 2.6 / 4.5) / 9.5)
+    assert "long_hold_us" not in found
+
+
+def test_overshoot_long_pulse(tmp_path, capsys):
+    write(tmp_path / "overshoot.dat", wrdata_lines(OVERSHOOT_TIME, overshoot_columns()))
+    argv = ["overshoot", "--dir", str(tmp_path), "--pulse-start", "5u", "--pulse-end", "5.41u", "--long-end", "7.01u"]
+    code, found = cli(argv, capsys)
+    assert code == 0
+    assert found["long_hold_us"] == pytest.approx(0.80)
+    assert found["long_swings"] == 2
+    assert found["long_rail_max_v"] == pytest.approx(8.5)
+    assert found["gate_swings"] == 3
 
 
 def test_overshoot_swings_follow_the_window(tmp_path, capsys):
@@ -260,6 +305,33 @@ def test_overshoot_swings_follow_the_window(tmp_path, capsys):
     code, found = cli(argv, capsys)
     assert code == 0
     assert found["gate_swings"] == 2
+
+
+def test_turnon_counts_firings_and_late_current(tmp_path, capsys):
+    write(tmp_path / "turnon.dat", wrdata_lines(TURNON_TIME, turnon_columns()))
+    code, found = cli(["turnon", "--dir", str(tmp_path), "--step-start", "1u"], capsys)
+    assert code == 0
+    assert found["firings"] == 2
+    assert found["release_us"] == pytest.approx(2.104)
+    assert found["switch_late_ua"] == pytest.approx(0.5)
+    assert found["rail_end_v"] == pytest.approx(3.6)
+
+
+@pytest.mark.parametrize("case", ["missing gate", "never fires", "no step start"])
+def test_turnon_fault_fails_cli(tmp_path, capsys, case):
+    columns = turnon_columns()
+    argv = ["turnon", "--dir", str(tmp_path), "--step-start", "1u"]
+    if case == "missing gate":
+        del columns["gate"]
+    elif case == "never fires":
+        columns["gate"] = np.zeros_like(TURNON_TIME)
+    else:
+        argv = argv[:-2]
+    write(tmp_path / "turnon.dat", wrdata_lines(TURNON_TIME, columns))
+    assert main(argv) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("measure turnon: ")
 
 
 # ------------------------------------------------------------------

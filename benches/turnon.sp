@@ -1,0 +1,30 @@
+* turnon bench: supply step of 100 ns through 20 ohm (about 5 s a corner)
+
+.include ../circuits/fujclamp.sp
+
+* ------------------------------------------------------------------
+* power-gate turn-on from a weak switch
+* ------------------------------------------------------------------
+* A step this fast fires the clamp. The held rail sits near 1.7 V, below
+* the trip of a 3.6 V supply, so the detector must not take the release
+* as a new edge.
+vsup     s      0    pwl(0 0 1u 0 1.1u {vdd})
+rsup     s      pin  20
+cdec     pin    0    100p
+xdut     pin    0    sw   fujclamp
+vsw      sw     0    0
+
+.control
+tran 1n 20u 0 10n
+
+let isw   = i(vsw)
+let rail  = v(pin)
+let gate  = v(xdut.g)
+let x     = v(xdut.x)
+
+set wr_singlescale
+set wr_vecnames
+wrdata turnon.dat isw rail gate x
+.endc
+
+.end
