@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := idle hbm ramp_fast ramp_slow overshoot turnon
-CROSSINGS := slow_cold_bcs fast_hot_wcs fast_hot_low
+CROSSINGS := slow_cold_bcs slow_hot_bcs fast_hot_wcs fast_cold_wcs fast_hot_low
 CORNER  ?= tt
 
 .PHONY: all setup build pytest signoff pending test sim crossings plots well-network clean
@@ -49,10 +49,14 @@ sim:
 	  signoff sim signoff/fujclamp.toml $$bench --corner $(CORNER) --samples 0 || exit 1; done
 
 # Every bench at the crossed corners of crossings/, outside CI. signoff sim
-# prints every row at every corner, the typical-only quiescent row too.
+# judges every row at every corner, the typical-only quiescent row too, so
+# every run goes ahead and those that returned non-zero are listed at the end.
 crossings:
-	@for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
-	  signoff sim crossings/fujclamp_crossings.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
+	@failed=""; for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
+	  signoff sim crossings/fujclamp_crossings.toml $$bench --corner $$corner --samples 0 \
+	    || failed="$$failed $$bench/$$corner"; done; done; \
+	if [ -n "$$failed" ]; then echo "crossings: non-zero exit from$$failed"; exit 1; fi; \
+	echo "crossings: every run returned zero"
 
 plots:
 	$(PYTHON) scripts/plot_hbm.py build/signoff/fujclamp/spec/hbm doc/hbm.png

@@ -14,12 +14,20 @@ xdut     pin    0    sw   fujclamp
 vsw      sw     0    0
 
 * The same clamp under a 2 us overshoot (end 7.01 us) shows how long a
-* sustained overshoot is held.
+* sustained overshoot is held. It leaves out the PNP estimates, which play
+* no part in the trigger's timing and made its release into 8 V stop the
+* run with 'timestep too small'.
 vsup_l   sl     0    pwl(0 3.3 5u 3.3 5.01u 8 7.01u 8 7.02u 3.3)
 rsup_l   sl     pinl 10
 cdec_l   pinl   0    100p
-xlong    pinl   0    swl  fujclamp
+xlong    pinl   0    swl  fujclamp pnp=0
 vsw_l    swl    0    0
+
+* The firing and the release into an 8 V source slam a 1 A switch within a
+* nanosecond. With the default controls the run stopped there with
+* 'timestep too small' at some corners, and so did a clamp that oscillates.
+* A tighter truncation control with a looser reltol runs through.
+.option trtol=3 reltol=2e-3
 
 .control
 tran 1n 10u 0 10n

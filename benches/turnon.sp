@@ -14,6 +14,11 @@ cdec     pin    0    100p
 xdut     pin    0    sw   fujclamp
 vsw      sw     0    0
 
+* A clamp that fires again and again stopped the default run with
+* 'timestep too small' in a PNP estimate; a tighter truncation control
+* runs through.
+.option trtol=1
+
 .control
 tran 1n 20u 0 10n
 

@@ -22,9 +22,9 @@ xgnd     src  VSSC  Rparasitic  R=0.2
 * ------------------------------------------------------------------
 * trigger
 * ------------------------------------------------------------------
-xdet     rail VSS b x           fujclamp_detector
-xbuf     rail VSS x h a b g     fujclamp_buffer
-xhold    rail VSS a b h         fujclamp_hold
+xdet     rail VSS hb bd x       fujclamp_detector
+xbuf     rail VSS x hl a b g    fujclamp_buffer
+xhold    rail VSS a b bd h hb hl fujclamp_hold
 
 * ------------------------------------------------------------------
 * diode string, 4 units a diode
@@ -68,8 +68,14 @@ xs20     n2 g src VSS           fujclamp_switch_unit
 * Buses run the length of the 20 switch units (about 500 um); the rail,
 * string and source buses are a few um wide, the gate bus 2 um.
 xcrail   rail VSS               cparasitic  c=0.5p
+* trigger nets between cells
 xcx      x    VSS               cparasitic  c=10f
 xch      h    VSS               cparasitic  c=10f
+xca      a    VSS               cparasitic  c=10f
+xcb      b    VSS               cparasitic  c=10f
+xcbd     bd   VSS               cparasitic  c=10f
+xchb     hb   VSS               cparasitic  c=10f
+xchl     hl   VSS               cparasitic  c=10f
 xcg      g    VSS               cparasitic  c=0.2p
 xcn1     n1   VSS               cparasitic  c=0.3p
 xcn2     n2   VSS               cparasitic  c=0.3p

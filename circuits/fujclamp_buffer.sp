@@ -10,17 +10,20 @@ xn1  A IN VSS VSS   sg13_hv_nmos  w=2u   l=0.6u ng=1
 xp1  A IN VDD VDD   sg13_hv_pmos  w=8u   l=0.5u ng=1
 
 * second stage, NOR of fire and hold
-* Either input pulls B low. The series P pair is twice the old
-* inverter's P so that the trip on A stays where it was.
+* Either input pulls B low. HOLD is a full logic level from the hold
+* sense. Each P of the series pair is twice a lone inverter's, so the trip
+* on A stays near 0.55 of the rail.
 xn2a B A VSS VSS    sg13_hv_nmos  w=10u  l=0.6u ng=2
-xn2h B HOLD VSS VSS sg13_hv_nmos  w=40u  l=0.6u ng=8
+xn2h B HOLD VSS VSS sg13_hv_nmos  w=10u  l=0.6u ng=2
 xp2h c HOLD VDD VDD sg13_hv_pmos  w=40u  l=0.5u ng=8
 xp2a B A c VDD      sg13_hv_pmos  w=40u  l=0.5u ng=8
 
 * output stage
 * The P device charges the 20 switch gates while the discharge is still
-* lifting the rail, so it is the widest device of the buffer.
-xn3  OUT B VSS VSS  sg13_hv_nmos  w=40u  l=0.6u ng=8
+* lifting the rail, so it is the widest device of the buffer. The small N
+* lets the switch go over about 5 ns, which spares the supply a 1 A step
+* in a nanosecond on release.
+xn3  OUT B VSS VSS  sg13_hv_nmos  w=8u   l=0.6u ng=2
 xp3  OUT B VDD VDD  sg13_hv_pmos  w=200u l=0.5u ng=40
 
 .ends fujclamp_buffer

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------
 * fujclamp_detector.sp   RC edge detector with reset while fired
 * ------------------------------------------------------------------
-.subckt fujclamp_detector VDD VSS B X
+.subckt fujclamp_detector VDD VSS HB BD X
 
 * rail to sense node
 * 231.5 um of rhigh at w 0.5 um is 750 kOhm at 27 C with the kit's
@@ -11,15 +11,16 @@ xr  VDD X VSS  rhigh     w=0.5u l=231.5u b=0
 * sense node to ground
 xc  X   VSS    cap_cmim  w=29.8u l=29.8u
 
-* reset while fired
-* B is low while the clamp is on. The bypass keeps X on the rail, so the
-* jump of a held rail back to the supply on release is not a new edge.
-* 750 kOhm and 0.13 pF delay the bypass by about 25 ns, so the hold is
-* set before X rises, and keep it on for about 150 ns after release. The
-* capacitor goes to the rail, not to ground, so that a rail edge moves
-* the bypass gate with it and cannot turn the bypass on.
-xrd B   bd VSS     rhigh     w=0.5u l=231.5u b=0
-xcd VDD bd         cap_cmim  w=9.3u l=9.3u
-xpb X   bd VDD VDD sg13_hv_pmos  w=40u  l=0.5u ng=8
+* reset while held
+* HB is low while the hold is set, which only a full firing does, so a
+* slow edge that half arms the trigger cannot disarm itself. The bypass
+* keeps X on the rail, so the jump of a held rail back to its supply on
+* release is not a new edge. 750 kOhm and 0.13 pF turn it on 35 to 70 ns
+* after firing, once the hold is set, and off 120 to 280 ns after
+* release. The capacitor goes to the rail, not to ground, so that a rail
+* edge carries the bypass gate with it and cannot turn the bypass on.
+xrd HB  BD VSS     rhigh     w=0.5u l=231.5u b=0
+xcd VDD BD         cap_cmim  w=9.3u l=9.3u
+xpb X   BD VDD VDD sg13_hv_pmos  w=40u  l=0.5u ng=8
 
 .ends fujclamp_detector

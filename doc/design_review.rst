@@ -141,3 +141,180 @@ simulated in the shortest form that shows it.
        worse of the two. Without them the peak is higher at every corner
        (4.60 to 4.69 V against 3.66 to 3.69 V). The idle and ramp benches
        keep the estimates.
+
+3 Review of the first circuit and of the plan for the stable trigger
+====================================================================
+
+The first whole circuit was read as netlists and waveforms, and the plan's
+changed sections were then read by one reviewer who had only the
+requirements and the plan. A run named ``signoff`` is
+``signoff run signoff/fujclamp.toml``. ``make crossings`` runs every bench
+at ss with bcs passives at -20 C and 70 C, ff with wcs passives at -20 C and
+70 C, and ff at 3.0 V and 70 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R10
+     - serious
+     - On the powered overshoot the first circuit fired, pulled the rail
+       to 2.6 V, let go and fired again about 110 times in the 400 ns
+       pulse, while overshoot_release passed.
+     - A hold timer (circuits/fujclamp_hold.sp) and a NOR in the buffer's
+       second stage keep the fired clamp on until the hold node has
+       decayed.
+     - The locked row overshoot_stable (gate_swings, 0 at every corner in
+       ``signoff`` and at the crossed corners). The overshoot bench also
+       prints rail_min_v, rail_max_v and gate_after_pulse_us. The planted
+       fault hold_unwired brings the swings back and is caught.
+   * - R11
+     - serious
+     - Once cells have layout keys, a fault that patches only a cell's
+       schematic no longer reaches the simulation.
+     - Faults are planted in the top or in both the cell and its layout
+       script.
+     - Not built yet, since no cell is drawn. hold_unwired patches the top.
+       reset_gate_on_rail, detector_swapped and hold_to_rail patch cells,
+       and the layout rows in signoff/pending say that they move into the
+       layout scripts with the layouts.
+   * - R12
+     - serious
+     - A hold that lasts until the detector has recovered ends at once,
+       because the detector node moves only millivolts before the clamp
+       fires.
+     - The hold is timed by its own node, set on firing and decaying to
+       ground, not by the detector node.
+     - overshoot_stable and overshoot_release at every corner in
+       ``signoff``. ramp_20us at every corner in ``signoff`` and at the
+       five crossed corners in ``make crossings``.
+   * - R13
+     - serious
+     - A switch unit drawn with an uncontacted ring passes DRC.
+     - The layout fault leaves out the ring.
+     - Not built yet: fault_layout_ring in signoff/pending.
+   * - R14
+     - moderate
+     - A trigger that a powered overshoot does not fire passes the
+       stability and release rows.
+     - The clamp fires on the overshoot.
+     - The own row overshoot_fires (100 mA or more), 413 to 750 mA in
+       ``signoff``.
+   * - R15
+     - serious
+     - Magic's extraction, one device a finger, makes the hbm bench about
+       15 times slower.
+     - Each drawn unit is signed off on the project's own folded
+       extracted netlist.
+     - Not built yet: the layout rows in signoff/pending.
+   * - R16
+     - serious
+     - A timed hold alone released into a 3.3 V source that it still held
+       at 1.9 V, and the clamp then chattered on the supply.
+     - The hold node decays to ground, so the rail's recovery cannot
+       restart it, and the detector reset keeps the detector node on the
+       rail through the release.
+     - overshoot_release at every corner in ``signoff``. The overshoot
+       bench runs to 10 us and prints x_ratio_after_release, 0.94 at each
+       corner against a trip near 0.55.
+
+4 Review of the changed trigger
+===============================
+
+The trigger with the hold (commit 1cf97ee) was reviewed by a reviewer who
+had only the requirements, the plan and the circuit, and who ran 38
+simulations of their own decks and benches. The decks were rerun here on
+the final circuit, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - T1
+     - serious
+     - A supply step of 100 ns through 20 Ohm at the fast corner fired the
+       clamp, which held the rail at 1.72 V. The detector node relaxed to
+       that held rail, below the trip of the 3.6 V supply, so every
+       release fired the clamp again, 65 times in 30 us and without end.
+       14 Ohm at fast and 50 Ohm at tt did the same.
+     - The detector reset, a PMOS across the detector's rhigh driven by
+       the hold sense through a delay referred to the rail, keeps the
+       detector node on the rail while the hold is set and for 120 to
+       280 ns after release.
+     - The turnon bench and its own row turnon_release, one firing at every
+       corner in ``signoff`` and ``make crossings``, and the planted fault
+       reset_gate_on_rail. The review's turn-on decks (100 ns to 10 us, 5
+       to 100 Ohm, 100 pF at fast and slow, 10 nF at fast) and its
+       brown-outs at fast each fired at most once a recovery and ended off.
+   * - T2
+     - moderate
+     - An overshoot longer than the hold, or a second one during it, was
+       released inside the pulse and the clamp fired again, with two or
+       three gate crossings in a 2 us overshoot.
+     - Not mended as asked. An overshoot that outlasts the hold is now
+       released once and not clamped again, because the detector reset
+       keeps the detector node on the rail. Clamping a long overshoot needs
+       a level trigger, which is a later mode. The release into such an
+       overshoot also showed a half-on state, mended by a regenerative
+       release (doc/failures.md, entry 11).
+     - The overshoot bench's 2 us copy in ``signoff``: held 0.69 us (fast)
+       to 1.77 us (slow), one release, then 8.0 V. The datasheet states the
+       limit.
+
+5 Second review of the trigger
+==============================
+
+The trigger with the detector reset (commit b2e9593) was reviewed again by
+another reviewer with only the requirements, the plan and the circuit, who
+ran 38 simulations. The decks were rerun here on the final circuit, outside
+CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - U1
+     - moderate
+     - A 1.5 kV discharge onto a powered rail from about 300 ns before a
+       release to about 150 ns after it is not clamped. The hold runs out
+       during the discharge, or the reset blinds the detector, and the rail
+       reached 12 to 16 V (no breakdown in the models).
+     - Not mended. It needs a level path that fires above the supply
+       range, which is the level trigger of a later mode. The window
+       follows only a powered event that fired the clamp.
+     - The review's window deck on the final circuit at tt: 3.47 V at
+       600 ns before the release, 11.6 to 12.7 V from 300 ns before to
+       100 ns after. The run stopped at 3.67 us in the copy at 170 ns after
+       ('timestep too small'). The datasheet states the window.
+   * - U2
+     - moderate
+     - On an overshoot edge of 200 ns, or a level just above the trip, the
+       firing pulse ended before the hold was set. The hold node reached
+       1.75 V, the clamp let go at 327 ns and the rail sat at 8 V.
+     - A second set path finishes the set while the second stage is low
+       and the reset has not yet turned on (doc/failures.md, entry 12).
+     - The review's edge deck (10 to 200 ns) at tt, slow and fast and its
+       trip deck (6.1 to 6.6 V) at tt and fast: one firing, the whole pulse
+       held. A 300 ns edge at fast does not fire, as the datasheet states.
+   * - U3
+     - minor
+     - A single discharge into a powered rail peaks near 6.9 V at tt and
+       7.5 V at fast after a turn-on.
+     - Not mended, for the reason of U1. The datasheet states it.
+     - The review's powered discharge deck on the final circuit: 6.81 V at
+       tt and 7.06 V at fast, one firing and release.

@@ -89,6 +89,15 @@ def ramp(waves, ramp_end):
 RAMP_COLUMNS = ["isw", "rail"]
 
 
+def last_above(time, margin, start, stop=None):
+    """Last instant in [start, stop] with the margin above zero; start if there is none."""
+    stop = time[-1] if stop is None else stop
+    if value_at(time, margin, stop) > 0:
+        return stop
+    falls = falling_crossings(time, margin, 0.0, start, stop)
+    return falls[-1] if falls else start
+
+
 def overshoot(waves, pulse_start, pulse_end, long_end=None):
     time = waves["time"]
     isw = np.abs(waves["isw"])
@@ -99,11 +108,9 @@ def overshoot(waves, pulse_start, pulse_end, long_end=None):
     held = (pulse_start + SETTLE_S, pulse_end)
     margin = waves["gate"] - 0.5 * waves["rail"]
     figures["gate_swings"] = len(falling_crossings(time, margin, 0.0, *held))
-    falls = falling_crossings(time, margin, 0.0, pulse_start, time[-1])
-    if not falls:
-        raise MeasureError("the gate never falls through half the rail after the pulse start")
-    figures["release_us"] = (falls[-1] - pulse_end) * 1e6
-    after = window(time, waves["x"] / np.maximum(waves["rail"], RAIL_ARMED_V), falls[-1], time[-1])[1]
+    released = last_above(time, margin, pulse_start)
+    figures["gate_after_pulse_us"] = max(0.0, released - pulse_end) * 1e6
+    after = window(time, waves["x"] / np.maximum(waves["rail"], RAIL_ARMED_V), max(released, pulse_end), time[-1])[1]
     figures["x_ratio_after_release"] = float(np.min(after))
     figures["rail_min_v"] = -maximum(time, -waves["rail"], *held)[0]
     span = (time[0], time[-1])
@@ -116,11 +123,10 @@ def overshoot(waves, pulse_start, pulse_end, long_end=None):
     if long_end is not None:
         long_margin = waves["gate_l"] - 0.5 * waves["rail_l"]
         long_falls = falling_crossings(time, long_margin, 0.0, pulse_start, long_end)
-        if not long_falls:
-            raise MeasureError("the gate under the long overshoot never falls through half the rail")
-        figures["long_hold_us"] = (long_falls[0] - pulse_start) * 1e6
+        long_released = long_falls[0] if long_falls else last_above(time, long_margin, pulse_start, long_end)
+        figures["long_hold_us"] = (long_released - pulse_start) * 1e6
         figures["long_swings"] = len(falling_crossings(time, long_margin, 0.0, pulse_start + SETTLE_S, long_end))
-        figures["long_rail_max_v"] = maximum(time, waves["rail_l"], long_falls[0], long_end)[0]
+        figures["long_rail_max_v"] = maximum(time, waves["rail_l"], long_released, long_end)[0]
     return figures
 
 

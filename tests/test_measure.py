@@ -282,7 +282,7 @@ def test_overshoot_late_switch_current(tmp_path, capsys):
     assert found["switch_vds_max_v"] == pytest.approx(9.5)
     assert found["gate_swings"] == 3
     assert found["rail_min_v"] == pytest.approx(6.5)
-    assert found["release_us"] == pytest.approx(0.05)
+    assert found["gate_after_pulse_us"] == pytest.approx(0.05)
     # x over the rail is lowest on the rail spike at 8.1 us
     assert found["x_ratio_after_release"] == pytest.approx((2.3 + 2.6 / 4.5) / 9.5)
     assert "long_hold_us" not in found
@@ -381,14 +381,28 @@ def test_ramp_window_outside_run(tmp_path, capsys):
     assert capsys.readouterr().out == ""
 
 
-@pytest.mark.parametrize("case", ["missing gate", "pulse past the run", "gate never falls"])
+@pytest.mark.parametrize("gate, after, long_hold", [("rail", 10 - 5.41, 7.01 - 5.0), ("zero", 0.0, 0.0)],
+                         ids=["never falls", "never rises"])
+def test_overshoot_gate_that_stays(tmp_path, capsys, gate, after, long_hold):
+    columns = overshoot_columns()
+    for name, rail in (("gate", "rail"), ("gate_l", "rail_l")):
+        columns[name] = columns[rail].copy() if gate == "rail" else np.zeros_like(OVERSHOOT_TIME)
+    write(tmp_path / "overshoot.dat", wrdata_lines(OVERSHOOT_TIME, columns))
+    argv = ["overshoot", "--dir", str(tmp_path), "--pulse-start", "5u", "--pulse-end", "5.41u", "--long-end", "7.01u"]
+    code, found = cli(argv, capsys)
+    assert code == 0
+    assert found["gate_swings"] == 0
+    assert found["gate_after_pulse_us"] == pytest.approx(after)
+    assert found["long_hold_us"] == pytest.approx(long_hold)
+    assert found["long_swings"] == 0
+
+
+@pytest.mark.parametrize("case", ["missing gate", "pulse past the run"])
 def test_overshoot_fault_fails_cli(tmp_path, capsys, case):
     columns = overshoot_columns()
     end = "5.41u"
     if case == "missing gate":
         del columns["gate"]
-    elif case == "gate never falls":
-        columns["gate"] = columns["rail"].copy()
     else:
         end = "9.5u"
     write(tmp_path / "overshoot.dat", wrdata_lines(OVERSHOOT_TIME, columns))

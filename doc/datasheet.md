@@ -3,8 +3,11 @@
 fujclamp is a 3.3 V power-rail ESD clamp on IHP SG13G2 for power-gated
 sensor and LED-driver rails. A wide sg13_hv NMOS switch sits under two
 forward p+/n-well diodes made of sg13_hv PMOS drains. An rhigh/cap_cmim
-detector fires the switch through a tapered three-inverter buffer on a fast
-edge and releases it when its time constant runs out.
+detector fires the switch through a tapered three-stage driver on a fast
+edge. A hold timer then keeps the switch on for 0.7 to 2.2 us in the
+benches, so a clamp that pulls down a powered rail holds it steady instead
+of oscillating. A detector reset keeps the rail's recovery on release from
+firing the clamp again.
 
 Every figure below comes from the schematic (no layout is drawn yet), in
 the run `signoff run signoff/fujclamp.toml` of 2026-12-24, unless another
@@ -20,7 +23,45 @@ The clamp has three pins.
 | VSS  | ground, substrate ties of every unit |
 | VSSC | switch source bus, joined to VSS at the ground pad in use |
 
-## 2 Operating conditions
+## 2 Blocks
+
+Each block is one subcircuit in circuits/. The devices of the trigger are
+listed below (W/L in um).
+
+| Block | Devices | Function |
+|-------|---------|----------|
+| detector | rhigh 750 kOhm, cap_cmim 1.34 pF (tau 1.0 us); reset P 40/0.5 whose gate follows HB through 750 kOhm and 0.13 pF to the rail | node X lags the rail on a fast edge; X is held on the rail while the hold is set and for 120 to 280 ns after |
+| buffer | inv1 N 2/0.6, P 8/0.5; NOR N 10/0.6 on each input, P 40/0.5 + 40/0.5 in series; inv3 N 8/0.6, P 200/0.5 | A is high when X falls below about 0.55 of the rail; B is low while A or HL is high; the gate follows B inverted |
+| hold | set inverter N 4/0.6, P 8/0.5; set P 20/0.5 and diode-connected P 20/0.5; one-shot set P 10/0.5 + 10/0.5; start clamp of two diode-connected N 2/0.6; release N 1/2; hold sense N 4/0.6, P 1/2, then N 2/0.6, P 4/0.5; rhigh 2.25 MOhm, cap_cmim 0.68 pF | H is set when the clamp fires, starts near 1.8 V and decays to ground; HB and HL report it above about 0.6 V |
+| diode unit | 20 sg13_hv_pmos of 50/0.4, gate, source and well on the cathode | one quarter of a string diode |
+| switch unit | sg13_hv_nmos 100/0.6 in 20 fingers | one twentieth of the switch |
+
+The top places two diodes of four units each over 20 switch units, with
+estimated bus resistances of 0.3 Ohm (rail) and 0.2 Ohm (source), estimated
+wire loads, and one kit pnpMPA a drawn drain as the estimate of the
+vertical PNPs.
+
+On a fast edge of an unpowered rail, X stays low and A follows the rail, so
+B stays low and the gate follows the rail from below 1 V. When the clamp
+fires, the hold's set lifts H within a nanosecond, and a second set path,
+open while B is low and the reset has not yet turned on, completes the set
+even when the firing pulse on A is short (a slow edge, or a level just
+above the trip). Two diode-connected N devices fix H's start near 1.8 V.
+35 to 70 ns after firing the reset pulls X up to the rail, and from then on
+only H keeps the switch on. H decays through 2.25 MOhm until the hold sense,
+whose trip sits near one threshold voltage (0.56 to 0.70 V), lets HL fall.
+B then rises within 3 ns, the release N device dumps H, and the gate falls
+in about 5 ns. The reset stays on for 120 to 280 ns after the release, so X
+follows the rail back to its supply and the clamp does not take that jump
+for a new edge. These times come from runs of the overshoot case outside
+CI, with the trigger's nodes saved.
+
+The diode-connected P device leaves H a threshold below the rail. A 20 us
+supply ramp that half arms the trigger below 1 V therefore lifts H by no
+more than 0.06 V and the gate by no more than 0.08 V (slow corner, and ff
+with wcs passives at -20 C and 70 C, in runs of a ramp deck outside CI).
+
+## 3 Operating conditions
 
 The corners of the sign-off are listed below.
 
@@ -31,20 +72,20 @@ The corners of the sign-off are listed below.
 | fast   | ff      | 3.6 V  | 70 C        | bcs      |
 
 Note that a 3.6 V supply is 0.3 V above the kit's 3.3 V gate rating of the
-sg13_hv devices at 27 C. The buffer and switch devices use the rated lengths
-(0.6 um N, 0.5 um P).
+sg13_hv devices at 27 C. Every device whose gate holds the rail uses the
+rated lengths (0.6 um N, 0.5 um P).
 
-## 3 Standby
+## 4 Standby
 
 The idle bench ramps the supply in 20 us, holds it for 5 ms and averages
 the last 1 ms.
 
 | Figure | tt | fast | Limit |
 |--------|----|------|-------|
-| supply current (nA) | 1.16 | 23.3 | 20 at tt, 300 at fast (stretch 100) |
+| supply current (nA) | 1.16 | 23.5 | 20 at tt, 300 at fast (stretch 100) |
 | switch current (nA) | 0.026 | 2.51 | |
-| current to VSS (nA) | 0.62 | 20.2 | |
-| supply current without the PNP estimates (nA) | 0.074 | 5.17 | |
+| current to VSS (nA) | 0.62 | 20.4 | |
+| supply current without the PNP estimates (nA) | 0.077 | 5.41 | |
 | n1, n2 below the rail (mV) | 52, 89 | 24, 40 | |
 
 Most of the current at the fast corner is the n-well leakage that the
@@ -53,7 +94,7 @@ about 0.5 nA that ngspice's gmin passes across the implicit substrate node of
 the 160 PNP estimates, which the kit's three-terminal pnpMPA ties to the
 simulator's ground. It is counted, not subtracted.
 
-## 4 Discharge
+## 5 Discharge
 
 The hbm bench drives an uncharged 100 pF and 1.5 kOhm from a 0 to 1.5 kV
 ramp of 10 ns into the unpowered rail, with no decoupling. The peak is the
@@ -62,10 +103,10 @@ worse of the clamp with and without its vertical PNP estimates.
 | Figure | tt | slow | fast | Limit |
 |--------|----|------|------|-------|
 | peak rail (V) | 4.66 | 4.60 | 4.69 | 6.5 |
-| peak rail with PNP estimates (V) | 3.67 | 3.69 | 3.66 | |
-| first peak (V) | 4.39 | 4.49 | 4.27 | |
-| first peak time (ns) | 0.45 | 0.46 | 0.43 | |
-| gate above 90% of the rail (ns) | 1.21 | 1.16 | 1.28 | 20 |
+| peak rail with PNP estimates (V) | 3.39 | 3.55 | 3.35 | |
+| first peak (V) | 3.91 | 4.01 | 3.81 | |
+| first peak time (ns) | 0.42 | 0.44 | 0.41 | |
+| gate above 90% of the rail (ns) | 1.24 | 1.18 | 1.31 | 20 |
 | gate over rail at 300 ns | 0.979 | 0.983 | 0.974 | 0.5 or more |
 | peak discharge current (A) | 0.965 | 0.965 | 0.965 | |
 | peak rail with 100 pF on the rail (V) | 3.33 | 3.54 | 3.15 | |
@@ -74,43 +115,135 @@ Under 8 mismatch samples at tt the gate over rail at 300 ns lies between
 0.97859 and 0.9786.
 
 The first peak is the highest value before the rail falls by 0.2 V, once it
-has passed 1 V. The bench holds the time step at 20 ps with trtol 1, and the
-first peak at the slow corner was 4.52 V with a 4 ps step and the default
-trtol in a run outside CI, against 4.49 V here, while the peak rail stayed
-at 4.602 V.
+has passed 1 V. The bench holds the time step at 20 ps with trtol 1. On the
+first circuit (tau 1.5 us, no hold) the first peak at the slow corner was
+4.52 V with a 4 ps step and the default trtol in a run outside CI, against
+4.49 V with the bench's step, while the peak rail stayed at 4.602 V.
 
 ![Discharge waveforms](hbm.png)
 
 The plot is drawn by scripts/plot_hbm.py (`make plots`) from the waveforms
 of the last sign-off run, for the clamp without its PNP estimates.
 
-## 5 Powered rail
+## 6 Powered rail
 
 The ramp benches raise the supply from 0 to 3.6 V through 1 Ohm with
-100 pF on the rail. The overshoot bench lifts a settled 3.3 V rail to 8 V
-for 400 ns from 10 Ohm with 10 ns edges.
+100 pF on the rail.
 
 | Figure | tt | slow | fast | Limit |
 |--------|----|------|------|-------|
-| switch peak, 20 us ramp (uA) | 0.409 | 0.738 | 0.379 | 10 |
-| switch peak, 1 ms ramp (uA) | 0.0031 | 0.0057 | 0.0037 | 10 |
-| switch current 2 to 4 us after the overshoot (uA) | 3.7e-5 | 1.7e-7 | 0.0034 | 1 |
-| rail during the overshoot (V) | 6.98 | 6.99 | 6.99 | |
-| switch current during the overshoot (mA) | 896 | 946 | 825 | |
-| largest switch Vds (V) | 5.90 | 5.79 | 6.05 | |
-| largest buffer device voltage (V) | 6.64 | 6.66 | 6.64 | |
+| switch peak, 20 us ramp (uA) | 0.41 | 0.25 | 0.30 | 10 |
+| switch peak, 1 ms ramp (uA) | 0.0070 | 0.020 | 0.0057 | 10 |
 
-The clamp fires during the overshoot but holds the rail near 7 V, above the
-5.3 V drain breakdown of the sg13_hv NMOS. An RC detector on a powered rail
-fires only near 3.3 V over its trip ratio, so a level trigger is needed
-to hold an overshoot lower.
+The overshoot bench lifts a settled 3.3 V rail to 8 V for 400 ns from
+10 Ohm with 10 ns edges and 100 pF on the rail. The clamp fires once near
+6.5 V and holds the rail at 2.5 to 2.7 V for the rest of the pulse. After
+the pulse the 3.3 V source still sees the clamp on, so the rail sits near
+1.9 V until the hold runs out. Then the clamp lets go, the rail returns to
+3.3 V, and the detector node follows it.
 
-## 6 Area
+| Figure | tt | slow | fast | Limit |
+|--------|----|------|------|-------|
+| switch current 2 to 4 us after the pulse (uA) | 2.3e-5 | 6.0e-5 | 0.0022 | 1 |
+| falling gate crossings during the pulse | 0 | 0 | 0 | 1 |
+| largest switch current during the pulse (mA) | 488 | 750 | 413 | 100 or more |
+| switch current at the pulse end (mA) | 310 | 374 | 268 | |
+| rail before the clamp fires (V) | 6.51 | 6.57 | 6.45 | |
+| rail held during the pulse (V) | 2.62 | 2.73 | 2.52 | |
+| gate on after the pulse end (us) | 1.08 | 1.81 | 0.54 | |
+| lowest detector node over rail after release | 0.94 | 0.94 | 0.94 | |
+| largest switch Vds (V) | 5.57 | 5.50 | 5.65 | |
+| largest buffer device voltage (V) | 6.31 | 6.41 | 6.23 | |
+
+The rail peaks above the 5.3 V drain breakdown of the sg13_hv NMOS before
+the clamp fires. An RC detector on a powered rail fires only near 3.3 V over
+its trip ratio, so a level trigger is needed to hold an overshoot lower.
+Note that loads on the rail see it held near 2 V, below the supply range,
+for up to 1.8 us after an overshoot, because the hold does not know when
+the overshoot ends.
+
+The same bench drives a second copy of the clamp, without its PNP
+estimates, with a 2 us overshoot. The hold then lasts 1.14 us at tt,
+1.77 us at slow and 0.69 us at fast from the pulse start. The clamp lets go
+once (one falling crossing at each corner) and the rail rises to 8.0 V for
+the rest of the pulse, because the detector reset keeps the detector node
+on the rail through the release. An overshoot longer than the hold is
+therefore clamped only for the hold.
+
+Overshoots with slower leading edges and levels just above the trip were
+run outside CI on the review's decks. Edges of 10 to 200 ns at tt, slow and
+fast, and levels of 6.1 to 6.6 V at tt and fast, each fired once and held
+the whole 400 ns pulse. An edge of 300 ns at the fast corner, where tau is
+shortest, left the detector node within the trip and did not fire the
+clamp (30 mA at most, with the rail at 7.95 V).
+
+![Overshoot waveforms](overshoot.png)
+
+The plot is drawn by scripts/plot_overshoot.py (`make plots`) from the
+waveforms of the last sign-off run.
+
+The turnon bench steps the supply to the corner's voltage in 100 ns through
+20 Ohm with 100 pF on the rail, as a weak power-gate switch does. The step
+fires the clamp, which holds the rail below 1.9 V, lets go and stays off.
+
+| Figure | tt | slow | fast | Limit |
+|--------|----|------|------|-------|
+| firings | 1 | 1 | 1 | |
+| release after the step (us) | 1.32 | 1.57 | 0.95 | |
+| switch current 9 to 19 us after the step (uA) | 2.4e-5 | 8.2e-8 | 0.0025 | 1 |
+
+Any supply edge fast enough to leave the detector node below about 0.55 of
+the rail fires the clamp in the same way and draws the supply's current for
+about a microsecond. Turn-ons of 100 ns to 10 us through 5 to 100 Ohm each
+fired at most once in runs of the review's decks outside CI, with 100 pF on
+the rail at the fast and slow corners and with 10 nF at the fast corner.
+
+A 1.5 kV discharge into a rail held at 3.3 V through 10 Ohm fires the clamp
+once, with the rail peaking at 6.81 V at tt and 7.06 V at fast, and the
+clamp lets go after about a microsecond (runs outside CI). One that
+arrives from about 300 ns before a release to at least 100 ns after it is
+not clamped. The hold then runs out during the discharge, or the detector
+reset blinds the detector, and the rail reached 11.6 to 12.7 V in a run
+outside CI (an upper bound, since the models have no breakdown). A level
+trigger would close this window.
+
+## 7 Crossed corners
+
+The run `make crossings` of 2026-12-24 took every bench to five crossed
+corners, each with the passives, temperature and supply shown. The hbm,
+ramp and overshoot benches do not use the corner supply, so the last corner
+repeats the fast corner there.
+
+| Figure | ss, bcs, -20 C, 3.0 V | ss, bcs, 70 C, 3.0 V | ff, wcs, 70 C, 3.6 V | ff, wcs, -20 C, 3.6 V | ff, bcs, 70 C, 3.0 V | Limit |
+|--------|------|------|------|------|------|-------|
+| supply current (nA) | 0.88 | 18.2 | 19.6 | 1.62 | 21.6 | 300 at fast |
+| peak rail, 1.5 kV HBM (V) | 4.60 | 5.17 | 4.69 | 4.21 | 4.69 | 6.5 |
+| gate above 90% of the rail (ns) | 1.18 | 1.28 | 1.31 | 1.24 | 1.31 | 20 |
+| gate over rail at 300 ns | 0.983 | 0.975 | 0.974 | 0.982 | 0.974 | 0.5 or more |
+| switch peak, 20 us ramp (uA) | 0.66 | 0.31 | 0.50 | 0.34 | 0.30 | 10 |
+| switch peak, 1 ms ramp (uA) | 0.021 | 0.0032 | 0.0055 | 0.014 | 0.0057 | 10 |
+| switch current 2 to 4 us after the overshoot (uA) | 1.3e-6 | 1.8e-4 | 0.0022 | 1.4e-5 | 0.0022 | 1 |
+| falling gate crossings during the overshoot | 0 | 0 | 0 | 0 | 0 | 1 |
+| largest switch current during the overshoot (mA) | 740 | 421 | 447 | 804 | 413 | 100 or more |
+| gate on after the overshoot's end (us) | 0.77 | 0.63 | 1.29 | 1.64 | 0.54 | |
+| hold of a 2 us overshoot (us) | 0.96 | 0.77 | 1.22 | 1.62 | 0.69 | |
+| firings after the turn-on step | 1 | 1 | 1 | 1 | 1 | |
+| switch current 9 to 19 us after the step (uA) | 8.3e-8 | 1.7e-4 | 0.0025 | 1.7e-6 | 0.0021 | 1 |
+
+Every row that applies is met. The hold stays within the sign-off corners'
+extremes, 0.69 us of a sustained overshoot (fast) and 1.81 us after a
+400 ns overshoot (slow). signoff sim also judged the quiescent row, which
+the specification sets at the typical corner alone, at the last corner and
+reported it missed at 21.6 nA, so `make crossings` ended with a non-zero
+exit from that one run.
+
+## 8 Area
 
 No cell is drawn yet. From device footprints the clamp is estimated at
 0.02 to 0.03 mm2, two thirds of it in the eight diode units of 1000 um of
-PMOS each.
+PMOS each. The trigger's passives (1.16 mm of rhigh and 2.15 pF of
+cap_cmim) take about 0.003 mm2 of it.
 
-## 7 Model
+## 9 Model
 
 The Verilog-A model of the peak rail over 0.25 to 2 kV is not built yet.

@@ -3,7 +3,9 @@
 Each entry is a failure met while designing, with its cause and the fix.
 Figures come from the schematic at the corner named. Those not made by a
 bench or a make target come from DC runs of single devices outside CI, as
-said in the entry.
+said in the entry. Entries 4 to 17 come from `signoff sim` runs of the
+named bench or from runs of the design review's decks, outside CI, on the
+circuit as it then stood.
 
 ## 1 Diode unit dropped 2.3 V at 10 mA
 
@@ -32,5 +34,162 @@ gives 23 nA at the fast corner.
 
 With `method=gear reltol=1e-4` the overshoot bench stopped at 5.011 us,
 where the clamp fires from the 8 V edge, with trouble at the switch
-source node. Gear with the default reltol (1e-3) runs through in about 7 s
-and is the option of every bench now.
+source node. Gear with the default reltol (1e-3) ran through in about 7 s
+on the first circuit. The options of the present benches are in entry 15.
+
+## 4 Clamp oscillated on a powered overshoot
+
+The first circuit met overshoot_release while the switch gate fell through
+half the rail 107 times during the 400 ns overshoot at tt (gate_swings in a
+`signoff sim` run of the overshoot bench, outside CI). The clamp fired near
+6.1 V and pulled the rail, 100 pF behind 10 Ohm, to 2.6 V within a
+nanosecond. The detector node still sat at 3.3 V, above the rail, so inv1
+let go, the rail climbed back past the trip and the clamp fired again every
+3.6 ns. The fix is the hold timer (circuits/fujclamp_hold.sp) and a NOR in
+the buffer's second stage. Once fired, the clamp stays on until the hold
+node has decayed, whatever the rail does.
+
+## 5 First hold released inside the pulse at the fast corner
+
+The first hold (set by an inverter and a PMOS, 1.0 pF and 750 kOhm, the NOR
+releasing near half the rail) held 0.83 us at tt but only 0.35 us at the
+fast corner, so the clamp fired a second time within the pulse. Weakening
+the NOR's P device on the hold input made the fire pulse on node A shorter,
+and the set then lost the race against the collapsing rail. The hold node
+reached only 1.1 to 1.9 V, and the slow corner released at 5.21 us. The
+fire pulse on A lasts about 2 ns, so the set must finish well within it.
+The fix is a hold capacitor of 0.33 pF with 2.25 MOhm (the same time
+constant) and a stronger set inverter, which gave holds of 0.72, 1.18 and
+1.79 us at fast, tt and slow.
+
+## 6 The hold turned a 20 us ramp into a firing
+
+With the hold in place, ramp_fast gave 2.9 mA at tt and 8.1 mA at the slow
+corner. Near 0.7 V of rail the detector lags by 0.25 V, A sits at 0.5 V,
+and in subthreshold the set inverter flipped anyway, so the set PMOS lifted
+the hold node to the rail and the NOR drove the gate. A source follower on
+A as the set cured the ramp but left the hold node a threshold below A,
+which peaks near 3.3 V before the rail collapses. The hold then started
+from 1.6 V and ended inside the pulse at every corner. The fix keeps the
+PMOS set and adds a diode-connected PMOS after it, so the hold node stays a
+threshold below the rail. That is nothing at 0.7 V and still 5 V at the 6 V
+firing level.
+
+## 7 Slow 20 us ramp fired through the NOR
+
+At the slow corner the ramp still gave 845 uA, and 434 uA once the NOR's P
+devices were back at 40 um each. The detector lags by tau times the slope,
+about 0.4 V at the slow corner with tau 1.5 us, so near 0.95 V of rail it
+stood at 0.59 of the rail and half armed inv1. The first circuit met this
+case with a switch gate of only 0.05 V. The hold now carries the gate
+through a discharge, so tau no longer has to hold it at 300 ns. The
+detector's capacitor is now 1.33 pF (tau 1.0 us), and the slow ramp gives
+1.1 uA with the gate below 0.08 V.
+
+## 8 First circuit fired on a 20 us ramp at ff with wcs passives
+
+Run once outside CI before the change of entry 7, the first circuit (tau
+1.5 us) gave 1864 uA on the 20 us ramp at the ff corner with wcs passives
+and 70 C, the crossing that the design review asked for. The shorter
+detector time constant of entry 7 mends it (0.50 uA at that crossing with
+the final circuit, in `make crossings`).
+
+## 9 Clamp fired again on every release after a fast turn-on
+
+A supply step of 100 ns through 20 Ohm at the fast corner fired the clamp,
+and the hold held the rail near 1.7 V. The detector node relaxed to that
+held rail, below the trip of the 3.6 V supply, so each release was a new
+edge and the clamp fired about every 0.45 us for as long as the supply
+stayed on (finding T1 of the trigger's design review). A timed hold cannot
+cure this, because the detector node can never charge above a rail that is
+held down. The fix is the detector reset, a PMOS across the detector's
+rhigh that keeps the node on the rail while the hold is set and for 120 to
+280 ns after release (turnon bench).
+
+## 10 Detector reset turned on by every rail edge
+
+The first reset had its delay capacitor to ground. On any fast rise of the
+rail the delayed gate lagged, the bypass turned on and the detector node
+followed the rail, so the clamp never fired. The discharge peaked at 9.4 V
+at tt and the overshoot passed unclamped. The capacitor now goes to the
+rail, so a rail edge carries the bypass gate with it.
+
+## 11 Release into a high rail left the buffer half on
+
+An overshoot that outlasted the hold (two 400 ns pulses 390 ns apart at
+tt) let the rail jump from 2.6 V to 7.5 V on release. The jump coupled
+about 1 V into the hold node, mostly through the gate of the NOR's P device
+on the hold input, whose source is the rail. At that rail the NOR's trip on
+the hold node had risen to the same level, so the gate sat at 0.6 V, the
+switch carried 20 mA, and the transient stopped with 'timestep too small'.
+The NOR no longer sees the hold node (entry 14). A weak NMOS gated by the
+second stage dumps the hold node once the second stage rises, so the
+rail's jump cannot couple it back over the trip.
+
+## 12 Set lost its race on slow edges
+
+The fired clamp pulls the rail below the detector node within a nanosecond
+or two, which ends the firing pulse on A. On an overshoot edge of 200 ns,
+or one just above the trip, the hold node reached only 1.75 V, the clamp
+let go at 327 ns and the rail sat at 8 V for the rest of the pulse (finding
+F2 of the second review). A second set path, open while the second stage is
+low and the detector reset has not yet turned on, now finishes the set in
+the 35 to 70 ns after firing. Edges up to 200 ns then held the whole pulse
+at tt, slow and fast.
+
+## 13 Misread of a truncated run
+
+After entry 12, a 300 ns edge at the fast corner seemed not to fire, with
+the trigger held half armed by the detector reset, which was then driven
+from the second stage. The run had stopped at 2.38 us with 'timestep too
+small' and the report read the truncated file. The reset was moved to the
+hold sense in any case, so that only a full firing turns it on. Rerun whole
+with that drive, the 300 ns edge at the fast corner still does not fire,
+because the detector node stays within the trip (datasheet, section 6).
+
+## 14 Hold followed the rail that the event held
+
+The hold's start was the held rail less a threshold, and the NOR's trip on
+the hold node rose with the rail through its strong P pair. Without the PNP
+estimates the overshoot held the rail at 3.2 V in place of 2.6 V, and the
+release at ff with wcs passives and -20 C came 2.06 us after the pulse,
+with 131 mA still flowing at 2 us. Two diode-connected NMOS devices now fix
+the start near 1.8 V, and a hold sense with a trip near one threshold (weak
+P) decides the release and drives the NOR with a full logic level. The
+hold then follows the time constant alone. Its capacitor, 0.68 pF, balances
+0.69 us of a sustained overshoot (fast) against a release 1.81 us after a
+400 ns overshoot (slow).
+
+## 15 Transients stopped at firing and release
+
+The overshoot bench stopped with 'timestep too small' at one corner or
+another as the circuit changed, always where a 1 A switch turned on or off
+within a nanosecond, and most often in a pnpMPA estimate (a level-1 model
+with a reverse beta of 1.5e-4) or at the release into an 8 V source. The
+turnon bench stopped likewise when a planted fault made the clamp fire
+again and again. Every bench now runs with the KLU solver. The overshoot
+bench uses trtol 3 with reltol 2e-3 and its 2 us copy leaves out the PNP
+estimates, and the turnon bench uses trtol 1. The output stage's N device
+went from 40 um to 8 um, so the gate falls in about 5 ns on release in place
+of one. With these, the overshoot bench runs at the three corners and five
+crossed corners, and the planted faults give figures at every corner.
+
+## 16 Measurement refused a valid waveform
+
+With the hold input unwired, the overshoot at the slow corner made the gate
+swing between 0.6 and 2.4 V on a 4 to 7 V rail, never above half of it,
+before the detector reset disarmed the trigger. The measurement required a
+release and stopped, so the fault gave no figure at that corner. The
+figures now hold for any waveform: the time the gate stays above half the
+rail after the pulse is zero when it never is.
+
+## 17 Swapped-detector fault no longer simulates
+
+With the hold and the detector reset, a detector with rhigh and cap_cmim
+exchanged makes the clamp fire, hold and let go every 2 us at 0.6 A from a
+powered rail, where the first circuit simply stayed on. The idle transient
+then stops with 'timestep too small' (at tt, after 10.4 us in the last
+sign-off run), so the planted fault gives no figure. It stays planted and
+is listed as a miss in signoff/pending. The fault hold_to_rail, a hold
+timer returned to the rail, keeps the clamp on without cycling and is
+caught by the quiescent row.
