@@ -7,7 +7,7 @@ BENCHES := idle hbm ramp_fast ramp_slow overshoot turnon
 CROSSINGS := slow_cold_bcs slow_hot_bcs fast_hot_wcs fast_cold_wcs fast_hot_low
 CORNER  ?= tt
 
-.PHONY: all setup build pytest signoff pending test sim crossings plots well-network clean
+.PHONY: all setup build gds pytest signoff pending test sim crossings plots well-network clean
 
 all: build
 
@@ -20,9 +20,17 @@ setup:
 # ------------------------------------------------------------------
 # build
 # ------------------------------------------------------------------
-# The circuits are netlists, so the build only reads every configuration.
-build:
+# The circuits are netlists. The drawn cells are built from their Magic
+# scripts into build/gds, then every configuration is read.
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/fujclamp_*.tcl))
+
+build: gds
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
+
+gds: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl scripts/magic_gds.sh
+	bash scripts/magic_gds.sh $*
 
 # ------------------------------------------------------------------
 # tests and sign-off
