@@ -7,7 +7,7 @@ BENCHES := idle hbm ramp_fast ramp_slow overshoot turnon
 CROSSINGS := slow_cold_bcs slow_hot_bcs fast_hot_wcs fast_cold_wcs fast_hot_low
 CORNER  ?= tt
 
-.PHONY: all setup build gds pytest signoff pending test sim crossings plots well-network clean
+.PHONY: all setup build gds rules pytest signoff pending test sim crossings plots well-network clean
 
 all: build
 
@@ -22,21 +22,39 @@ setup:
 # ------------------------------------------------------------------
 # The circuits are netlists. The drawn cells are built from their Magic
 # scripts into build/gds, then every configuration is read.
-LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/fujclamp_*.tcl))
+# Each drawn cell is signed off on its own extraction: signoff's extract
+# (with the folded netlist's path emptied, since it does not exist yet),
+# folded back into the schematic's device form.
+DRAWN   := $(patsubst layout/%.tcl,%,$(wildcard layout/fujclamp_*.tcl))
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+FOLDED  := $(DRAWN:%=build/folded/%.spice)
 
 build: gds
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
-gds: $(LAYOUTS)
+gds: $(LAYOUTS) $(FOLDED)
+
+.SECONDARY: $(DRAWN:%=build/extracted/%.spice)
 
 build/gds/%.gds: layout/%.tcl scripts/magic_gds.sh
 	bash scripts/magic_gds.sh $*
+
+build/extracted/%.spice: build/gds/%.gds circuits/%.sp signoff/%.toml
+	signoff extract -D folded= signoff/$*.toml $*
+
+build/folded/%.spice: build/extracted/%.spice scripts/fold_extracted.py
+	$(PYTHON) scripts/fold_extracted.py circuits/$*.sp $< $@
 
 # ------------------------------------------------------------------
 # tests and sign-off
 # ------------------------------------------------------------------
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# The kit's deck checks LU.b only for N+ areas with no part near a tie, and
+# counts a bare p+ area as one; the own script measures every point.
+rules: gds
+	$(PYTHON) scripts/layout_rules.py $(LAYOUTS)
 
 signoff: build
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
@@ -46,7 +64,8 @@ pending:
 
 # signoff validates every configuration first, so test does not build again.
 test: pytest
-	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	@status=0; $(MAKE) --no-print-directory rules || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # ------------------------------------------------------------------
@@ -69,6 +88,7 @@ crossings:
 plots:
 	$(PYTHON) scripts/plot_hbm.py build/signoff/fujclamp/spec/hbm doc/hbm.png
 	$(PYTHON) scripts/plot_overshoot.py build/signoff/fujclamp/spec/overshoot doc/overshoot.png
+	$(PYTHON) scripts/plot_layout.py doc/layout.png $(LAYOUTS)
 
 # Diode unit current with the kit's bulk network and without it, outside CI.
 well-network:

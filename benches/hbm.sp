@@ -1,4 +1,7 @@
 * hbm bench: 1.5 kV human-body model into the unpowered rail (about 30 s a corner)
+* ------------------------------------------------------------------
+* hbm.sp   1.5 kV human-body model into the unpowered rail
+* ------------------------------------------------------------------
 
 .include ../circuits/fujclamp.sp
 

@@ -1,4 +1,7 @@
 * idle bench: supply current of the powered clamp (about 2 s a corner)
+* ------------------------------------------------------------------
+* idle.sp   supply current of the powered clamp
+* ------------------------------------------------------------------
 
 .include ../circuits/fujclamp.sp
 

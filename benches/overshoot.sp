@@ -1,4 +1,7 @@
 * overshoot bench: 3.3 to 8 V for 400 ns from 10 ohm (about 5 s a corner)
+* ------------------------------------------------------------------
+* overshoot.sp   powered-rail overshoot, 3.3 to 8 V for 400 ns
+* ------------------------------------------------------------------
 
 .include ../circuits/fujclamp.sp
 

@@ -1,4 +1,7 @@
 * ramp_fast bench: 0 to 3.6 V supply ramp of 20 us (about 2 s a corner)
+* ------------------------------------------------------------------
+* ramp_fast.sp   0 to 3.6 V supply ramp of 20 us
+* ------------------------------------------------------------------
 
 .include ../circuits/fujclamp.sp
 

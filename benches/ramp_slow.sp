@@ -1,4 +1,7 @@
 * ramp_slow bench: 0 to 3.6 V supply ramp of 1 ms (about 2 s a corner)
+* ------------------------------------------------------------------
+* ramp_slow.sp   0 to 3.6 V supply ramp of 1 ms
+* ------------------------------------------------------------------
 
 .include ../circuits/fujclamp.sp
 

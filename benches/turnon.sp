@@ -1,4 +1,7 @@
 * turnon bench: supply step of 100 ns through 20 ohm (about 5 s a corner)
+* ------------------------------------------------------------------
+* turnon.sp   supply step of 100 ns through 20 ohm
+* ------------------------------------------------------------------
 
 .include ../circuits/fujclamp.sp
 

@@ -65,8 +65,9 @@ xs20     n2 g src VSS           fujclamp_switch_unit
 * ------------------------------------------------------------------
 * wire load estimates
 * ------------------------------------------------------------------
-* Buses run the length of the 20 switch units (about 500 um); the rail,
-* string and source buses are a few um wide, the gate bus 2 um.
+* The rail and string buses join the pads, the diode units and the switch
+* array, a few um wide over about 500 um. The gate and source buses run
+* inside the abutted switch units, whose extraction carries them.
 xcrail   rail VSS               cparasitic  c=0.5p
 * trigger nets between cells
 xcx      x    VSS               cparasitic  c=10f
@@ -76,10 +77,8 @@ xcb      b    VSS               cparasitic  c=10f
 xcbd     bd   VSS               cparasitic  c=10f
 xchb     hb   VSS               cparasitic  c=10f
 xchl     hl   VSS               cparasitic  c=10f
-xcg      g    VSS               cparasitic  c=0.2p
 xcn1     n1   VSS               cparasitic  c=0.3p
 xcn2     n2   VSS               cparasitic  c=0.3p
-xcsrc    src  VSS               cparasitic  c=0.5p
 
 * ------------------------------------------------------------------
 * vertical PNP estimates, one set a diode unit
