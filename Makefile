@@ -36,7 +36,7 @@ gds: $(LAYOUTS) $(FOLDED)
 
 .SECONDARY: $(DRAWN:%=build/extracted/%.spice)
 
-build/gds/%.gds: layout/%.tcl scripts/magic_gds.sh
+build/gds/%.gds: layout/%.tcl scripts/magic_gds.sh scripts/gds_resistor_layers.py
 	bash scripts/magic_gds.sh $*
 
 build/extracted/%.spice: build/gds/%.gds circuits/%.sp signoff/%.toml
@@ -75,13 +75,22 @@ sim:
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/fujclamp.toml $$bench --corner $(CORNER) --samples 0 || exit 1; done
 
-# Every bench at the crossed corners of crossings/, outside CI. signoff sim
-# judges every row at every corner, the typical-only quiescent row too, so
-# every run goes ahead and those that returned non-zero are listed at the end.
-crossings:
+# Every bench at the crossed corners of crossings/, outside CI: the clamp's
+# benches, then each drawn cell's unit bench. signoff sim judges every row
+# at every corner, the typical-only quiescent row too, so every run goes
+# ahead and those that returned non-zero are listed at the end.
+UNITS := $(patsubst crossings/%_crossings.toml,%,$(filter-out crossings/fujclamp_crossings.toml,$(wildcard crossings/fujclamp_*_crossings.toml)))
+
+crossings: gds
 	@failed=""; for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
 	  signoff sim crossings/fujclamp_crossings.toml $$bench --corner $$corner --samples 0 \
 	    || failed="$$failed $$bench/$$corner"; done; done; \
+	for unit in $(UNITS); do \
+	  bench=$$(sed -n 's/^name *= *"\(unit_[a-z_]*\)"/\1/p' signoff/$$unit.toml); \
+	  [ -n "$$bench" ] || { echo "crossings: no unit bench in signoff/$$unit.toml"; exit 1; }; \
+	  for corner in $(CROSSINGS); do \
+	    signoff sim crossings/$${unit}_crossings.toml $$bench --corner $$corner --samples 0 \
+	      || failed="$$failed $$bench/$$corner"; done; done; \
 	if [ -n "$$failed" ]; then echo "crossings: non-zero exit from$$failed"; exit 1; fi; \
 	echo "crossings: every run returned zero"
 

@@ -27,10 +27,12 @@ xlong    pinl   0    swl  fujclamp pnp=0
 vsw_l    swl    0    0
 
 * The firing and the release into an 8 V source slam a 1 A switch within a
-* nanosecond. With the default controls the run stopped there with
-* 'timestep too small' at some corners, and so did a clamp that oscillates.
-* A tighter truncation control with a looser reltol runs through.
-.option trtol=3 reltol=2e-3
+* nanosecond. While the cells were schematic, the default controls stopped
+* there with 'timestep too small' at some corners and trtol 3 ran through.
+* With the drawn cells it is the other way round: trtol 3 stopped the 2 us
+* copy at the fast corner and the planted hold fault at the slow one, and
+* the default controls run both through at the three corners.
+.option reltol=1e-3
 
 .control
 tran 1n 10u 0 10n

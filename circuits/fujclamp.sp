@@ -69,9 +69,8 @@ xs20     n2 g src VSS           fujclamp_switch_unit
 * array, a few um wide over about 500 um. The gate and source buses run
 * inside the abutted switch units, whose extraction carries them.
 xcrail   rail VSS               cparasitic  c=0.5p
-* trigger nets between cells
+* trigger nets between cells, whose wiring inside each cell is extracted
 xcx      x    VSS               cparasitic  c=10f
-xch      h    VSS               cparasitic  c=10f
 xca      a    VSS               cparasitic  c=10f
 xcb      b    VSS               cparasitic  c=10f
 xcbd     bd   VSS               cparasitic  c=10f

@@ -83,26 +83,29 @@ def instance(line):
 
 
 def schematic_forms(text, name):
-    """'m' or 'ng' for each (model, length) of the schematic's MOS devices."""
+    """'m' or 'ng' for each (model, length) of the schematic's MOS devices,
+    and the (model, drain, gate, source, bulk) of each."""
     _, body = subckt(text, name)
     forms = {}
+    oriented = set()
     for line in body:
         if not line[0].lower() == "x":
             continue
-        _, _, model, params = instance(line)
+        _, nets, model, params = instance(line)
         if not MOS.match(model):
             continue
+        oriented.add((model, *nets))
         key = (model, round(number(params["l"]) * 1e9))
         multiplied = number(params.get("m", "1")) > 1
         if forms.get(key) == "m" or multiplied:
             forms[key] = "m"
         else:
             forms[key] = "ng"
-    return forms
+    return forms, oriented
 
 
 def fold(schematic_text, extracted_text, name):
-    forms = schematic_forms(schematic_text, name)
+    forms, oriented = schematic_forms(schematic_text, name)
     schematic_ports, _ = subckt(schematic_text, name)
     ports, body = subckt(extracted_text, name)
     if ports != schematic_ports:
@@ -141,8 +144,15 @@ def fold(schematic_text, extracted_text, name):
     for index, (key, members) in enumerate(groups.items()):
         model, gate, bulk, _, width_nm, length_nm, rest = key
         count = len(members)
+        # The schematic's orientation where its device joins the same nets,
+        # else the one most fingers have. The card is symmetric, so this
+        # only names the sides.
         drains = [drain for drain, _, _ in members]
         drain = max(dict.fromkeys(drains), key=drains.count)
+        for candidate in key[3]:
+            other = next(iter(set(key[3]) - {candidate}), candidate)
+            if (model, candidate, gate, other, bulk) in oriented:
+                drain = candidate
         source = next(iter(set(key[3]) - {drain}), drain)
         area = {drain: 0.0, source: 0.0}
         perimeter = {drain: 0.0, source: 0.0}

@@ -22,7 +22,7 @@ def main(folder, output):
             axis.plot(time[keep], waves["rail_b"][keep], colour, label=f"rail, {corner}")
             axis.plot(time[keep], waves["gate_b"][keep], colour + "--", label=f"gate, {corner}")
     finish(figure, axes, ("turn-on, first 3 ns", "whole discharge"), "time (ns)",
-           "1.5 kV HBM, schematic, PNP estimates left out (signoff run signoff/fujclamp.toml)", output)
+           "1.5 kV HBM, extracted cells, PNP estimates left out (signoff run signoff/fujclamp.toml)", output)
 
 
 if __name__ == "__main__":

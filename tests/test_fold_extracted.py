@@ -62,13 +62,25 @@ def test_copies_share_the_junctions_evenly(fold):
 
 
 def test_first_finger_reversed_gives_the_same_device(fold):
-    # the same fingers listed from X1, so that S is the first drain seen
+    # the same fingers listed from X1, so that S is the first drain seen;
+    # the schematic's orientation still names the sides
     lines = (CASES / "fold_pair.spice").read_text().splitlines()
     start = next(i for i, line in enumerate(lines) if line.startswith("X0 "))
     lines[start], lines[start + 1] = lines[start + 1], lines[start]
     text, _, _ = folded(fold, "\n".join(lines))
     nets, params = device(text, "sg13_hv_nmos")
-    assert nets == ["S", "G", "D", "SUB"]
+    assert nets == ["D", "G", "S", "SUB"]
+    assert (params["ad"], params["as"]) == ("12.5p", "10.25p")
+
+
+def test_without_a_schematic_match_the_first_drain_names_the_sides(fold):
+    # bulk on K matches no schematic device; X1 listed first puts S as drain
+    lines = (CASES / "fold_pair.spice").read_text().replace(" SUB sg13_hv_nmos", " K sg13_hv_nmos").splitlines()
+    start = next(i for i, line in enumerate(lines) if line.startswith("X0 "))
+    lines[start], lines[start + 1] = lines[start + 1], lines[start]
+    text, _, _ = folded(fold, "\n".join(lines))
+    nets, params = device(text, "sg13_hv_nmos")
+    assert nets == ["S", "G", "D", "K"]
     assert (params["ad"], params["as"]) == ("10.25p", "12.5p")
 
 

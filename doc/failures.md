@@ -193,3 +193,46 @@ sign-off run), so the planted fault gives no figure. It stays planted and
 is listed as a miss in signoff/pending. The fault hold_to_rail, a hold
 timer returned to the rail, keeps the clamp on without cycling and is
 caught by the quiescent row.
+
+## 18 Substrate ring painted as a contact
+
+The switch unit's first ring was painted 0.6 um wide in Magic's p+
+contact type. Magic takes a contact type as the cut area, so the cuts
+reached the diffusion's edge and DRC found 300 Cnt.c and 304 Cnt.g2
+errors. The ring is now 0.8 um of p+ diffusion with Metal1 inset by 0.1 um
+and the contact type inset by 0.22 um.
+
+## 19 Reset device's n+ ring against its gates
+
+The detector's reset P device, drawn with its n-well ring and gate
+contacts on the top side only, put the ring too close to the gate ends,
+and DRC failed pSD.i and pSD.i1. Gate contacts at both ends keep the ring
+0.4 um off the gates.
+
+## 20 rhigh without its blocking layers
+
+Magic writes rhigh without nSD and EXTBlock, and the detector's LVS failed
+with no rhigh in the layout. A KLayout step after Magic
+(scripts/gds_resistor_layers.py) draws both layers over each rhigh cell,
+from its own pSD and SalBlock.
+
+## 21 One Metal3 plate over the diode unit
+
+A single Metal3 plate for the anode of the diode unit broke the kit's
+30 um limit on unslotted metal (Slt.c). The anode is now five strips of
+9.6 um.
+
+## 22 Overshoot bench stopped on the extracted cells
+
+With the drawn cells simulated from their extraction, the 2 us copy of
+the overshoot bench stopped with 'timestep too small' at the fast corner,
+at its release into 8 V (5.68 us), and the three overshoot rows got no
+figure there. reltol 1e-3 with trtol 3 mended that, but the planted hold
+fault then stopped at the slow corner at its second firing (5.04 us),
+so the fault gave no figure there either. Putting the top's 0.2 pF gate
+wire load back let it run, which is no mend, because the drawn units
+now carry that wiring. trtol back at its default of 7, with reltol 1e-3,
+runs the bench and the fault through at the three corners; the
+trapezoidal method ran too but gave 61 uA of switch current after the
+release at the slow corner, a ringing of the method, where gear gives
+0.025 uA.
