@@ -29,13 +29,15 @@ vsw_l    swl    0    0
 * The firing and the release into an 8 V source slam a 1 A switch within a
 * nanosecond. While the cells were schematic, the default controls stopped
 * there with 'timestep too small' at some corners and trtol 3 ran through.
-* With the drawn cells it is the other way round: trtol 3 stopped the 2 us
-* copy at the fast corner and the planted hold fault at the slow one, and
-* the default controls run both through at the three corners.
+* With the drawn cells, trtol 3 stopped the 2 us copy at the fast corner
+* and the planted hold fault at the slow one, and the default controls
+* stopped the 2 us copy at ff with wcs passives at -20 C. A step of at
+* most 2 ns with the default controls runs the bench at the three corners
+* and the five crossed ones, and the planted hold fault at the three.
 .option reltol=1e-3
 
 .control
-tran 1n 10u 0 10n
+tran 1n 10u 0 2n
 
 let isw   = i(vsw)
 let rail  = v(pin)

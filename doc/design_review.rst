@@ -28,8 +28,9 @@ its figures so far come from the schematic.
      - Detector window redone from 3.3 V. inv1 is P-strong (r near 0.55).
        The overshoot rail is stated as a limitation and a level trigger is
        left to a later mode.
-     - The overshoot bench prints rail_max_v, switch_pulse_ma and the
-       largest switch and buffer device voltages next to switch_late_ua.
+     - The overshoot bench prints rail_peak_v (named rail_max_v until the
+       hold came), switch_pulse_ma and the largest switch and buffer
+       device voltages next to switch_late_ua.
        In ``signoff`` the clamp fires (826 to 946 mA) and the rail peaks
        near 7.0 V at every corner.
    * - R2
@@ -179,10 +180,14 @@ at ss with bcs passives at -20 C and 70 C, ff with wcs passives at -20 C and
        schematic no longer reaches the simulation.
      - Faults are planted in the top or in both the cell and its layout
        script.
-     - Not built yet, since no cell is drawn. hold_unwired patches the top.
-       reset_gate_on_rail, detector_swapped and hold_to_rail patch cells,
-       and the layout rows in signoff/pending say that they move into the
-       layout scripts with the layouts.
+     - In ``signoff``: hold_unwired and detector_swapped patch the top and
+       are caught (overshoot_stable, quiescent). reset_gate_on_rail and
+       hold_to_rail patch the cell's schematic and its layout script, and
+       their build step remakes the GDS and the folded extraction in the
+       copy; both are caught (turnon_release, quiescent). The
+       schematic-only form of the detector fault stays planted as
+       detector_swapped_in_cell, a listed miss, because signoff refuses
+       the unchanged extraction against the patched schematic.
    * - R12
      - serious
      - A hold that lasts until the detector has recovered ends at once,
@@ -197,13 +202,17 @@ at ss with bcs passives at -20 C and 70 C, ff with wcs passives at -20 C and
      - serious
      - A switch unit drawn with an uncontacted ring passes DRC.
      - The layout fault leaves out the ring.
-     - Not built yet: fault_layout_ring in signoff/pending.
+     - The fault switch_ring in ``signoff run
+       signoff/fujclamp_switch_unit.toml``, whose build step remakes the
+       unit's GDS, is caught by the kit's DRC (LU.b). The project's own
+       rule script counts only contacted ties, and its tests include an
+       uncontacted tie beside the N+.
    * - R14
      - moderate
      - A trigger that a powered overshoot does not fire passes the
        stability and release rows.
      - The clamp fires on the overshoot.
-     - The own row overshoot_fires (100 mA or more), 413 to 750 mA in
+     - The own row overshoot_fires (100 mA or more), 478 to 694 mA in
        ``signoff``.
    * - R15
      - serious
@@ -211,7 +220,11 @@ at ss with bcs passives at -20 C and 70 C, ff with wcs passives at -20 C and
        15 times slower.
      - Each drawn unit is signed off on the project's own folded
        extracted netlist.
-     - Not built yet: the layout rows in signoff/pending.
+     - scripts/fold_extracted.py, with its tests, makes build/folded/ for
+       each cell; the switch unit folds from 20 devices to 1, the buffer
+       from 64 to 8. An hbm run at tt took 43 s with the switch unit
+       extracted and 51 s with four cells extracted. ``signoff`` on the
+       five extracted cells took 2 min 23 s on 6 cores.
    * - R16
      - serious
      - A timed hold alone released into a 3.3 V source that it still held

@@ -20,8 +20,10 @@ fi
 python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # tools of the machine image
-for tool in signoff ngspice; do
+for tool in signoff ngspice magic; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH; this machine cannot run the sign-off" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-/nonexistent}/ihp-sg13g2" ] || { echo "setup: PDK_ROOT does not hold ihp-sg13g2" >&2; exit 1; }
+"${PYTHON_EXE:-/nonexistent}" -c "import klayout.db" 2>/dev/null \
+  || { echo "setup: PYTHON_EXE has no klayout module, which adds rhigh's layers to the GDS" >&2; exit 1; }
 echo "setup: done"

@@ -87,12 +87,12 @@ def overshoot_columns():
 
     The gate falls through half the rail at 5.0129 us (before the count
     starts), at 5.1133, 5.2104 and 5.3900 us, and at 5.4600 us after the pulse.
-    The rail dips to 6.5 V at 5.25 us while the gate is low, and the
-    detector node is 2.5 V at 5.46 us.
+    The rail peaks at 9 V as the clamp fires (5.01 us), dips to 6.5 V at
+    5.25 us while the gate is low, and the detector node is 2.5 V at 5.46 us.
     """
     isw = [(0, 0), (5, 0), (5.01, -2e-3), (5.41, -1.5e-3), (5.42, 0), (6.41, 5e-6), (7.0, 0),
            (7.2, 3e-6), (7.3, 0), (7.5, 0), (8.41, -0.8e-6), (9.45, 0), (9.9, 9e-6), (10, 9e-6)]
-    rail = [(0, 3.3), (5, 3.3), (5.01, 8), (5.2, 8), (5.25, 6.5), (5.3, 8), (5.41, 8), (5.42, 3.3),
+    rail = [(0, 3.3), (5, 3.3), (5.01, 9), (5.015, 8), (5.2, 8), (5.25, 6.5), (5.3, 8), (5.41, 8), (5.42, 3.3),
             (8.0, 3.3), (8.1, 9.5), (8.2, 3.3), (10, 3.3)]
     gate = [(0, 0), (5.005, 0), (5.01, 8), (5.015, 1), (5.03, 8), (5.10, 8), (5.12, 2), (5.14, 8),
             (5.20, 8), (5.22, 0), (5.25, 0), (5.30, 8), (5.38, 8), (5.40, 0), (5.43, 0), (5.45, 3.3),
@@ -276,6 +276,7 @@ def test_overshoot_late_switch_current(tmp_path, capsys):
     code, found = cli(argv, capsys)
     assert code == 0
     assert found["switch_late_ua"] == pytest.approx(0.8)
+    assert found["rail_peak_v"] == pytest.approx(9.0)
     assert found["rail_max_v"] == pytest.approx(8.0)
     assert found["switch_pulse_ma"] == pytest.approx(2.0)
     assert found["switch_pulse_end_ma"] == pytest.approx(1.5)

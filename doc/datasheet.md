@@ -4,14 +4,19 @@ fujclamp is a 3.3 V power-rail ESD clamp on IHP SG13G2 for power-gated
 sensor and LED-driver rails. A wide sg13_hv NMOS switch sits under two
 forward p+/n-well diodes made of sg13_hv PMOS drains. An rhigh/cap_cmim
 detector fires the switch through a tapered three-stage driver on a fast
-edge. A hold timer then keeps the switch on for 0.7 to 2.2 us in the
+edge. A hold timer then keeps the switch on for 0.6 to 1.8 us in the
 benches, so a clamp that pulls down a powered rail holds it steady instead
 of oscillating. A detector reset keeps the rail's recovery on release from
 firing the clamp again.
 
-Every figure below comes from the schematic (no layout is drawn yet), in
-the run `signoff run signoff/fujclamp.toml` of 2026-12-24, unless another
-run is named.
+The five cells (detector, buffer, hold, diode unit and switch unit) are
+drawn in Magic. Unless another run is named, every figure below comes from
+the run `signoff run signoff/fujclamp.toml` of 2026-12-24 in which each
+drawn cell is simulated from its extracted netlist, with the parallel
+fingers folded back and every extracted capacitor kept (marked extracted).
+The top, which joins the cells with estimated bus resistances and wire
+loads, stays a schematic. Figures from earlier runs on the schematic cells
+are marked schematic.
 
 ## 1 Pins
 
@@ -37,9 +42,12 @@ listed below (W/L in um).
 | switch unit | sg13_hv_nmos 100/0.6 in 20 fingers | one twentieth of the switch |
 
 The top places two diodes of four units each over 20 switch units, with
-estimated bus resistances of 0.3 Ohm (rail) and 0.2 Ohm (source), estimated
-wire loads, and one kit pnpMPA a drawn drain as the estimate of the
-vertical PNPs.
+estimated bus resistances of 0.3 Ohm (rail) and 0.2 Ohm (source), and one
+kit pnpMPA a drawn drain as the estimate of the vertical PNPs, which Magic
+does not extract. Its estimated wire loads are those of the wiring that no
+cell draws: 10 fF on each trigger net between cells, and 0.3 to 0.5 pF on
+the rail and string buses. The gate and source buses run inside the
+abutted switch units, whose extraction carries them.
 
 On a fast edge of an unpowered rail, X stays low and A follows the rail, so
 B stays low and the gate follows the rail from below 1 V. When the clamp
@@ -54,12 +62,13 @@ B then rises within 3 ns, the release N device dumps H, and the gate falls
 in about 5 ns. The reset stays on for 120 to 280 ns after the release, so X
 follows the rail back to its supply and the clamp does not take that jump
 for a new edge. These times come from runs of the overshoot case outside
-CI, with the trigger's nodes saved.
+CI on the schematic cells, with the trigger's nodes saved.
 
 The diode-connected P device leaves H a threshold below the rail. A 20 us
 supply ramp that half arms the trigger below 1 V therefore lifts H by no
 more than 0.06 V and the gate by no more than 0.08 V (slow corner, and ff
-with wcs passives at -20 C and 70 C, in runs of a ramp deck outside CI).
+with wcs passives at -20 C and 70 C, in runs of a ramp deck outside CI on
+the schematic cells).
 
 ## 3 Operating conditions
 
@@ -78,21 +87,29 @@ rated lengths (0.6 um N, 0.5 um P).
 ## 4 Standby
 
 The idle bench ramps the supply in 20 us, holds it for 5 ms and averages
-the last 1 ms.
+the last 1 ms. The table gives the extracted figures.
 
 | Figure | tt | fast | Limit |
 |--------|----|------|-------|
-| supply current (nA) | 1.16 | 23.5 | 20 at tt, 300 at fast (stretch 100) |
+| supply current (nA) | 1.13 | 22.2 | 20 at tt, 300 at fast (stretch 100) |
 | switch current (nA) | 0.026 | 2.51 | |
-| current to VSS (nA) | 0.62 | 20.4 | |
-| supply current without the PNP estimates (nA) | 0.077 | 5.41 | |
+| current to VSS (nA) | 0.59 | 19.1 | |
+| supply current without the PNP estimates (nA) | 0.052 | 4.12 | |
 | n1, n2 below the rail (mV) | 52, 89 | 24, 40 | |
 
-Most of the current at the fast corner is the n-well leakage that the
-vertical PNP estimates carry to VSS. Note that the supply current also holds
-about 0.5 nA that ngspice's gmin passes across the implicit substrate node of
-the 160 PNP estimates, which the kit's three-terminal pnpMPA ties to the
-simulator's ground. It is counted, not subtracted.
+At the fast corner the supply current of 22.2 nA breaks down as follows.
+
+| Part | Current at fast (nA) | How it is found |
+|------|----------------------|-----------------|
+| n-well junctions of the eight diode units | 18.1 | supply current with the PNP estimates less that without them |
+| switch | 2.51 | the bench's own source in series with the switch |
+| trigger (buffer, hold, detector) and the rest | 1.6 | supply current without the PNP estimates less the switch |
+
+Most of the current at the fast corner is therefore the n-well leakage that
+the vertical PNP estimates carry to VSS. Note that the supply current also
+holds about 0.5 nA that ngspice's gmin passes across the implicit substrate
+node of the 160 PNP estimates, which the kit's three-terminal pnpMPA ties
+to the simulator's ground. It is counted, not subtracted.
 
 ## 5 Discharge
 
@@ -103,27 +120,32 @@ worse of the clamp with and without its vertical PNP estimates.
 | Figure | tt | slow | fast | Limit |
 |--------|----|------|------|-------|
 | peak rail (V) | 4.66 | 4.60 | 4.69 | 6.5 |
-| peak rail with PNP estimates (V) | 3.39 | 3.55 | 3.35 | |
-| first peak (V) | 3.91 | 4.01 | 3.81 | |
-| first peak time (ns) | 0.42 | 0.44 | 0.41 | |
-| gate above 90% of the rail (ns) | 1.24 | 1.18 | 1.31 | 20 |
+| peak rail with PNP estimates (V) | 3.34 | 3.55 | 3.27 | |
+| first peak (V) | 3.83 | 3.95 | 3.72 | |
+| first peak time (ns) | 0.46 | 0.48 | 0.45 | |
+| gate above 90% of the rail (ns) | 1.23 | 1.18 | 1.29 | 20 |
 | gate over rail at 300 ns | 0.979 | 0.983 | 0.974 | 0.5 or more |
 | peak discharge current (A) | 0.965 | 0.965 | 0.965 | |
 | peak rail with 100 pF on the rail (V) | 3.33 | 3.54 | 3.15 | |
 
-Under 8 mismatch samples at tt the gate over rail at 300 ns lies between
-0.97859 and 0.9786.
+These figures are extracted. Under 8 mismatch samples at tt the gate over
+rail at 300 ns lies between 0.97859 and 0.9786. On the schematic cells the
+peak rail was 4.66, 4.60 and 4.69 V, so the drawn cells leave it where it
+was. An hbm run at tt took 51 s with four cells extracted and the hold
+still schematic, against 43 s with the switch unit alone extracted; the
+folding keeps one device a unit where Magic writes one a finger.
 
 The first peak is the highest value before the rail falls by 0.2 V, once it
 has passed 1 V. The bench holds the time step at 20 ps with trtol 1. On the
 first circuit (tau 1.5 us, no hold) the first peak at the slow corner was
-4.52 V with a 4 ps step and the default trtol in a run outside CI, against
+4.52 V with a 4 ps step and the default trtol in a schematic run outside CI, against
 4.49 V with the bench's step, while the peak rail stayed at 4.602 V.
 
 ![Discharge waveforms](hbm.png)
 
 The plot is drawn by scripts/plot_hbm.py (`make plots`) from the waveforms
-of the last sign-off run, for the clamp without its PNP estimates.
+of the last sign-off run, for the clamp without its PNP estimates
+(extracted).
 
 ## 6 Powered rail
 
@@ -132,8 +154,10 @@ The ramp benches raise the supply from 0 to 3.6 V through 1 Ohm with
 
 | Figure | tt | slow | fast | Limit |
 |--------|----|------|------|-------|
-| switch peak, 20 us ramp (uA) | 0.41 | 0.25 | 0.30 | 10 |
-| switch peak, 1 ms ramp (uA) | 0.0070 | 0.020 | 0.0057 | 10 |
+| switch peak, 20 us ramp (uA) | 0.49 | 0.60 | 0.26 | 10 |
+| switch peak, 1 ms ramp (uA) | 0.0080 | 0.029 | 0.0058 | 10 |
+
+These and the overshoot and turnon figures below are extracted.
 
 The overshoot bench lifts a settled 3.3 V rail to 8 V for 400 ns from
 10 Ohm with 10 ns edges and 100 pF on the rail. The clamp fires once near
@@ -144,16 +168,27 @@ the pulse the 3.3 V source still sees the clamp on, so the rail sits near
 
 | Figure | tt | slow | fast | Limit |
 |--------|----|------|------|-------|
-| switch current 2 to 4 us after the pulse (uA) | 2.3e-5 | 6.0e-5 | 0.0022 | 1 |
+| switch current 2 to 4 us after the pulse (uA) | 0.0064 | 0.025 | 0.0066 | 1 |
 | falling gate crossings during the pulse | 0 | 0 | 0 | 1 |
-| largest switch current during the pulse (mA) | 488 | 750 | 413 | 100 or more |
+| largest switch current during the pulse (mA) | 478 | 694 | 498 | 100 or more |
 | switch current at the pulse end (mA) | 310 | 374 | 268 | |
-| rail before the clamp fires (V) | 6.51 | 6.57 | 6.45 | |
-| rail held during the pulse (V) | 2.62 | 2.73 | 2.52 | |
-| gate on after the pulse end (us) | 1.08 | 1.81 | 0.54 | |
+| rail before the clamp fires, rail_peak_v (V) | 6.46 | 6.53 | 6.40 | |
+| rail held during the pulse, rail_min_v and rail_max_v (V) | 2.62 | 2.73 | 2.52 | |
+| gate on after the pulse end (us) | 1.07 | 1.80 | 0.53 | |
 | lowest detector node over rail after release | 0.94 | 0.94 | 0.94 | |
-| largest switch Vds (V) | 5.57 | 5.50 | 5.65 | |
-| largest buffer device voltage (V) | 6.31 | 6.41 | 6.23 | |
+| largest switch Vds (V) | 5.52 | 5.45 | 5.60 | |
+| largest buffer device voltage (V) | 6.26 | 6.36 | 6.17 | |
+
+During the pulse the rail does not move once the clamp has fired. The
+waveforms of each corner show one firing at 6.40 to 6.53 V, 8 ns after the
+leading edge starts, and the rail pulled to its held level within 1.1 to
+1.8 ns. From 20 ns after the leading edge to the pulse end the rail stays
+at that level to within a millivolt (rail_min_v and rail_max_v, the lowest
+and highest rail over that window, agree to 1 mV at each corner), the
+gate stays at 2.3 to 2.6 V, and gate_swings, the falling crossings of the
+gate through half the rail over the same window, is 0 at every corner.
+rail_peak_v, the highest rail from the pulse start to 2 us after its end,
+is the firing peak in the table.
 
 The rail peaks above the 5.3 V drain breakdown of the sg13_hv NMOS before
 the clamp fires. An RC detector on a powered rail fires only near 3.3 V over
@@ -171,7 +206,7 @@ on the rail through the release. An overshoot longer than the hold is
 therefore clamped only for the hold.
 
 Overshoots with slower leading edges and levels just above the trip were
-run outside CI on the review's decks. Edges of 10 to 200 ns at tt, slow and
+run outside CI on the review's decks, on the schematic cells. Edges of 10 to 200 ns at tt, slow and
 fast, and levels of 6.1 to 6.6 V at tt and fast, each fired once and held
 the whole 400 ns pulse. An edge of 300 ns at the fast corner, where tau is
 shortest, left the detector node within the trip and did not fire the
@@ -180,7 +215,7 @@ clamp (30 mA at most, with the rail at 7.95 V).
 ![Overshoot waveforms](overshoot.png)
 
 The plot is drawn by scripts/plot_overshoot.py (`make plots`) from the
-waveforms of the last sign-off run.
+waveforms of the last sign-off run (extracted).
 
 The turnon bench steps the supply to the corner's voltage in 100 ns through
 20 Ohm with 100 pF on the rail, as a weak power-gate switch does. The step
@@ -189,60 +224,127 @@ fires the clamp, which holds the rail below 1.9 V, lets go and stays off.
 | Figure | tt | slow | fast | Limit |
 |--------|----|------|------|-------|
 | firings | 1 | 1 | 1 | |
-| release after the step (us) | 1.32 | 1.57 | 0.95 | |
-| switch current 9 to 19 us after the step (uA) | 2.4e-5 | 8.2e-8 | 0.0025 | 1 |
+| release after the step (us) | 1.30 | 1.53 | 0.93 | |
+| switch current 9 to 19 us after the step (uA) | 7.9e-4 | 6.7e-4 | 0.0031 | 1 |
 
 Any supply edge fast enough to leave the detector node below about 0.55 of
 the rail fires the clamp in the same way and draws the supply's current for
 about a microsecond. Turn-ons of 100 ns to 10 us through 5 to 100 Ohm each
-fired at most once in runs of the review's decks outside CI, with 100 pF on
-the rail at the fast and slow corners and with 10 nF at the fast corner.
+fired at most once in runs of the review's decks outside CI on the
+schematic cells, with 100 pF on the rail at the fast and slow corners and
+with 10 nF at the fast corner.
 
 A 1.5 kV discharge into a rail held at 3.3 V through 10 Ohm fires the clamp
 once, with the rail peaking at 6.81 V at tt and 7.06 V at fast, and the
-clamp lets go after about a microsecond (runs outside CI). One that
+clamp lets go after about a microsecond (schematic runs outside CI). One that
 arrives from about 300 ns before a release to at least 100 ns after it is
 not clamped. The hold then runs out during the discharge, or the detector
-reset blinds the detector, and the rail reached 11.6 to 12.7 V in a run
-outside CI (an upper bound, since the models have no breakdown). A level
+reset blinds the detector, and the rail reached 11.6 to 12.7 V in a
+schematic run outside CI (an upper bound, since the models have no
+breakdown). A level
 trigger would close this window.
 
 ## 7 Crossed corners
 
-The run `make crossings` of 2026-12-24 took every bench to five crossed
-corners, each with the passives, temperature and supply shown. The hbm,
-ramp and overshoot benches do not use the corner supply, so the last corner
-repeats the fast corner there.
+The run `make crossings` of 2026-12-24 took every bench of the clamp and
+every cell's unit bench to five crossed corners, each with the passives,
+temperature and supply shown, on the extracted cells. The overshoot bench
+stopped at ff with wcs passives at -20 C in that run (doc/failures.md,
+entry 22); its rows below come from `signoff sim
+crossings/fujclamp_crossings.toml overshoot` at each crossed corner after
+the mend, on the same day. The hbm, ramp and overshoot benches do not use
+the corner supply, so the last corner repeats the fast corner there.
 
 | Figure | ss, bcs, -20 C, 3.0 V | ss, bcs, 70 C, 3.0 V | ff, wcs, 70 C, 3.6 V | ff, wcs, -20 C, 3.6 V | ff, bcs, 70 C, 3.0 V | Limit |
 |--------|------|------|------|------|------|-------|
-| supply current (nA) | 0.88 | 18.2 | 19.6 | 1.62 | 21.6 | 300 at fast |
+| supply current (nA) | 0.88 | 18.2 | 18.3 | 1.27 | 21.1 | 300 at fast |
 | peak rail, 1.5 kV HBM (V) | 4.60 | 5.17 | 4.69 | 4.21 | 4.69 | 6.5 |
-| gate above 90% of the rail (ns) | 1.18 | 1.28 | 1.31 | 1.24 | 1.31 | 20 |
+| gate above 90% of the rail (ns) | 1.18 | 1.26 | 1.28 | 1.23 | 1.29 | 20 |
 | gate over rail at 300 ns | 0.983 | 0.975 | 0.974 | 0.982 | 0.974 | 0.5 or more |
-| switch peak, 20 us ramp (uA) | 0.66 | 0.31 | 0.50 | 0.34 | 0.30 | 10 |
-| switch peak, 1 ms ramp (uA) | 0.021 | 0.0032 | 0.0055 | 0.014 | 0.0057 | 10 |
-| switch current 2 to 4 us after the overshoot (uA) | 1.3e-6 | 1.8e-4 | 0.0022 | 1.4e-5 | 0.0022 | 1 |
+| switch peak, 20 us ramp (uA) | 0.83 | 0.33 | 0.42 | 0.34 | 0.26 | 10 |
+| switch peak, 1 ms ramp (uA) | 0.035 | 0.0033 | 0.0056 | 0.019 | 0.0058 | 10 |
+| switch current 2 to 4 us after the overshoot (uA) | 0.0041 | 0.0050 | 0.011 | 0.014 | 0.0066 | 1 |
 | falling gate crossings during the overshoot | 0 | 0 | 0 | 0 | 0 | 1 |
-| largest switch current during the overshoot (mA) | 740 | 421 | 447 | 804 | 413 | 100 or more |
-| gate on after the overshoot's end (us) | 0.77 | 0.63 | 1.29 | 1.64 | 0.54 | |
-| hold of a 2 us overshoot (us) | 0.96 | 0.77 | 1.22 | 1.62 | 0.69 | |
+| largest switch current during the overshoot (mA) | 685 | 344 | 540 | 796 | 498 | 100 or more |
+| rail held during the overshoot (V) | 2.65 | 2.58 | 2.63 | 2.66 | 2.52 | |
+| gate on after the overshoot's end (us) | 0.77 | 0.63 | 1.28 | 1.62 | 0.53 | |
+| hold of a 2 us overshoot (us) | 0.96 | 0.77 | 1.21 | 1.62 | 0.69 | |
 | firings after the turn-on step | 1 | 1 | 1 | 1 | 1 | |
-| switch current 9 to 19 us after the step (uA) | 8.3e-8 | 1.7e-4 | 0.0025 | 1.7e-6 | 0.0021 | 1 |
+| switch current 9 to 19 us after the step (uA) | 6.1e-4 | 9.1e-4 | 0.0032 | 7.0e-4 | 0.0027 | 1 |
 
-Every row that applies is met. The hold stays within the sign-off corners'
-extremes, 0.69 us of a sustained overshoot (fast) and 1.81 us after a
-400 ns overshoot (slow). signoff sim also judged the quiescent row, which
-the specification sets at the typical corner alone, at the last corner and
-reported it missed at 21.6 nA, so `make crossings` ended with a non-zero
-exit from that one run.
+The unit benches at the same corners are listed below.
 
-## 8 Area
+| Unit row | ss, bcs, -20 C, 3.0 V | ss, bcs, 70 C, 3.0 V | ff, wcs, 70 C, 3.6 V | ff, wcs, -20 C, 3.6 V | ff, bcs, 70 C, 3.0 V | Limit |
+|----------|------|------|------|------|------|-------|
+| detector time constant (us) | 0.769 | 0.626 | 1.264 | 1.558 | 0.625 | 0.5 to 2.0 |
+| buffer rise into 7.5 pF (ns) | 1.69 | 1.99 | 1.32 | 1.12 | 1.56 | 5 |
+| hold after one firing (us) | 0.915 | 0.763 | 0.941 | 1.243 | 0.665 | 0.4 to 2.0 |
+| diode unit at 1/4 A (V) | 1.536 | 1.479 | 1.433 | 1.473 | 1.433 | 1.8 |
+| switch unit at 1/20 A (V) | 1.032 | 1.512 | 1.072 | 0.766 | 1.072 | 1.5 |
 
-No cell is drawn yet. From device footprints the clamp is estimated at
-0.02 to 0.03 mm2, two thirds of it in the eight diode units of 1000 um of
-PMOS each. The trigger's passives (1.16 mm of rhigh and 2.15 pF of
-cap_cmim) take about 0.003 mm2 of it.
+One case misses. The switch unit at ss with bcs passives at 70 C drops
+1.512 V at 1/20 A, 12 mV over its share of the peak-rail budget. The
+clamp's own peak rail at that corner is 5.17 V, the highest of all the
+corners run, within the 5.3 V design target and the 6.5 V limit. The miss
+is listed in signoff/pending. signoff sim also judged the quiescent
+row, which the specification sets at the typical corner alone, at the
+last corner and reported it missed at 21.1 nA; that run is no case of
+the row. `make crossings` therefore ended with a non-zero exit from these
+two runs and the stopped overshoot run.
+
+## 8 Layout and area
+
+Each cell is drawn by its own Magic script in layout/, from the kit's
+device generators, and built by `make gds` into build/gds. Each is signed
+off alone by signoff/CELL.toml: zero DRC errors in the kit's KLayout deck,
+an LVS match, and one row on that cell alone, simulated on its folded
+extraction. The table gives the unit rows from the runs `signoff run
+signoff/CELL.toml` of 2026-12-24 (extracted).
+
+| Cell | Unit row | tt | slow | fast | Limit |
+|------|----------|----|------|------|-------|
+| detector | time constant of X after a supply step (us) | 1.021 | 1.558 | 0.622 | 0.5 to 2.0 |
+| buffer | IN falling to OUT at 90% of the supply, 7.5 pF load (ns) | 1.48 | 1.69 | 1.32 | 5 |
+| hold | hold after one firing of 20 ns (us) | 1.004 | 1.643 | 0.580 | 0.4 to 2.0 |
+| diode unit | forward voltage at 1/4 A (V) | 1.485 | 1.536 | 1.433 | 1.8 |
+| switch unit | drain voltage at 1/20 A with a 5 V gate (V) | 1.062 | 1.032 | 1.072 | 1.5 |
+
+The drawn areas are the cells' bounding boxes, as signoff reports them.
+
+| Cell | Size (um) | Area (um2) | Count | Total (um2) |
+|------|-----------|------------|-------|-------------|
+| detector | 58.6 x 53.6 | 3,137 | 1 | 3,137 |
+| buffer | 67.1 x 20.9 | 1,403 | 1 | 1,403 |
+| hold | 66.7 x 52.3 | 3,493 | 1 | 3,493 |
+| diode unit | 33.2 x 75.3 | 2,496 | 8 | 19,965 |
+| switch unit | 26.4 x 14.7 | 386 | 20 | 7,729 |
+| drawn cells | | | | 35,726 |
+
+The top is not drawn. The switch units abut in a row of 528 um with their
+drain, gate and source buses running through, and the diode units abut in
+the same way with their anode and cathode buses. The buses that join the string, the array, the trigger and
+the pads (the rail, n1, n2 and the source bus to VSSC) are estimated as a
+channel of 20 um beside each array, about 16,000 um2. The clamp is
+therefore about 52,000 um2 (0.052 mm2), of which the bus channel is an
+estimate. The eight diode units, at 1000 um of PMOS each with an n-well tie
+beside every drain, take 38% of it.
+
+The project's own rule script (scripts/layout_rules.py, run by `make
+rules` in CI) measures LU.b with every point of an N+ area outside a well
+and only contacted ties, and the wide-metal spacing, on each built GDS.
+
+| Cell | LU.b, farthest N+ from a tie (um) | Closest space beside wide metal (um) |
+|------|-----------------------------------|--------------------------------------|
+| detector | no N+ outside a well | 0.50 (Metal2, limit 0.24) |
+| buffer | 6.57 | 0.50 (Metal1, limit 0.22) |
+| hold | 5.43 | 0.68 (Metal1, limit 0.22) |
+| diode unit | no N+ outside a well | 0.23 (Metal1, limit 0.22), 0.25 (Metal2, limit 0.24) |
+| switch unit | 6.50 | 0.90 (Metal1, limit 0.22) |
+
+![Drawn cells](layout.png)
+
+The plot is drawn by scripts/plot_layout.py (`make plots`) from the GDS
+that `make gds` builds.
 
 ## 9 Model
 

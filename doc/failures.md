@@ -232,7 +232,10 @@ fault then stopped at the slow corner at its second firing (5.04 us),
 so the fault gave no figure there either. Putting the top's 0.2 pF gate
 wire load back let it run, which is no mend, because the drawn units
 now carry that wiring. trtol back at its default of 7, with reltol 1e-3,
-runs the bench and the fault through at the three corners; the
-trapezoidal method ran too but gave 61 uA of switch current after the
-release at the slow corner, a ringing of the method, where gear gives
-0.025 uA.
+ran the bench and the fault through at the three corners, but the 2 us
+copy then stopped at its release at ff with wcs passives at -20 C in
+`make crossings`. A step of at most 2 ns with the default controls runs
+the bench at the three corners and the five crossed corners, and the
+planted hold fault at the three corners. The trapezoidal method ran too
+but gave 61 uA of switch current after the release at the slow corner, a
+ringing of the method, where gear gives 0.025 uA.
