@@ -36,7 +36,7 @@ gds: $(LAYOUTS) $(FOLDED)
 
 .SECONDARY: $(DRAWN:%=build/extracted/%.spice)
 
-build/gds/%.gds: layout/%.tcl scripts/magic_gds.sh scripts/gds_resistor_layers.py
+build/gds/%.gds: layout/%.tcl layout/common.tcl scripts/magic_gds.sh scripts/gds_resistor_layers.py
 	bash scripts/magic_gds.sh $*
 
 build/extracted/%.spice: build/gds/%.gds circuits/%.sp signoff/%.toml

@@ -14,10 +14,7 @@ set n_margin 0.37
 # ------------------------------------------------------------------
 # helpers
 # ------------------------------------------------------------------
-proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    paint $layer
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # The generator puts the lower-left corner of the device's box at the
 # box. Gates are joined by metal1 along both poly contact rows, without

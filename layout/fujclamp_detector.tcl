@@ -11,24 +11,7 @@ load fujclamp_detector
 units microns
 snap internal
 
-proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc stack {bottom top x1 y1 x2 y2} {
-    for {set level $bottom} {$level < $top} {incr level} {
-        rect via$level $x1 $y1 $x2 $y2
-    }
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    box $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # ------------------------------------------------------------------
 # substrate ring, VSS
@@ -50,46 +33,12 @@ rect psc [expr {$width - $ring}] 0 $width $height
 # extracts each as rhigh l 46.3 um and LVS merges each five in series. At
 # tt and 27 C five segments give 751.2 kOhm against 749.9 kOhm for the
 # schematic's one 231.5 um device: the eight more contact ends add 0.17%.
-set seg_length 46.3     ;# 231.5 um in five
-set seg_bottom 2.5
-set seg_pitch  2.0      ;# room for a jumper between neighbours
-set seg_first  2.75
-proc seg_x {k} { return [expr {$::seg_first + $k * $::seg_pitch}] }
-
-for {set k 0} {$k < 10} {incr k} {
-    set x [expr {[seg_x $k] - 0.25}]
-    box $x $seg_bottom $x $seg_bottom
-    magic::gencell sg13g2::rhigh rseg$k w 0.5 l $seg_length bar 0 guard 0 doports 0
-}
-
-# ends: Metal1 of the generator's contact, Metal2 of its via
-set end_low1  [expr {$seg_bottom + 0.045}]
-set end_low2  [expr {$seg_bottom + 0.335}]
-set end_high1 [expr {$seg_bottom + 46.825}]
-set end_high2 [expr {$seg_bottom + 47.115}]
-
-# Metal2 pads grown to the minimum area
-for {set k 0} {$k < 10} {incr k} {
-    set x [seg_x $k]
-    rect metal2 [expr {$x - 0.18}] [expr {$seg_bottom - 0.04}] [expr {$x + 0.18}] [expr {$seg_bottom + 0.375}]
-    rect metal2 [expr {$x - 0.18}] [expr {$seg_bottom + 46.785}] [expr {$x + 0.18}] [expr {$seg_bottom + 47.2}]
-}
-
-# series jumpers
-proc jumper {k side} {
-    set x1 [expr {[seg_x $k] - 0.23}]
-    set x2 [expr {[seg_x [expr {$k + 1}]] + 0.23}]
-    if {$side eq "high"} {
-        rect metal1 $x1 $::end_high1 $x2 $::end_high2
-    } else {
-        rect metal1 $x1 $::end_low1 $x2 $::end_low2
-    }
-}
+rhigh_segments 10 46.3      ;# 231.5 um in five
 foreach first {0 5} {
-    jumper $first high
-    jumper [expr {$first + 1}] low
-    jumper [expr {$first + 2}] high
-    jumper [expr {$first + 3}] low
+    rhigh_jumper $first high
+    rhigh_jumper [expr {$first + 1}] low
+    rhigh_jumper [expr {$first + 2}] high
+    rhigh_jumper [expr {$first + 3}] low
 }
 
 # ------------------------------------------------------------------

@@ -5,6 +5,8 @@ load fujclamp_diode_unit -silent
 units microns
 snap internal
 
+source [file join [file dirname [info script]] common.tcl]
+
 # ------------------------------------------------------------------
 # devices and n-well ties
 # ------------------------------------------------------------------
@@ -148,25 +150,7 @@ for {set s 0} {$s < $strips} {incr s} {
 # substrate ring
 # ------------------------------------------------------------------
 # A closed, contacted p+ ring around the well is the cell's one
-# substrate net. Magic's contact type is the cut area, so the ring's
-# diffusion and metal are drawn around it.
-proc ring {x0 y0 x1 y1 width} {
-    foreach {layer inset} {psubdiff 0 metal1 0.1 psubdiffcont 0.22} {
-        set a [expr {$x0 + $inset}]
-        set b [expr {$y0 + $inset}]
-        set c [expr {$x1 - $inset}]
-        set d [expr {$y1 - $inset}]
-        set w [expr {$width - 2 * $inset}]
-        box values $a $b $c [expr {$b + $w}]
-        paint $layer
-        box values $a [expr {$d - $w}] $c $d
-        paint $layer
-        box values $a $b [expr {$a + $w}] $d
-        paint $layer
-        box values [expr {$c - $w}] $b $c $d
-        paint $layer
-    }
-}
+# substrate net.
 ring $x0 $y0 $x1 $y1 $ring_w
 
 # ------------------------------------------------------------------

@@ -9,29 +9,13 @@ units microns
 snap internal
 drc off
 
-proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc stack {bottom top x1 y1 x2 y2} {
-    for {set level $bottom} {$level < $top} {incr level} {
-        rect via$level $x1 $y1 $x2 $y2
-    }
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # vias from Metal(bottom) up to Metal(top), 0.4 um square, centred at x y
 proc via_at {bottom top x y} {
     stack $bottom $top [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-proc pin {name layer x1 y1 x2 y2 index} {
-    box $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
 
 # p+ tie on VSS with one contact row
 proc tie {x1 y1 x2 y2} {
@@ -143,40 +127,9 @@ rect via1 33.7 [expr {$vss_lo + 0.1}] 65.7 [expr {$vss_lo + 0.7}]
 # xr is 15 segments of rhigh, 46.3 um each, 694.5 um in all, joined in
 # series by Metal1 at alternate ends, as in the detector. Segment 0's top
 # end goes to the ring, segment 14's bottom end is H.
-set seg_length 46.3     ;# 694.5 um in fifteen
-set seg_bottom 2.5
-set seg_pitch  2.0      ;# room for a jumper between neighbours
-set seg_first  2.75
-proc seg_x {k} { return [expr {$::seg_first + $k * $::seg_pitch}] }
-
-for {set k 0} {$k < 15} {incr k} {
-    set x [expr {[seg_x $k] - 0.25}]
-    box $x $seg_bottom $x $seg_bottom
-    magic::gencell sg13g2::rhigh rseg$k w 0.5 l $seg_length bar 0 guard 0 doports 0
-}
-
-# ends: Metal1 of the generator's contact, Metal2 of its via
-set end_low1  [expr {$seg_bottom + 0.045}]
-set end_low2  [expr {$seg_bottom + 0.335}]
-set end_high1 [expr {$seg_bottom + 46.825}]
-set end_high2 [expr {$seg_bottom + 47.115}]
-
-# Metal2 pads grown to the minimum area
-for {set k 0} {$k < 15} {incr k} {
-    set x [seg_x $k]
-    rect metal2 [expr {$x - 0.18}] [expr {$seg_bottom - 0.04}] [expr {$x + 0.18}] [expr {$seg_bottom + 0.375}]
-    rect metal2 [expr {$x - 0.18}] [expr {$seg_bottom + 46.785}] [expr {$x + 0.18}] [expr {$seg_bottom + 47.2}]
-}
-
-# series jumpers
+rhigh_segments 15 46.3      ;# 694.5 um in fifteen
 for {set k 0} {$k < 14} {incr k} {
-    set x1 [expr {[seg_x $k] - 0.23}]
-    set x2 [expr {[seg_x [expr {$k + 1}]] + 0.23}]
-    if {$k % 2} {
-        rect metal1 $x1 $end_high1 $x2 $end_high2
-    } else {
-        rect metal1 $x1 $end_low1 $x2 $end_low2
-    }
+    rhigh_jumper $k [expr {$k % 2 ? "high" : "low"}]
 }
 
 # VSS end up to the ring

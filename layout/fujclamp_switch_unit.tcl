@@ -5,6 +5,8 @@ load fujclamp_switch_unit -silent
 units microns
 snap internal
 
+source [file join [file dirname [info script]] common.tcl]
+
 # ------------------------------------------------------------------
 # device
 # ------------------------------------------------------------------
@@ -84,30 +86,12 @@ paint metal2
 # substrate ring
 # ------------------------------------------------------------------
 # A closed, contacted p+ ring keeps every N+ of the unit within a few
-# um of a tie, far inside the 20 um of LU.b. Magic's contact type is the
-# cut area, so the ring's diffusion and metal are drawn around it.
-proc ring {x0 y0 x1 y1} {
-    foreach {layer inset} {psubdiff 0 metal1 0.1 psubdiffcont 0.22} {
-        set a [expr {$x0 + $inset}]
-        set b [expr {$y0 + $inset}]
-        set c [expr {$x1 - $inset}]
-        set d [expr {$y1 - $inset}]
-        set w [expr {0.8 - 2 * $inset}]
-        box values $a $b $c [expr {$b + $w}]
-        paint $layer
-        box values $a [expr {$d - $w}] $c $d
-        paint $layer
-        box values $a $b [expr {$a + $w}] $d
-        paint $layer
-        box values [expr {$c - $w}] $b $c $d
-        paint $layer
-    }
-}
+# um of a tie, far inside the 20 um of LU.b.
 set x0 -3.2
 set y0 -4.4
 set x1 23.1
 set y1 10.2
-ring $x0 $y0 $x1 $y1
+ring $x0 $y0 $x1 $y1 0.8
 
 # ------------------------------------------------------------------
 # ports

@@ -81,8 +81,9 @@ def test_gds_without_resistor_fails(tmp_path):
 
 @pytest.mark.parametrize("cell", sorted(path.stem for path in (ROOT / "layout").glob("fujclamp_*.tcl")))
 def test_marker_only_where_rhigh_is_drawn(cell):
-    # a script that draws rhigh or rppd asks for the step, and only such a one
+    # a script that draws rhigh or rppd, itself or through the shared rhigh
+    # string of layout/common.tcl, asks for the step, and only such a one
     text = (ROOT / "layout" / f"{cell}.tcl").read_text()
-    draws = "sg13g2::rhigh" in text or "sg13g2::rppd" in text
+    draws = any(name in text for name in ("sg13g2::rhigh", "sg13g2::rppd", "rhigh_segments"))
     asks = "\n# magic_gds: resistor_layers\n" in text
     assert draws == asks, cell
