@@ -26,6 +26,25 @@ proc pin {name layer x1 y1 x2 y2 index} {
 }
 
 # ------------------------------------------------------------------
+# thick-oxide device
+# ------------------------------------------------------------------
+# An sg13_hv device from the kit's generator, its box's lower-left corner
+# at x y, gates joined in Metal1 along the poly contact rows without gate
+# vias, so that Metal2 strips from the diffusions can cross them.
+proc hv_device {name kind w l nf x y} {
+    set p [sg13g2::sg13_hv_${kind}_defaults]
+    dict set p w          $w
+    dict set p l          $l
+    dict set p nf         $nf
+    dict set p guard      0
+    dict set p conn_gates 1
+    dict set p viagate    0
+    dict set p doports    0
+    box $x $y $x $y
+    magic::gencell sg13g2::sg13_hv_$kind $name {*}$p
+}
+
+# ------------------------------------------------------------------
 # substrate ring
 # ------------------------------------------------------------------
 # A closed, contacted p+ ring. Magic's contact type is the cut area, so

@@ -16,20 +16,8 @@ set n_margin 0.37
 # ------------------------------------------------------------------
 source [file join [file dirname [info script]] common.tcl]
 
-# The generator puts the lower-left corner of the device's box at the
-# box. Gates are joined by metal1 along both poly contact rows, without
-# gate vias, so that metal2 strips from the diffusions can cross them.
 proc device {name kind w l nf x y} {
-    set p [sg13g2::sg13_hv_${kind}_defaults]
-    dict set p w $w
-    dict set p l $l
-    dict set p nf $nf
-    dict set p guard 0
-    dict set p conn_gates 1
-    dict set p viagate 0
-    dict set p doports 0
-    box $x $y $x $y
-    magic::gencell sg13g2::sg13_hv_$kind $name {*}$p
+    hv_device $name $kind $w $l $nf $x $y
     lassign [box values] llx lly urx ury
 
     if {$kind eq "pmos"} {

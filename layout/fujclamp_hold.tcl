@@ -33,14 +33,6 @@ proc tie {x1 y1 x2 y2} {
 # 0.48 above it). Sizes are the schematic's, but the generator takes the
 # width of one finger: xps is 2 fingers of 10 um for w=20u ng=2.
 proc device {name kind w l nf xd y} {
-    set p [sg13g2::sg13_hv_${kind}_defaults]
-    dict set p w          $w
-    dict set p l          $l
-    dict set p nf         $nf
-    dict set p guard      0
-    dict set p conn_gates 1
-    dict set p viagate    0
-    dict set p doports    0
     if {$kind eq "nmos"} {
         set x0 $xd
         set y0 [expr {$y - $w - 0.74}]
@@ -52,8 +44,7 @@ proc device {name kind w l nf xd y} {
         set strip_lo [expr {$y0 + 0.65}]
         set strip_hi [expr {$y0 + $w + 0.59}]
     }
-    box $x0 $y0 $x0 $y0
-    magic::gencell sg13g2::sg13_hv_$kind $name {*}$p
+    hv_device $name $kind $w $l $nf $x0 $y0
     dict set ::dev $name [dict create xd $xd pitch [expr {$l + 0.38}] \
         lo $strip_lo hi $strip_hi]
 }
