@@ -8,8 +8,11 @@ fujclamp design review
 The plan was reviewed before design work by reviewers who saw only the
 requirements and the plan. The table below gives each finding, the fix
 taken, and the test or run of this project that covers it. A run named
-``signoff`` is ``signoff run signoff/fujclamp.toml`` (CI runs it whole);
-its figures so far come from the schematic.
+``signoff`` is ``signoff run signoff/fujclamp.toml`` (CI runs it whole).
+Until the cells were drawn its figures came from the schematic, and the
+entries written then give schematic figures. Since then it simulates the
+five drawn cells from their extraction; R11, R13, R14 and R15 give such
+figures, marked extracted.
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +216,7 @@ at ss with bcs passives at -20 C and 70 C, ff with wcs passives at -20 C and
        stability and release rows.
      - The clamp fires on the overshoot.
      - The own row overshoot_fires (100 mA or more), 478 to 694 mA in
-       ``signoff``.
+       ``signoff``, extracted.
    * - R15
      - serious
      - Magic's extraction, one device a finger, makes the hbm bench about
@@ -223,7 +226,7 @@ at ss with bcs passives at -20 C and 70 C, ff with wcs passives at -20 C and
      - scripts/fold_extracted.py, with its tests, makes build/folded/ for
        each cell; the switch unit folds from 20 devices to 1, the buffer
        from 64 to 8. An hbm run at tt took 43 s with the switch unit
-       extracted and 51 s with four cells extracted. ``signoff`` on the
+       extracted, 51 s with four and 48 s with all five. ``signoff`` on the
        five extracted cells took 2 min 23 s on 6 cores.
    * - R16
      - serious

@@ -156,16 +156,10 @@ ring $x0 $y0 $x1 $y1 $ring_w
 # ------------------------------------------------------------------
 # ports
 # ------------------------------------------------------------------
-box values [expr {$x0 + 0.2}] 24 [expr {$x0 + 1.2}] 26
-label A FreeSans 0.5 0 0 0 c metal3
-port make 1
 lassign $top_bus bottom top
-box values [expr {$x0 + 0.2}] $bottom [expr {$x0 + 1.2}] $top
-label K FreeSans 0.5 0 0 0 c metal2
-port make 2
-box values 10 [expr {$y0 + 0.1}] 11 [expr {$y0 + 0.7}]
-label SUB FreeSans 0.5 0 0 0 c metal1
-port make 3
+pin A   metal3 [expr {$x0 + 0.2}] 24 [expr {$x0 + 1.2}] 26 1
+pin K   metal2 [expr {$x0 + 0.2}] $bottom [expr {$x0 + 1.2}] $top 2
+pin SUB metal1 10 [expr {$y0 + 0.1}] 11 [expr {$y0 + 0.7}] 3
 
 gds write $::env(GDS)
 quit -noprompt

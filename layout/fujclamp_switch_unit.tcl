@@ -96,18 +96,10 @@ ring $x0 $y0 $x1 $y1 0.8
 # ------------------------------------------------------------------
 # ports
 # ------------------------------------------------------------------
-box values -2.0 -2.8 -1.0 -1.0
-label D FreeSans 0.5 0 0 0 c metal2
-port make 1
-box values -2.0 4.9 -1.0 5.6
-label G FreeSans 0.5 0 0 0 c metal3
-port make 2
-box values -2.0 6.6 -1.0 8.4
-label S FreeSans 0.5 0 0 0 c metal2
-port make 3
-box values 10 [expr {$y0 + 0.1}] 11 [expr {$y0 + 0.7}]
-label SUB FreeSans 0.5 0 0 0 c metal1
-port make 4
+pin D   metal2 -2.0 -2.8 -1.0 -1.0 1
+pin G   metal3 -2.0 4.9 -1.0 5.6 2
+pin S   metal2 -2.0 6.6 -1.0 8.4 3
+pin SUB metal1 10 [expr {$y0 + 0.1}] 11 [expr {$y0 + 0.7}] 4
 
 gds write $::env(GDS)
 quit -noprompt

@@ -6,8 +6,10 @@ diodes, each the drains of sg13_hv PMOS devices whose gate, source and
 n-well are the cathode, sit over a 2000 um sg13_hv NMOS switch. An
 rhigh/cap_cmim detector (tau 1.0 us) fires the switch through a tapered
 three-stage driver on a fast edge. A hold timer keeps the fired switch on
-for 0.6 to 1.8 us, so the clamp holds a powered rail steady instead
-of oscillating against the supply's impedance, and a detector reset keeps
+for 0.58 to 1.64 us after one firing (the hold cell's own row at the
+sign-off corners, extracted, in `signoff run signoff/fujclamp_hold.toml`
+of 2026-12-24), so the clamp holds a powered rail steady instead of
+oscillating against the supply's impedance, and a detector reset keeps
 the rail's recovery on release from firing it again. Its figure of merit is
 standby leakage when hot, and it holds a 1.5 kV human-body-model discharge
 below 6.5 V.

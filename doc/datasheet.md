@@ -4,8 +4,8 @@ fujclamp is a 3.3 V power-rail ESD clamp on IHP SG13G2 for power-gated
 sensor and LED-driver rails. A wide sg13_hv NMOS switch sits under two
 forward p+/n-well diodes made of sg13_hv PMOS drains. An rhigh/cap_cmim
 detector fires the switch through a tapered three-stage driver on a fast
-edge. A hold timer then keeps the switch on for 0.6 to 1.8 us in the
-benches, so a clamp that pulls down a powered rail holds it steady instead
+edge. A hold timer then keeps the switch on for 0.58 to 1.64 us after one
+firing (section 8, extracted), so a clamp that pulls down a powered rail holds it steady instead
 of oscillating. A detector reset keeps the rail's recovery on release from
 firing the clamp again.
 
@@ -35,7 +35,7 @@ listed below (W/L in um).
 
 | Block | Devices | Function |
 |-------|---------|----------|
-| detector | rhigh 750 kOhm, cap_cmim 1.34 pF (tau 1.0 us); reset P 40/0.5 whose gate follows HB through 750 kOhm and 0.13 pF to the rail | node X lags the rail on a fast edge; X is held on the rail while the hold is set and for 120 to 280 ns after |
+| detector | rhigh 750 kOhm, cap_cmim 1.34 pF (tau 1.0 us); reset P 40/0.5 whose gate follows HB through 750 kOhm and 0.13 pF to the rail | node X lags the rail on a fast edge; X is held on the rail while the hold is set and for 120 to 280 ns after (schematic, see below) |
 | buffer | inv1 N 2/0.6, P 8/0.5; NOR N 10/0.6 on each input, P 40/0.5 + 40/0.5 in series; inv3 N 8/0.6, P 200/0.5 | A is high when X falls below about 0.55 of the rail; B is low while A or HL is high; the gate follows B inverted |
 | hold | set inverter N 4/0.6, P 8/0.5; set P 20/0.5 and diode-connected P 20/0.5; one-shot set P 10/0.5 + 10/0.5; start clamp of two diode-connected N 2/0.6; release N 1/2; hold sense N 4/0.6, P 1/2, then N 2/0.6, P 4/0.5; rhigh 2.25 MOhm, cap_cmim 0.68 pF | H is set when the clamp fires, starts near 1.8 V and decays to ground; HB and HL report it above about 0.6 V |
 | diode unit | 20 sg13_hv_pmos of 50/0.4, gate, source and well on the cathode | one quarter of a string diode |
@@ -131,9 +131,10 @@ worse of the clamp with and without its vertical PNP estimates.
 These figures are extracted. Under 8 mismatch samples at tt the gate over
 rail at 300 ns lies between 0.97859 and 0.9786. On the schematic cells the
 peak rail was 4.66, 4.60 and 4.69 V, so the drawn cells leave it where it
-was. An hbm run at tt took 51 s with four cells extracted and the hold
-still schematic, against 43 s with the switch unit alone extracted; the
-folding keeps one device a unit where Magic writes one a finger.
+was. An hbm run at tt (signoff sim, 2026-12-24) took 48 s with the five cells
+extracted, 51 s with the hold still schematic and 43 s with the switch
+unit alone extracted; the folding keeps one device a unit where Magic
+writes one a finger.
 
 The first peak is the highest value before the rail falls by 0.2 V, once it
 has passed 1 V. The bench holds the time step at 20 ps with trtol 1. On the

@@ -239,3 +239,26 @@ the bench at the three corners and the five crossed corners, and the
 planted hold fault at the three corners. The trapezoidal method ran too
 but gave 61 uA of switch current after the release at the slow corner, a
 ringing of the method, where gear gives 0.025 uA.
+
+## 23 Switch unit over its budget at a crossed corner
+
+At ss with bcs passives and 70 C, outside the sign-off corners, the switch
+unit drops 1.512 V at 1/20 A with a 5 V gate, 12 mV over its 1.5 V share of
+the peak-rail budget, because the slow hot channel is weakest there. The
+clamp's peak rail at that corner is 5.17 V, within the 5.3 V design target.
+Not mended: a wider unit costs hot leakage and area. It is listed in
+signoff/pending.
+
+## 24 Layout fault refused by its own build
+
+The first switch_ring fault rebuilt the whole drawn set with `make gds`,
+whose extraction runs the match, and the unit without its ring does not
+match its schematic. The build stopped, which is no catch. The fault now
+rebuilds only the unit's GDS, and DRC (LU.b) catches it.
+
+## 25 Hold bench stopped on a hard gate model
+
+The hold's unit bench first modelled the buffer's NOR as a B-source that
+switches in one step, and the fast corner stopped with 'timestep too
+small' as HL fell and closed the loop through the release device. The
+NOR now switches over about 0.1 V around half the rail (a tanh).
