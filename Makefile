@@ -3,11 +3,11 @@
 # ------------------------------------------------------------------
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := idle hbm ramp_fast ramp_slow overshoot turnon
+BENCHES := idle hbm ramp_fast ramp_slow overshoot turnon model
 CROSSINGS := slow_cold_bcs slow_hot_bcs fast_hot_wcs fast_cold_wcs fast_hot_low
 CORNER  ?= tt
 
-.PHONY: all setup build gds rules pytest signoff pending test sim crossings plots well-network clean
+.PHONY: all setup build gds model rules pytest signoff pending test sim crossings leakage-temperature ramp-time plots well-network clean
 
 all: build
 
@@ -29,10 +29,18 @@ DRAWN   := $(patsubst layout/%.tcl,%,$(wildcard layout/fujclamp_*.tcl))
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 FOLDED  := $(DRAWN:%=build/folded/%.spice)
 
-build: gds
+build: gds model
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 gds: $(LAYOUTS) $(FOLDED)
+
+# The model bench compiles its own copy in each run; this one shows that
+# the model builds.
+model: build/model/fujclamp.osdi
+
+build/model/fujclamp.osdi: model/fujclamp.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 .SECONDARY: $(DRAWN:%=build/extracted/%.spice)
 
@@ -94,9 +102,23 @@ crossings: gds
 	if [ -n "$$failed" ]; then echo "crossings: non-zero exit from$$failed"; exit 1; fi; \
 	echo "crossings: every run returned zero"
 
+# Two sweeps on the extracted cells, outside CI: supply current from -20 to
+# 70 C at the fast corner, and the fastest supply ramp that leaves the clamp
+# off at each corner. The leakage table and plot are written even where a
+# run gave no figure, and the target then fails.
+leakage-temperature: gds
+	@status=0; \
+	$(PYTHON) scripts/leakage_temperature.py sweeps/leakage_temperature.toml doc/leakage_temperature.csv || status=1; \
+	$(PYTHON) scripts/plot_leakage.py doc/leakage_temperature.csv doc/leakage_temperature.png || status=1; \
+	exit $$status
+
+ramp-time: gds
+	$(PYTHON) scripts/ramp_time.py sweeps/ramp_time.toml doc/ramp_time.md
+
 plots:
 	$(PYTHON) scripts/plot_hbm.py build/signoff/fujclamp/spec/hbm doc/hbm.png
 	$(PYTHON) scripts/plot_overshoot.py build/signoff/fujclamp/spec/overshoot doc/overshoot.png
+	$(PYTHON) scripts/plot_model.py build/signoff/fujclamp/spec/model doc/peak_level.png doc/clamp_iv.png
 	$(PYTHON) scripts/plot_layout.py doc/layout.png $(LAYOUTS)
 
 # Diode unit current with the kit's bulk network and without it, outside CI.

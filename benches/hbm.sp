@@ -12,7 +12,9 @@
 * give 0.97 A at 10 ns, then a 150 ns decay. The rail has no supply and
 * no decoupling beyond the clamp's own. Three copies run side by side:
 * with the PNP estimates, without them, and with 100 pF on the rail.
-vhbm     h      0    pwl(0 0 10n 1500)
+* The model bench runs this deck at other levels through hbm_v.
+.param hbm_v = 1500
+vhbm     h      0    pwl(0 0 10n {hbm_v})
 
 chbm     h      q    100p
 rhbm     q      pin  1.5k

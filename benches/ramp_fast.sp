@@ -8,7 +8,10 @@
 * ------------------------------------------------------------------
 * supply ramp, decoupled rail
 * ------------------------------------------------------------------
-vsup     s      0    pwl(0 0 20u 3.6)
+* make ramp-time sets a shorter ramp. The run and its measured window stay
+* 40 us long, so they still reach at least 20 us past the ramp.
+.param ramp=20u
+vsup     s      0    pwl(0 0 {ramp} 3.6)
 rsup     s      pin  1
 cdec     pin    0    100p
 xdut     pin    0    sw   fujclamp

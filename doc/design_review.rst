@@ -56,9 +56,13 @@ figures, marked extracted.
      - serious
      - A switch fault of half the fingers still peaks below 6.5 V, and the
        model refits to it, so nothing fails.
-     - The planted switch fault is w=10u for w=100u.
-     - Not built yet: the fault comes with the model bench and is listed
-       as fault_switch_width in signoff/pending.
+     - The planted switch fault is w=10u for w=100u, in the unit's
+       schematic and its layout script (fingers of 0.5 um for 5 um).
+     - Faults switch_width (spec:peak_rail) and switch_width_model
+       (spec:model_peak) in ``signoff``. With the fault the extracted
+       peak rail is 15.6 to 16.4 V, and at tt the model bench's fitted
+       switch conductance falls from 1.20 to 0.113 S and its peak rail
+       rises to 27.6 V (extracted and model).
    * - R5
      - serious
      - A layout fault that opens one side of the substrate ring leaves every

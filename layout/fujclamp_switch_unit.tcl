@@ -13,8 +13,10 @@ source [file join [file dirname [info script]] common.tcl]
 # 20 fingers of 5 um at the kit's rail-clamp length. The generator puts
 # its via stack on the outer columns, which carry the source here, so
 # that the drain has ten columns, not eleven, and less junction.
+set finger_width 5
+
 set p [sg13g2::sg13_hv_nmos_defaults]
-dict set p w          5
+dict set p w          $finger_width
 dict set p l          0.6
 dict set p nf         20
 dict set p guard      0
@@ -33,10 +35,17 @@ select cell xn
 move to 0 -0.18
 select clear
 
-set pitch  0.98
-set column 0.26
+set pitch    0.98
+set column   0.26
 set active_w 19.9
-set active_h 5.0
+set active_h $finger_width
+
+# Everything above the device is placed from the active area's top edge,
+# which moves with the finger width. The sums are rounded to the nm so
+# that Magic gets exact grid values.
+proc above {offset} {
+    return [format %.3f [expr {$::active_h + $offset}]]
+}
 
 # ------------------------------------------------------------------
 # drain strap, below the device
@@ -61,14 +70,14 @@ paint metal2
 # The generator joins the gates in Metal1 above the fingers. That strap
 # runs left to a via stack, and Metal3 takes the gate to both edges
 # over the source columns.
-box values -1.6 5.14 0.15 5.30
+box values -1.6 [above 0.14] 0.15 [above 0.30]
 paint metal1
-box values -1.8 4.9 -0.9 5.6
+box values -1.8 [above -0.1] -0.9 [above 0.6]
 paint metal1
-box values -1.75 4.95 -0.95 5.55
+box values -1.75 [above -0.05] -0.95 [above 0.55]
 paint via1
 paint via2
-box values -3.2 4.9 23.1 5.6
+box values -3.2 [above -0.1] 23.1 [above 0.6]
 paint metal3
 
 # ------------------------------------------------------------------
@@ -76,10 +85,10 @@ paint metal3
 # ------------------------------------------------------------------
 for {set k 0} {$k <= 20} {incr k 2} {
     set x [expr {0.05 + $k * $pitch}]
-    box values $x 4.97 [expr {$x + 0.2}] 6.6
+    box values $x [above -0.03] [expr {$x + 0.2}] [above 1.6]
     paint metal2
 }
-box values -3.2 6.6 23.1 8.4
+box values -3.2 [above 1.6] 23.1 [above 3.4]
 paint metal2
 
 # ------------------------------------------------------------------
@@ -90,15 +99,15 @@ paint metal2
 set x0 -3.2
 set y0 -4.4
 set x1 23.1
-set y1 10.2
+set y1 [above 5.2]
 ring $x0 $y0 $x1 $y1 0.8
 
 # ------------------------------------------------------------------
 # ports
 # ------------------------------------------------------------------
 pin D   metal2 -2.0 -2.8 -1.0 -1.0 1
-pin G   metal3 -2.0 4.9 -1.0 5.6 2
-pin S   metal2 -2.0 6.6 -1.0 8.4 3
+pin G   metal3 -2.0 [above -0.1] -1.0 [above 0.6] 2
+pin S   metal2 -2.0 [above 1.6] -1.0 [above 3.4] 3
 pin SUB metal1 10 [expr {$y0 + 0.1}] 11 [expr {$y0 + 0.7}] 4
 
 gds write $::env(GDS)

@@ -14,8 +14,7 @@ class MeasureError(Exception):
 # ------------------------------------------------------------------
 # reading
 # ------------------------------------------------------------------
-def load(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def _columns(path, names, first):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such waveform file")
@@ -23,8 +22,8 @@ def load(path, names):
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two samples")
     header, rows = [word.lower() for word in lines[0]], lines[1:]
-    if header[0] != "time":
-        raise MeasureError(f"{path}: the first column is {header[0]!r}, not time")
+    if first is not None and header[0] != first:
+        raise MeasureError(f"{path}: the first column is {header[0]!r}, not {first}")
     missing = [name for name in names if name.lower() not in header]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)}")
@@ -36,6 +35,12 @@ def load(path, names):
         raise MeasureError(f"{path}: rows do not have {len(header)} columns")
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a value is not finite")
+    return table, header
+
+
+def load(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    table, header = _columns(path, names, "time")
     time = table[:, 0]
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")
@@ -43,6 +48,17 @@ def load(path, names):
     for name in names:
         waves[name] = table[:, header.index(name.lower())]
     return waves
+
+
+def load_sweep(path, names):
+    """Columns of a DC sweep's wrdata file; the swept source is 'sweep'."""
+    table, header = _columns(path, names, None)
+    if not header[0].endswith("-sweep"):
+        raise MeasureError(f"{path}: the first column is {header[0]!r}, not a sweep")
+    sweep = {"sweep": table[:, 0]}
+    for name in names:
+        sweep[name] = table[:, header.index(name.lower())]
+    return sweep
 
 
 # ------------------------------------------------------------------
@@ -134,3 +150,29 @@ def finite(name, value):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name} could not be measured")
     return value
+
+
+def load_csv(path, names):
+    """Named columns of a comma-separated table with a header line; empty cells are nan."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such table")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no rows")
+    header = lines[0].split(",")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    columns = {name: [] for name in names}
+    for line in lines[1:]:
+        cells = line.split(",")
+        if len(cells) != len(header):
+            raise MeasureError(f"{path}: a row does not have {len(header)} cells")
+        for name in names:
+            cell = cells[header.index(name)]
+            try:
+                columns[name].append(float(cell) if cell else math.nan)
+            except ValueError:
+                raise MeasureError(f"{path}: {cell!r} is not a number") from None
+    return {name: np.array(values) for name, values in columns.items()}

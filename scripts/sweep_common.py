@@ -1,0 +1,147 @@
+# ------------------------------------------------------------------
+# sweep_common.py   signoff sim runs and figures for the sweeps
+# ------------------------------------------------------------------
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>[\w.-]+)(?P<at>(?: [\w.]+=\S+)*): (?P<rest>.*)$")
+ITEM = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
+
+
+class SweepError(Exception):
+    pass
+
+
+@dataclass
+class Outcome:
+    """One run: its figures as printed, or why it gave none."""
+    figures: dict
+    failure: str
+    netlist: str
+    folder: Path
+
+
+# ------------------------------------------------------------------
+# configurations
+# ------------------------------------------------------------------
+def configurations(path):
+    """The configuration and every file it includes, in reading order."""
+    path = Path(path)
+    full = path if path.is_absolute() else ROOT / path
+    if not full.is_file():
+        raise SweepError(f"{path}: no such configuration")
+    with full.open("rb") as handle:
+        data = tomllib.load(handle)
+    found = [data]
+    include = data.get("include", [])
+    for name in [include] if isinstance(include, str) else include:
+        found += configurations(name)
+    return found
+
+
+def entries(path, table):
+    return [entry for data in configurations(path) for entry in data.get(table, [])]
+
+
+def drawn_cells(config):
+    cells = [cell["name"] for cell in entries(config, "cell") if "layout" in cell]
+    if not cells:
+        raise SweepError(f"{config}: no drawn cell")
+    return cells
+
+
+def spec_row(config, name):
+    rows = [row for row in entries(config, "spec") if row["name"] == name]
+    if len(rows) != 1:
+        raise SweepError(f"{config}: {len(rows)} rows named {name}")
+    return rows[0]
+
+
+# ------------------------------------------------------------------
+# runs
+# ------------------------------------------------------------------
+def simulate(config, bench, corners, out, at=None, jobs=1):
+    """signoff sim of one bench, its output echoed; returns the output and the exit status."""
+    command = ["signoff", "sim", str(config), bench, "--corner", ",".join(corners),
+               "--samples", "0", "-j", str(jobs), "--out", shown(out)]
+    if at:
+        command += ["--at", ",".join(f"{name}={value}" for name, value in at.items())]
+    print("+ " + " ".join(command), flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    sys.stdout.write(done.stdout + done.stderr)
+    sys.stdout.flush()
+    return done.stdout, done.returncode
+
+
+def figures_of(text):
+    """The name=value pairs of a result line, or None where the line reports a failure."""
+    figures = {}
+    for item in text.split(", "):
+        match = ITEM.match(item)
+        if not match:
+            return None
+        try:
+            value = float(match[2])
+        except ValueError:
+            return None
+        if not math.isfinite(value):
+            return None
+        figures[match[1]] = match[2]
+    return figures
+
+
+def result_lines(text, bench):
+    """{(corner, at text): figures or the failure message} of one bench's lines."""
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line.strip())
+        if not match or match["bench"] != bench:
+            continue
+        key = (match["corner"], match["at"].strip())
+        if key in found:
+            raise SweepError(f"two result lines for {bench} {' '.join(key).strip()}")
+        figures = figures_of(match["rest"])
+        found[key] = match["rest"].strip() if figures is None else figures
+    return found
+
+
+def netlist_of(folder, cells):
+    """extracted, schematic or mixed, from the cells that a run simulated."""
+    path = folder / "cells.spice"
+    if not path.is_file():
+        return "unknown"
+    lines = set(path.read_text().splitlines())
+    extracted = [cell for cell in cells if f"* {cell}, extracted by the project" in lines]
+    if len(extracted) == len(cells):
+        return "extracted"
+    return "mixed" if extracted else "schematic"
+
+
+def outcome(results, status, out, bench, corner, cells, at=None, needed=()):
+    """The outcome of one run, a failure wherever a figure or the extraction is missing."""
+    at = at or {}
+    at_text = " ".join(f"{name}={value}" for name, value in at.items())
+    folder = out / "spec" / bench / "".join([corner] + [f"_{name}_{value}" for name, value in at.items()])
+    netlist = netlist_of(folder, cells)
+    found = results.get((corner, at_text))
+    if found is None:
+        return Outcome({}, f"no result line from signoff sim (exit {status})", netlist, folder)
+    if isinstance(found, str):
+        return Outcome({}, found, netlist, folder)
+    missing = [name for name in needed if name not in found]
+    if missing:
+        return Outcome({}, f"no {', '.join(missing)} in the result line", netlist, folder)
+    if netlist != "extracted":
+        return Outcome({}, f"figures from {netlist} cells, not the extracted ones", netlist, folder)
+    return Outcome(found, "", netlist, folder)
+
+
+def shown(path):
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)

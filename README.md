@@ -41,11 +41,12 @@ estimate of the vertical PNPs, which Magic does not extract.
 
 The table gives the worst figure over the corners tt, slow (ss, 3.0 V,
 -20 C) and fast (ff, 3.6 V, 70 C), from the run `signoff run
-signoff/fujclamp.toml` of 2026-12-24. Every figure is extracted: each
-drawn cell is simulated from its extracted netlist, with Magic's fingers
-folded back into the schematic's device form and every extracted
-capacitor kept, in the schematic top. doc/datasheet.md has the figures at
-each corner.
+signoff/fujclamp.toml` of 2026-12-24. A figure marked extracted comes from
+the drawn cells' extracted netlists, with Magic's fingers folded back into
+the schematic's device form and every extracted capacitor kept, in the
+schematic top. A figure marked model comes from model/fujclamp.va, fitted
+at each corner to the extracted cells by the model bench.
+doc/datasheet.md has the figures at each corner.
 
 | Row | Figure | Worst | Limit | Status |
 |-----|--------|-------|-------|--------|
@@ -63,13 +64,16 @@ each corner.
 | overshoot_stable | falling gate crossings during the overshoot | 0 | 1 | met, extracted |
 | overshoot_fires | switch current during the overshoot (own row) | 478 mA (tt) | 100 mA or more | met, extracted |
 | turnon_release | switch current 9 to 19 us after a 100 ns step through 20 ohm (own row) | 0.0031 uA (fast) | 1 uA | met, extracted |
-| model_agreement | model against transistors at 1 A | not built | 10% | pending |
+| model_agreement | Verilog-A model against the extracted cells, peak rail at 1.5 kV | 2.96% (slow) | 10% | met, model against extracted |
+| model_peak | peak rail at 1.5 kV, model (own row) | 4.74 V (slow) | 6.5 V | met, model |
 
 Each drawn cell also passes its own configuration (signoff/CELL.toml):
 zero DRC errors, an LVS match and one row on the cell alone, listed in
 datasheet section 8 with the drawn areas. The drawn cells take
 35,700 um2; with an estimated 16,000 um2 of buses the clamp is about
-0.052 mm2.
+0.052 mm2. The model gives a peak rail of 5.61 to 5.77 V at 2 kV, against
+5.68 to 5.71 V on the extracted cells, and the minimum supply ramp time
+is 8.6 us (extracted, `make ramp-time`).
 
 An overshoot longer than the hold (0.69 us at the fast corner) is clamped
 only for the hold, as datasheet section 6 shows.
@@ -88,8 +92,11 @@ build/gds and their folded extractions into build/folded, `make rules`
 measures LU.b and the wide-metal spacing on them, `make sim CORNER=slow`
 runs every bench at one corner while designing, `make crossings` runs
 every bench and every cell's unit bench at the crossed corners of
-crossings/ outside CI, `make plots` redraws doc/hbm.png, doc/overshoot.png
-and doc/layout.png from the last sign-off run and the built GDS, and
+crossings/ outside CI, `make leakage-temperature` and `make ramp-time` run
+the two sweeps of sweeps/ outside CI into doc/leakage_temperature.csv (with
+its plot) and doc/ramp_time.md, `make plots` redraws doc/hbm.png,
+doc/overshoot.png, doc/peak_level.png, doc/clamp_iv.png and doc/layout.png
+from the last sign-off run and the built GDS, and
 `make well-network` compares a diode unit with and without the kit's bulk
 network.
 
@@ -99,10 +106,11 @@ The project needs these tools, which the machine image provides:
 |------|-----|
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off. Its extract also makes the extraction that the build folds |
 | ngspice 45 | every simulation, with the kit's OSDI models |
+| OpenVAF | compiles the Verilog-A model for ngspice |
 | Magic 8.3 | draws the cells from the kit's device generators |
 | IHP SG13G2 kit in $PDK_ROOT | device models, Magic tech and generators, KLayout decks |
 | $PYTHON_EXE with the klayout module | adds the resistor layers that Magic leaves out of rhigh |
-| python3 with numpy, pytest, matplotlib and klayout | measurement code, the folding and rule scripts, their tests and the plots (scripts/setup.sh installs them) |
+| python3 with numpy, pytest, matplotlib and klayout | measurement code, the model's fits, the folding and rule scripts, their tests and the plots (scripts/setup.sh installs them) |
 
 SIGNOFF OPEN means that everything that failed is on the open list,
 signoff/pending, which CI prints. That list holds every row not met yet,
@@ -118,11 +126,13 @@ The project is laid out as follows.
 |--------|----------|
 | circuits/ | one subcircuit a block, the vertical PNP estimate, and the top |
 | layout/ | one Magic script a drawn cell |
-| benches/ | ngspice decks of the idle, hbm, ramp, overshoot and turnon benches, and one unit bench a drawn cell |
-| measure/ | the figures of each bench from its waveforms |
+| benches/ | ngspice decks of the idle, hbm, ramp, overshoot and turnon benches, one unit bench a drawn cell, and the model bench (model.py with its block decks) |
+| model/ | the Verilog-A model |
+| measure/ | the figures of each bench from its waveforms, the model's fits, and the reader of the sweep tables |
 | signoff/ | the clamp's configuration, the locked limits, one configuration a drawn cell, and the open list |
 | crossings/ | the crossed corners and the configurations that run them, outside CI |
+| sweeps/ | the temperature corners of the leakage sweep and the search settings of the ramp-time sweep, outside CI |
 | tests/ | pytest tests and planted faults (tests/faults/) |
 | tests/cases/ | netlists for the folding tests; the rule tests write their small GDS here at run time |
-| doc/ | datasheet, design review, design failures and plots |
-| scripts/ | set-up, the GDS build, the resistor layers, the folding and rule scripts, plots and the bulk-network comparison |
+| doc/ | datasheet, design review, design failures, sweep results and plots |
+| scripts/ | set-up, the GDS build, the resistor layers, the folding and rule scripts, the sweeps, plots and the bulk-network comparison |

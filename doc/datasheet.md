@@ -1,42 +1,80 @@
 # fujclamp datasheet
 
 fujclamp is a 3.3 V power-rail ESD clamp on IHP SG13G2 for power-gated
-sensor and LED-driver rails. A wide sg13_hv NMOS switch sits under two
+sensor and LED-driver rails. A 2000 um sg13_hv NMOS switch sits under two
 forward p+/n-well diodes made of sg13_hv PMOS drains. An rhigh/cap_cmim
 detector fires the switch through a tapered three-stage driver on a fast
-edge. A hold timer then keeps the switch on for 0.58 to 1.64 us after one
-firing (section 8, extracted), so a clamp that pulls down a powered rail holds it steady instead
-of oscillating. A detector reset keeps the rail's recovery on release from
-firing the clamp again.
+edge of the rail. A hold timer then keeps the switch on for 0.58 to 1.64 us
+after one firing, so a clamp that pulls down a powered rail holds it steady
+instead of oscillating, and a detector reset keeps the rail's recovery on
+release from firing the clamp again. The clamp holds a 1.5 kV human-body
+discharge to 4.69 V at worst and leaks 22.2 nA at 3.6 V and 70 C.
 
-The five cells (detector, buffer, hold, diode unit and switch unit) are
-drawn in Magic. Unless another run is named, every figure below comes from
-the run `signoff run signoff/fujclamp.toml` of 2026-12-24 in which each
-drawn cell is simulated from its extracted netlist, with the parallel
-fingers folded back and every extracted capacitor kept (marked extracted).
-The top, which joins the cells with estimated bus resistances and wire
-loads, stays a schematic. Figures from earlier runs on the schematic cells
-are marked schematic.
+All five cells (detector, buffer, hold, diode unit and switch unit) are
+drawn in Magic and simulated from their extracted netlists, with Magic's
+parallel fingers folded back and every extracted capacitor kept. The top,
+which joins the cells with estimated bus resistances and wire loads, stays
+a schematic. Each figure below is marked extracted, schematic or model, and
+comes from one of the runs in the table below.
+
+| Run | Command | Netlist |
+|-----|---------|---------|
+| sign-off | `signoff run signoff/fujclamp.toml`, 2026-12-24 | extracted cells |
+| unit sign-off | `signoff run signoff/CELL.toml` for each drawn cell, 2026-12-24 | extracted cell |
+| idle at slow | `signoff sim signoff/fujclamp.toml idle --corner slow`, 2026-12-24 | extracted cells |
+| model bench | the bench `model` within the sign-off run | model, and extracted cells for the transistors |
+| leakage sweep | `make leakage-temperature`, 2026-12-24 | extracted cells |
+| ramp-time sweep | `make ramp-time`, 2026-12-24 | extracted cells |
+| crossings | `make crossings`, 2026-12-24 | extracted cells |
+| schematic runs | decks run outside CI on the schematic cells before they were drawn | schematic |
 
 ## 1 Pins
 
-The clamp has three pins.
+The clamp has three pins. The limits follow from the structure and from
+the benches named in sections 5 to 7.
 
-| Pin  | Function |
-|------|----------|
-| VDD  | protected rail, 3.0 to 3.6 V in operation |
-| VSS  | ground, substrate ties of every unit |
-| VSSC | switch source bus, joined to VSS at the ground pad in use |
+| Pin  | Function | In operation | Limits |
+|------|----------|--------------|--------|
+| VDD  | protected rail | 0 V while gated off, 3.0 to 3.6 V while powered | a powered overshoot fires the clamp near 6.4 to 6.5 V (section 6); a 1.5 kV discharge is held to 4.69 V; never below VSS by more than 0.3 V, because the trigger's n-wells sit on VDD and would forward-bias to the substrate |
+| VSS  | ground and substrate ties of every cell | 0 V | reference |
+| VSSC | source bus of the switch | joined to VSS at the ground pad in use | rises 0.2 V above VSS at 1 A through the estimated bus |
 
-## 2 Blocks
+## 2 Ratings and operating conditions
 
-Each block is one subcircuit in circuits/. The devices of the trigger are
-listed below (W/L in um).
+The sign-off corners are listed below. They are the conditions under which
+every figure of sections 4 to 9 holds.
+
+| Corner | Process | Supply | Temperature | Passives |
+|--------|---------|--------|-------------|----------|
+| tt     | tt      | 3.3 V  | 27 C        | typical  |
+| slow   | ss      | 3.0 V  | -20 C       | wcs      |
+| fast   | ff      | 3.6 V  | 70 C        | bcs      |
+
+The ratings that the design relies on are listed below.
+
+| Rating | Value | Note |
+|--------|-------|------|
+| supply in operation | 3.0 to 3.6 V | 3.6 V is 0.3 V above the kit's 3.3 V gate rating of the sg13_hv devices; every device whose gate holds the rail uses the rated lengths (0.6 um N, 0.5 um P) |
+| temperature | -20 to 70 C | |
+| discharge | 1.5 kV HBM into the unpowered rail, 2 kV by the model (section 9) | the peak stays below the 5.3 V minimum drain breakdown of the sg13_hv NMOS up to 1.75 kV (model) |
+| supply ramp, 0 to 3.6 V | 8.6 us or slower | faster ramps fire the clamp (section 6) |
+| powered overshoot | held for 0.69 to 1.77 us from its start | a longer overshoot is clamped only for the hold (section 6) |
+
+The simulated devices have no breakdown. The sg13_hv NMOS drain breakdown
+of 5.3 V is therefore a design target, not a simulated limit. A powered
+overshoot lifts the rail to 6.4 to 6.5 V before the clamp fires, above that
+figure, because an RC detector on a powered rail fires only when the edge
+carries the rail well above its trip.
+
+## 3 Function
+
+Each block is one subcircuit in circuits/ and one Magic script in layout/.
+The devices of the trigger are listed below (W/L in um).
 
 | Block | Devices | Function |
 |-------|---------|----------|
-| detector | rhigh 750 kOhm, cap_cmim 1.34 pF (tau 1.0 us); reset P 40/0.5 whose gate follows HB through 750 kOhm and 0.13 pF to the rail | node X lags the rail on a fast edge; X is held on the rail while the hold is set and for 120 to 280 ns after (schematic, see below) |
-| buffer | inv1 N 2/0.6, P 8/0.5; NOR N 10/0.6 on each input, P 40/0.5 + 40/0.5 in series; inv3 N 8/0.6, P 200/0.5 | A is high when X falls below about 0.55 of the rail; B is low while A or HL is high; the gate follows B inverted |
+| detector | rhigh 750 kOhm, cap_cmim 1.34 pF (tau 1.0 us); reset P 40/0.5 whose gate follows HB through 750 kOhm and 0.13 pF to the rail | node X lags the rail on a fast edge; X is held on the rail while the hold is set and for 120 to 280 ns after |
+| buffer | inv1 N 2/0.6, P 8/0.5; NOR N 10/0.6 on each input, P 40/0.5 + 40/0.5 in series; inv3 N 8/0.6, P 200/0.5 | A is high when X falls below about 0.52 of the rail (0.50 to 0.54 at the corners, model bench); B is low while A or HL is high; the gate follows B inverted |
 | hold | set inverter N 4/0.6, P 8/0.5; set P 20/0.5 and diode-connected P 20/0.5; one-shot set P 10/0.5 + 10/0.5; start clamp of two diode-connected N 2/0.6; release N 1/2; hold sense N 4/0.6, P 1/2, then N 2/0.6, P 4/0.5; rhigh 2.25 MOhm, cap_cmim 0.68 pF | H is set when the clamp fires, starts near 1.8 V and decays to ground; HB and HL report it above about 0.6 V |
 | diode unit | 20 sg13_hv_pmos of 50/0.4, gate, source and well on the cathode | one quarter of a string diode |
 | switch unit | sg13_hv_nmos 100/0.6 in 20 fingers | one twentieth of the switch |
@@ -46,76 +84,87 @@ estimated bus resistances of 0.3 Ohm (rail) and 0.2 Ohm (source), and one
 kit pnpMPA a drawn drain as the estimate of the vertical PNPs, which Magic
 does not extract. Its estimated wire loads are those of the wiring that no
 cell draws: 10 fF on each trigger net between cells, and 0.3 to 0.5 pF on
-the rail and string buses. The gate and source buses run inside the
-abutted switch units, whose extraction carries them.
+the rail and string buses.
 
 On a fast edge of an unpowered rail, X stays low and A follows the rail, so
 B stays low and the gate follows the rail from below 1 V. When the clamp
 fires, the hold's set lifts H within a nanosecond, and a second set path,
 open while B is low and the reset has not yet turned on, completes the set
-even when the firing pulse on A is short (a slow edge, or a level just
-above the trip). Two diode-connected N devices fix H's start near 1.8 V.
-35 to 70 ns after firing the reset pulls X up to the rail, and from then on
-only H keeps the switch on. H decays through 2.25 MOhm until the hold sense,
-whose trip sits near one threshold voltage (0.56 to 0.70 V), lets HL fall.
-B then rises within 3 ns, the release N device dumps H, and the gate falls
-in about 5 ns. The reset stays on for 120 to 280 ns after the release, so X
-follows the rail back to its supply and the clamp does not take that jump
-for a new edge. These times come from runs of the overshoot case outside
-CI on the schematic cells, with the trigger's nodes saved.
+even when the firing pulse on A is short. Two diode-connected N devices
+fix H's start near 1.8 V. 35 to 70 ns after firing the reset pulls X up to
+the rail, and from then on only H keeps the switch on. H decays through
+2.25 MOhm until the hold sense, whose trip sits near one threshold voltage
+(0.56 to 0.70 V), lets HL fall. B then rises within 3 ns, the release N
+device dumps H, and the gate falls in about 5 ns. The reset stays on for
+120 to 280 ns after the release, so X follows the rail back to its supply
+and the clamp does not take that jump for a new edge. These times come
+from schematic runs of the overshoot case with the trigger's nodes saved.
 
 The diode-connected P device leaves H a threshold below the rail. A 20 us
 supply ramp that half arms the trigger below 1 V therefore lifts H by no
-more than 0.06 V and the gate by no more than 0.08 V (slow corner, and ff
-with wcs passives at -20 C and 70 C, in runs of a ramp deck outside CI on
-the schematic cells).
+more than 0.06 V and the gate by no more than 0.08 V (schematic runs at
+the slow corner, and at ff with wcs passives at -20 C and 70 C).
 
-## 3 Operating conditions
-
-The corners of the sign-off are listed below.
-
-| Corner | Process | Supply | Temperature | Passives |
-|--------|---------|--------|-------------|----------|
-| tt     | tt      | 3.3 V  | 27 C        | typical  |
-| slow   | ss      | 3.0 V  | -20 C       | wcs      |
-| fast   | ff      | 3.6 V  | 70 C        | bcs      |
-
-Note that a 3.6 V supply is 0.3 V above the kit's 3.3 V gate rating of the
-sg13_hv devices at 27 C. Every device whose gate holds the rail uses the
-rated lengths (0.6 um N, 0.5 um P).
-
-## 4 Standby
+## 4 Standby current
 
 The idle bench ramps the supply in 20 us, holds it for 5 ms and averages
-the last 1 ms. The table gives the extracted figures.
+the last 1 ms. A second copy of the clamp without the PNP estimates, and a
+source in series with the switch, give the breakdown. The table gives the
+figures at each corner (extracted; tt and fast from the sign-off run, slow
+from the idle run at slow).
 
-| Figure | tt | fast | Limit |
-|--------|----|------|-------|
-| supply current (nA) | 1.13 | 22.2 | 20 at tt, 300 at fast (stretch 100) |
-| switch current (nA) | 0.026 | 2.51 | |
-| current to VSS (nA) | 0.59 | 19.1 | |
-| supply current without the PNP estimates (nA) | 0.052 | 4.12 | |
-| n1, n2 below the rail (mV) | 52, 89 | 24, 40 | |
+| Figure | tt | slow | fast | Limit |
+|--------|----|------|------|-------|
+| supply current (nA) | 1.13 | 0.883 | 22.2 | 20 at tt, 300 at fast (stretch 100) |
+| switch current (nA) | 0.026 | 0.0001 | 2.51 | |
+| current to VSS (nA) | 0.59 | 0.44 | 19.1 | |
+| supply current without the PNP estimates (nA) | 0.052 | 0.016 | 4.12 | |
+| n1, n2 below the rail (mV) | 52, 89 | 172, 329 | 24, 40 | |
 
-At the fast corner the supply current of 22.2 nA breaks down as follows.
+The supply current breaks down at each corner as follows (extracted, same
+runs).
 
-| Part | Current at fast (nA) | How it is found |
-|------|----------------------|-----------------|
-| n-well junctions of the eight diode units | 18.1 | supply current with the PNP estimates less that without them |
-| switch | 2.51 | the bench's own source in series with the switch |
-| trigger (buffer, hold, detector) and the rest | 1.6 | supply current without the PNP estimates less the switch |
+| Part | tt (nA) | slow (nA) | fast (nA) | How it is found |
+|------|---------|-----------|-----------|-----------------|
+| n-well junctions of the eight diode units | 1.08 | 0.867 | 18.1 | supply current with the PNP estimates less that without them |
+| switch | 0.026 | 0.0001 | 2.51 | the bench's own source in series with the switch |
+| trigger (buffer, hold, detector) and the rest | 0.026 | 0.016 | 1.61 | supply current without the PNP estimates less the switch |
 
-Most of the current at the fast corner is therefore the n-well leakage that
-the vertical PNP estimates carry to VSS. Note that the supply current also
+Most of the current at the fast corner is the n-well leakage that the
+vertical PNP estimates carry to VSS. Note that the supply current also
 holds about 0.5 nA that ngspice's gmin passes across the implicit substrate
 node of the 160 PNP estimates, which the kit's three-terminal pnpMPA ties
 to the simulator's ground. It is counted, not subtracted.
+
+The leakage sweep runs the idle bench at the fast corner's process, supply
+and passives from -20 to 70 C (extracted). Its table is
+doc/leakage_temperature.csv.
+
+| Temperature (C) | Supply (nA) | Switch (nA) | To VSS (nA) | Without PNP estimates (nA) |
+|-----------------|-------------|-------------|-------------|----------------------------|
+| -20 | no figure | | | |
+| 0 | 1.35 | 0.013 | 0.78 | 0.23 |
+| 27 | 1.68 | 0.13 | 0.99 | 0.49 |
+| 50 | 3.98 | 0.68 | 2.73 | 1.38 |
+| 70 | 22.2 | 2.51 | 19.1 | 4.12 |
+
+The run at -20 C gave no figure: the transient stopped with 'timestep too
+small' at 3.3 us, during the supply ramp, in the copy without the PNP
+estimates (doc/failures.md, entry 29). The standby current at -20 C is
+known from the slow corner (0.88 nA at ss and 3.0 V), not from this sweep.
+
+![Leakage against temperature](leakage_temperature.png)
+
+The plot is drawn by scripts/plot_leakage.py from the leakage sweep's table
+(extracted).
 
 ## 5 Discharge
 
 The hbm bench drives an uncharged 100 pF and 1.5 kOhm from a 0 to 1.5 kV
 ramp of 10 ns into the unpowered rail, with no decoupling. The peak is the
-worse of the clamp with and without its vertical PNP estimates.
+worse of the clamp with and without its vertical PNP estimates, and is the
+case that both peak_rail and the model bench judge. The table gives the
+figures at each corner (extracted, sign-off run).
 
 | Figure | tt | slow | fast | Limit |
 |--------|----|------|------|-------|
@@ -128,44 +177,60 @@ worse of the clamp with and without its vertical PNP estimates.
 | peak discharge current (A) | 0.965 | 0.965 | 0.965 | |
 | peak rail with 100 pF on the rail (V) | 3.33 | 3.54 | 3.15 | |
 
-These figures are extracted. Under 8 mismatch samples at tt the gate over
-rail at 300 ns lies between 0.97859 and 0.9786. On the schematic cells the
+Under 8 mismatch samples at tt the gate over rail at 300 ns lies between
+0.97859 and 0.9786 (extracted, sign-off run). On the schematic cells the
 peak rail was 4.66, 4.60 and 4.69 V, so the drawn cells leave it where it
-was. An hbm run at tt (signoff sim, 2026-12-24) took 48 s with the five cells
-extracted, 51 s with the hold still schematic and 43 s with the switch
-unit alone extracted; the folding keeps one device a unit where Magic
-writes one a finger.
+was. One hbm run at tt takes about 50 s with the five cells extracted.
 
 The first peak is the highest value before the rail falls by 0.2 V, once it
-has passed 1 V. The bench holds the time step at 20 ps with trtol 1. On the
-first circuit (tau 1.5 us, no hold) the first peak at the slow corner was
-4.52 V with a 4 ps step and the default trtol in a schematic run outside CI, against
-4.49 V with the bench's step, while the peak rail stayed at 4.602 V.
+has passed 1 V. It comes while the buffer charges the switch gates from the
+rising rail, and it stays below the plateau at every corner, so the peak
+rail is set by the string and the switch at 1 A. The bench holds the time
+step at 20 ps with trtol 1.
 
 ![Discharge waveforms](hbm.png)
 
-The plot is drawn by scripts/plot_hbm.py (`make plots`) from the waveforms
-of the last sign-off run, for the clamp without its PNP estimates
-(extracted).
+The plot is drawn by scripts/plot_hbm.py (`make plots`) from the sign-off
+run's waveforms, for the clamp without its PNP estimates (extracted).
 
 ## 6 Powered rail
 
+### 6.1 Supply ramps
+
 The ramp benches raise the supply from 0 to 3.6 V through 1 Ohm with
-100 pF on the rail.
+100 pF on the rail. The table gives the largest switch current during the
+ramp at each corner (extracted, sign-off run).
 
 | Figure | tt | slow | fast | Limit |
 |--------|----|------|------|-------|
 | switch peak, 20 us ramp (uA) | 0.49 | 0.60 | 0.26 | 10 |
 | switch peak, 1 ms ramp (uA) | 0.0080 | 0.029 | 0.0058 | 10 |
 
-These and the overshoot and turnon figures below are extracted.
+The ramp-time sweep shortens the 20 us ramp, by a geometric bisection with
+a fixed count of ten ramps a corner between 0.1 and 20 us, to find the
+fastest ramp that leaves the switch current at 10 uA or less (extracted).
+Every ramp tried is in doc/ramp_time.md.
+
+| Corner | Fastest passing ramp (us) | Switch peak there (uA) | Slowest failing ramp (us) | Switch peak there (uA) |
+|--------|---------------------------|------------------------|---------------------------|------------------------|
+| tt   | 7.25 | 8.7 | 7.11 | 2025 |
+| slow | 8.56 | 4.2 | 8.39 | 12.4 |
+| fast | 6.41 | 6.0 | 6.28 | 244 |
+
+The minimum supply ramp time is therefore 8.6 us, set by the slow corner,
+whose detector time constant is longest. The step from passing to failing
+is sharp: a ramp a few percent faster than the minimum half fires the
+clamp and draws milliamps for about a microsecond.
+
+### 6.2 Overshoot, release and stability
 
 The overshoot bench lifts a settled 3.3 V rail to 8 V for 400 ns from
 10 Ohm with 10 ns edges and 100 pF on the rail. The clamp fires once near
 6.5 V and holds the rail at 2.5 to 2.7 V for the rest of the pulse. After
 the pulse the 3.3 V source still sees the clamp on, so the rail sits near
 1.9 V until the hold runs out. Then the clamp lets go, the rail returns to
-3.3 V, and the detector node follows it.
+3.3 V, and the detector node follows it. The table gives the figures at
+each corner (extracted, sign-off run).
 
 | Figure | tt | slow | fast | Limit |
 |--------|----|------|------|-------|
@@ -173,8 +238,8 @@ the pulse the 3.3 V source still sees the clamp on, so the rail sits near
 | falling gate crossings during the pulse | 0 | 0 | 0 | 1 |
 | largest switch current during the pulse (mA) | 478 | 694 | 498 | 100 or more |
 | switch current at the pulse end (mA) | 310 | 374 | 268 | |
-| rail before the clamp fires, rail_peak_v (V) | 6.46 | 6.53 | 6.40 | |
-| rail held during the pulse, rail_min_v and rail_max_v (V) | 2.62 | 2.73 | 2.52 | |
+| rail before the clamp fires (V) | 6.46 | 6.53 | 6.40 | |
+| rail held during the pulse (V) | 2.62 | 2.73 | 2.52 | |
 | gate on after the pulse end (us) | 1.07 | 1.80 | 0.53 | |
 | lowest detector node over rail after release | 0.94 | 0.94 | 0.94 | |
 | largest switch Vds (V) | 5.52 | 5.45 | 5.60 | |
@@ -183,44 +248,38 @@ the pulse the 3.3 V source still sees the clamp on, so the rail sits near
 During the pulse the rail does not move once the clamp has fired. The
 waveforms of each corner show one firing at 6.40 to 6.53 V, 8 ns after the
 leading edge starts, and the rail pulled to its held level within 1.1 to
-1.8 ns. From 20 ns after the leading edge to the pulse end the rail stays
-at that level to within a millivolt (rail_min_v and rail_max_v, the lowest
-and highest rail over that window, agree to 1 mV at each corner), the
-gate stays at 2.3 to 2.6 V, and gate_swings, the falling crossings of the
-gate through half the rail over the same window, is 0 at every corner.
-rail_peak_v, the highest rail from the pulse start to 2 us after its end,
-is the firing peak in the table.
-
-The rail peaks above the 5.3 V drain breakdown of the sg13_hv NMOS before
-the clamp fires. An RC detector on a powered rail fires only near 3.3 V over
-its trip ratio, so a level trigger is needed to hold an overshoot lower.
-Note that loads on the rail see it held near 2 V, below the supply range,
-for up to 1.8 us after an overshoot, because the hold does not know when
-the overshoot ends.
+1.8 ns. From 20 ns after the leading edge to the pulse end the lowest and
+highest rail agree to 1 mV at each corner, the gate stays at 2.3 to 2.6 V,
+and the gate never falls through half the rail.
 
 The same bench drives a second copy of the clamp, without its PNP
 estimates, with a 2 us overshoot. The hold then lasts 1.14 us at tt,
 1.77 us at slow and 0.69 us at fast from the pulse start. The clamp lets go
-once (one falling crossing at each corner) and the rail rises to 8.0 V for
-the rest of the pulse, because the detector reset keeps the detector node
-on the rail through the release. An overshoot longer than the hold is
-therefore clamped only for the hold.
+once and the rail rises to 8.0 V for the rest of the pulse, because the
+detector reset keeps the detector node on the rail through the release. An
+overshoot longer than the hold is therefore clamped only for the hold.
+Note that loads on the rail see it held near 2 V, below the supply range,
+for up to 1.8 us after an overshoot, because the hold does not know when
+the overshoot ends.
 
-Overshoots with slower leading edges and levels just above the trip were
-run outside CI on the review's decks, on the schematic cells. Edges of 10 to 200 ns at tt, slow and
-fast, and levels of 6.1 to 6.6 V at tt and fast, each fired once and held
-the whole 400 ns pulse. An edge of 300 ns at the fast corner, where tau is
-shortest, left the detector node within the trip and did not fire the
-clamp (30 mA at most, with the rail at 7.95 V).
+Slower leading edges and levels just above the trip were run in schematic
+runs. Edges of 10 to 200 ns at tt, slow and fast, and levels of 6.1 to
+6.6 V at tt and fast, each fired once and held the whole 400 ns pulse. An
+edge of 300 ns at the fast corner, where tau is shortest, left the
+detector node within the trip and did not fire the clamp (30 mA at most,
+with the rail at 7.95 V).
 
 ![Overshoot waveforms](overshoot.png)
 
 The plot is drawn by scripts/plot_overshoot.py (`make plots`) from the
-waveforms of the last sign-off run (extracted).
+sign-off run's waveforms (extracted).
+
+### 6.3 Power-gate turn-on
 
 The turnon bench steps the supply to the corner's voltage in 100 ns through
 20 Ohm with 100 pF on the rail, as a weak power-gate switch does. The step
 fires the clamp, which holds the rail below 1.9 V, lets go and stays off.
+The table gives the figures at each corner (extracted, sign-off run).
 
 | Figure | tt | slow | fast | Limit |
 |--------|----|------|------|-------|
@@ -228,33 +287,30 @@ fires the clamp, which holds the rail below 1.9 V, lets go and stays off.
 | release after the step (us) | 1.30 | 1.53 | 0.93 | |
 | switch current 9 to 19 us after the step (uA) | 7.9e-4 | 6.7e-4 | 0.0031 | 1 |
 
-Any supply edge fast enough to leave the detector node below about 0.55 of
-the rail fires the clamp in the same way and draws the supply's current for
-about a microsecond. Turn-ons of 100 ns to 10 us through 5 to 100 Ohm each
-fired at most once in runs of the review's decks outside CI on the
-schematic cells, with 100 pF on the rail at the fast and slow corners and
+Any supply edge faster than the minimum ramp time fires the clamp in the
+same way and draws the supply's current for about a microsecond. Turn-ons
+of 100 ns to 10 us through 5 to 100 Ohm each fired at most once in
+schematic runs, with 100 pF on the rail at the fast and slow corners and
 with 10 nF at the fast corner.
 
 A 1.5 kV discharge into a rail held at 3.3 V through 10 Ohm fires the clamp
 once, with the rail peaking at 6.81 V at tt and 7.06 V at fast, and the
-clamp lets go after about a microsecond (schematic runs outside CI). One that
-arrives from about 300 ns before a release to at least 100 ns after it is
-not clamped. The hold then runs out during the discharge, or the detector
+clamp lets go after about a microsecond (schematic runs). One that arrives
+from about 300 ns before a release to at least 100 ns after it is not
+clamped. The hold then runs out during the discharge, or the detector
 reset blinds the detector, and the rail reached 11.6 to 12.7 V in a
-schematic run outside CI (an upper bound, since the models have no
-breakdown). A level
-trigger would close this window.
+schematic run (an upper bound, since the models have no breakdown).
 
 ## 7 Crossed corners
 
-The run `make crossings` of 2026-12-24 took every bench of the clamp and
-every cell's unit bench to five crossed corners, each with the passives,
-temperature and supply shown, on the extracted cells. The overshoot bench
-stopped at ff with wcs passives at -20 C in that run (doc/failures.md,
-entry 22); its rows below come from `signoff sim
-crossings/fujclamp_crossings.toml overshoot` at each crossed corner after
-the mend, on the same day. The hbm, ramp and overshoot benches do not use
-the corner supply, so the last corner repeats the fast corner there.
+The crossings run took every bench of the clamp and every cell's unit bench
+to five crossed corners, each with the passives, temperature and supply
+shown (extracted). The overshoot bench stopped at ff with wcs passives at
+-20 C in that run (doc/failures.md, entry 22); its rows below come from
+`signoff sim crossings/fujclamp_crossings.toml overshoot` at each crossed
+corner after the mend, on the same day. The hbm, ramp and overshoot benches
+do not use the corner supply, so the last corner repeats the fast corner
+there.
 
 | Figure | ss, bcs, -20 C, 3.0 V | ss, bcs, 70 C, 3.0 V | ff, wcs, 70 C, 3.6 V | ff, wcs, -20 C, 3.6 V | ff, bcs, 70 C, 3.0 V | Limit |
 |--------|------|------|------|------|------|-------|
@@ -273,7 +329,8 @@ the corner supply, so the last corner repeats the fast corner there.
 | firings after the turn-on step | 1 | 1 | 1 | 1 | 1 | |
 | switch current 9 to 19 us after the step (uA) | 6.1e-4 | 9.1e-4 | 0.0032 | 7.0e-4 | 0.0027 | 1 |
 
-The unit benches at the same corners are listed below.
+The unit benches at the same corners are listed below (extracted, same
+run).
 
 | Unit row | ss, bcs, -20 C, 3.0 V | ss, bcs, 70 C, 3.0 V | ff, wcs, 70 C, 3.6 V | ff, wcs, -20 C, 3.6 V | ff, bcs, 70 C, 3.0 V | Limit |
 |----------|------|------|------|------|------|-------|
@@ -287,11 +344,11 @@ One case misses. The switch unit at ss with bcs passives at 70 C drops
 1.512 V at 1/20 A, 12 mV over its share of the peak-rail budget. The
 clamp's own peak rail at that corner is 5.17 V, the highest of all the
 corners run, within the 5.3 V design target and the 6.5 V limit. The miss
-is listed in signoff/pending. signoff sim also judged the quiescent
-row, which the specification sets at the typical corner alone, at the
-last corner and reported it missed at 21.1 nA; that run is no case of
-the row. `make crossings` therefore ended with a non-zero exit from these
-two runs and the stopped overshoot run.
+is listed in signoff/pending. signoff sim also judged the quiescent row,
+which the specification sets at the typical corner alone, at the last
+corner and reported it missed at 21.1 nA; that run is no case of the row.
+The crossings run therefore ended with a non-zero exit from these two runs
+and the stopped overshoot run.
 
 ## 8 Layout and area
 
@@ -299,8 +356,7 @@ Each cell is drawn by its own Magic script in layout/, from the kit's
 device generators, and built by `make gds` into build/gds. Each is signed
 off alone by signoff/CELL.toml: zero DRC errors in the kit's KLayout deck,
 an LVS match, and one row on that cell alone, simulated on its folded
-extraction. The table gives the unit rows from the runs `signoff run
-signoff/CELL.toml` of 2026-12-24 (extracted).
+extraction. The table gives the unit rows (extracted, unit sign-off runs).
 
 | Cell | Unit row | tt | slow | fast | Limit |
 |------|----------|----|------|------|-------|
@@ -323,12 +379,12 @@ The drawn areas are the cells' bounding boxes, as signoff reports them.
 
 The top is not drawn. The switch units abut in a row of 528 um with their
 drain, gate and source buses running through, and the diode units abut in
-the same way with their anode and cathode buses. The buses that join the string, the array, the trigger and
-the pads (the rail, n1, n2 and the source bus to VSSC) are estimated as a
-channel of 20 um beside each array, about 16,000 um2. The clamp is
-therefore about 52,000 um2 (0.052 mm2), of which the bus channel is an
-estimate. The eight diode units, at 1000 um of PMOS each with an n-well tie
-beside every drain, take 38% of it.
+the same way with their anode and cathode buses. The buses that join the
+string, the array, the trigger and the pads (the rail, n1, n2 and the
+source bus to VSSC) are estimated as a channel of 20 um beside each array,
+about 16,000 um2. The clamp is therefore about 52,000 um2 (0.052 mm2), of
+which the bus channel is an estimate. The eight diode units, at 1000 um of
+PMOS each with an n-well tie beside every drain, take 38% of it.
 
 The project's own rule script (scripts/layout_rules.py, run by `make
 rules` in CI) measures LU.b with every point of an N+ area outside a well
@@ -349,4 +405,82 @@ that `make gds` builds.
 
 ## 9 Model
 
-The Verilog-A model of the peak rail over 0.25 to 2 kV is not built yet.
+model/fujclamp.va is a Verilog-A model of the clamp, compiled by OpenVAF.
+It is continuous-time and holds the following parts.
+
+| Part | Equations | Parameters, and the block simulation that fits them |
+|------|-----------|-----------------------------------------------------|
+| buses | R_rail and R_gnd in series, C_rail on the rail | R and the wire loads from the top; C_rail adds the detector's and buffer's rail capacitance at zero bias (AC) |
+| each string diode | I = Is (exp(Vj / n Vt) - 1), then the series part Rs; C_d across and C_well to ground | n, Is and Rs from the diode unit's I-V, a DC sweep from nanoamps to a quarter amp, fitted from 10 to 250 mA; C from AC at zero bias; scaled to the units a diode |
+| switch | channel current kp (Vov - Vde/2) Vde / ((1 + theta Vov)(1 + Vde/Vc)) (1 + lambda Vds), with Vov a smooth overdrive above vth and Vde the drain voltage limited at saturation; half of Rs_sw on each side | kp, vth, theta, Vc, lambda and Rs_sw from the switch unit's current at Vgs 1 to 6 V and Vds 0 to 4 V, a Levenberg-Marquardt fit of 200 steps; C_drain and C_gate from AC; scaled to the units |
+| detector | X follows the rail with time constant tau | tau from the detector's node after a rail step |
+| gate | charged from the rail through a conductance C_gate / t_buf while X is below trip times the rail, discharged otherwise | trip from a DC sweep of the buffer's input; t_buf from the buffer's lag into the 20 switch gates after an unpowered rail step |
+
+The model bench (the bench `model` of signoff/fujclamp.toml) does all of
+this at every corner in every run, with nothing kept between runs. It
+simulates the four blocks through signoff's header and netlist of that
+corner, which hold the extracted cells, fits the parameters, compiles the
+model, and runs it in the hbm bench's own deck at 0.25 to 2 kV. It then
+runs the same deck on the transistors (extracted cells) at 1.5 and 2 kV,
+and prints the model's error at 1.5 kV, the case that peak_rail judges.
+The bench fails when a block simulation or a fit fails (a fit fails on too
+few points, an unphysical parameter, a diode error above 60 mV or a
+switch error above 10% rms). The hold and the vertical PNPs are not in the
+model. The judged case is the clamp without its PNP estimates, and the
+peak comes within 10 ns, long before the hold acts.
+
+The table gives the agreement at each corner (model and extracted,
+sign-off run).
+
+| Figure | tt | slow | fast | Limit |
+|--------|----|------|------|-------|
+| model's error at 1.5 kV (%) | 0.90 | 2.96 | 0.82 | 10 |
+| peak rail at 1.5 kV, model (V) | 4.70 | 4.74 | 4.65 | 6.5 (model_peak) |
+| peak rail at 1.5 kV, extracted (V) | 4.66 | 4.60 | 4.69 | 6.5 (peak_rail) |
+| peak rail at 2 kV, model (V) | 5.69 | 5.77 | 5.61 | |
+| peak rail at 2 kV, extracted (V) | 5.70 | 5.68 | 5.71 | |
+| switch conductance at a 5 V gate, fitted (S) | 1.20 | 1.26 | 1.18 | |
+
+The fitted parameters are listed below (model, sign-off run).
+
+| Parameter | tt | slow | fast |
+|-----------|----|------|------|
+| diode n | 2.84 | 2.75 | 2.51 |
+| diode series part, four units (Ohm) | 0.529 | 0.560 | 0.539 |
+| worst diode error, 10 to 250 mA (mV) | 22.9 | 26.4 | 21.0 |
+| switch fit error (% rms) | 3.37 | 4.49 | 2.61 |
+| detector tau (us) | 1.03 | 1.57 | 0.63 |
+| trip ratio | 0.520 | 0.503 | 0.537 |
+| buffer lag into the switch gates (ns) | 0.62 | 0.66 | 0.59 |
+| switch gate capacitance, 20 units (pF) | 6.22 | 6.01 | 6.45 |
+
+The model's peak rail over the discharge level is listed below (model,
+sign-off run). It stays below the 6.5 V limit up to 2 kV at every corner,
+and below the 5.3 V design target up to 1.75 kV.
+
+| Level (kV) | 0.25 | 0.5 | 0.75 | 1.0 | 1.25 | 1.5 | 1.75 | 2.0 |
+|------------|------|-----|------|-----|------|-----|------|-----|
+| tt (V) | 2.15 | 2.72 | 3.24 | 3.73 | 4.22 | 4.70 | 5.19 | 5.69 |
+| slow (V) | 2.22 | 2.77 | 3.27 | 3.76 | 4.24 | 4.74 | 5.24 | 5.77 |
+| fast (V) | 2.07 | 2.66 | 3.19 | 3.69 | 4.17 | 4.65 | 5.13 | 5.61 |
+
+![Peak rail against discharge level](peak_level.png)
+
+![Clamp voltage against current](clamp_iv.png)
+
+Both plots are drawn by scripts/plot_model.py (`make plots`) from the
+sign-off run's model bench: the peak rail of the model at each level with
+the extracted points at 1.5 and 2 kV, and the rail against the switch
+current over the decay of the 2 kV discharge while the gate is on, from
+the model and the extracted cells. The model's first peak comes about
+0.08 ns later than the transistors' and is 0.1 to 0.5 V lower, because
+its buffer is a single lag; it stays below the plateau at every corner.
+
+The model holds only over the range it is fitted on. With the planted
+switch-width fault (a switch of a tenth of its width) the fitted switch
+conductance falls from 1.20 to 0.113 S at tt and the model's peak rises
+to 27.6 V, against 16.2 V on the transistors, because the faulty switch
+runs far beyond the 4 V of drain voltage that the fit covers (model and
+extracted, `signoff sim signoff/fujclamp.toml model --corner tt` on a copy
+with the fault, 2026-12-24). Both are far above the 6.5 V limit, so
+peak_rail and model_peak each catch the fault.

@@ -262,3 +262,38 @@ The hold's unit bench first modelled the buffer's NOR as a B-source that
 switches in one step, and the fast corner stopped with 'timestep too
 small' as HL fell and closed the loop through the release device. The
 NOR now switches over about 0.1 V around half the rail (a tanh).
+
+## 26 Model switch cut by limexp
+
+The model's switch first took its smooth overdrive as ln(1 + limexp(x)).
+OpenVAF's limexp turns linear above an argument near 80, which a 4 V gate
+passes at n Vt of 39 mV, so the overdrive lost 0.2 V and the model's rail
+at 1 A read 5.2 V where the fitted law gives 4.7 V. The overdrive now uses
+exp in the form x + ln(1 + exp(-x)), which cannot overflow.
+
+## 27 Model switch current sign
+
+A channel-length factor (1 + lambda Vds) on a negative Vds turned the
+model's switch current positive below -1/lambda, and the operating point
+found a false solution with the rail at -14.9 V under a forward current.
+The channel is now symmetric: it takes the lower of drain and source as
+its source and the magnitude of Vds.
+
+## 28 Model first peak above the transistors'
+
+The first model held the gate as a state node that drew nothing from the
+rail, and its buffer lag came from the powered buffer's input-to-output
+delay (1.2 ns). The rail then rose unloaded and the model's first peak
+reached 6.6 V at tt, against 3.8 V on the transistors, for a 41% error.
+The gate is now the switch array's gate capacitance, charged from the
+rail, and the lag is measured as it acts in a discharge: an unpowered
+buffer whose rail steps while its input stays low (0.6 ns). The error at
+1.5 kV is now 0.8 to 3.0%.
+
+## 29 Idle bench stopped at -20 C on the fast process
+
+The leakage sweep's idle run at ff, 3.6 V, bcs passives and -20 C stopped
+with 'timestep too small' at 3.3 us, during the supply ramp, at a node of
+the clamp copy without the PNP estimates. The same deck ran through
+outside signoff with reltol 1e-4, gmin 1e-13 or trtol 1 (1.27 nA). The
+sweep keeps the point as 'no figure'; the bench is unchanged so far.
