@@ -294,6 +294,6 @@ buffer whose rail steps while its input stays low (0.6 ns). The error at
 
 The leakage sweep's idle run at ff, 3.6 V, bcs passives and -20 C stopped
 with 'timestep too small' at 3.3 us, during the supply ramp, at a node of
-the clamp copy without the PNP estimates. The same deck ran through
-outside signoff with reltol 1e-4, gmin 1e-13 or trtol 1 (1.27 nA). The
-sweep keeps the point as 'no figure'; the bench is unchanged so far.
+the clamp copy without the PNP estimates. The bench now runs with reltol
+1e-4. The -20 C point then gives 1.27 nA, and the figures at tt, slow,
+fast and 0 C agree with the default's to four digits.
