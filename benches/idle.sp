@@ -1,4 +1,4 @@
-* idle bench: supply current of the powered clamp (about 5 s a corner)
+* idle bench: supply current of the powered clamp (about 2 s a corner)
 * ------------------------------------------------------------------
 * idle.sp   supply current of the powered clamp
 * ------------------------------------------------------------------
@@ -20,10 +20,6 @@ rsup_b   s      sb   1
 vidd_b   sb     pinb 0
 xbare    pinb   0    swb  fujclamp pnp=0
 vsw_b    swb    0    0
-
-* The default reltol stopped the ramp at ff and -20 C with 'timestep too
-* small' in the copy without PNP estimates.
-.option reltol=1e-4
 
 .control
 tran 1u 5m 0 20u

@@ -113,10 +113,11 @@ The project needs these tools, which the machine image provides:
 | python3 with numpy, pytest, matplotlib and klayout | measurement code, the model's fits, the folding and rule scripts, their tests and the plots (scripts/setup.sh installs them) |
 
 SIGNOFF OPEN means that everything that failed is on the open list,
-signoff/pending, which CI prints. That list holds every row not met yet,
-every part of the specification not built yet, and the planted fault
-detector_swapped_in_cell, which signoff cannot simulate once the detector
-is drawn (doc/failures.md, entry 17).
+signoff/pending, which CI prints. That list now holds two items: the
+planted fault detector_swapped_in_cell, whose idle transient stops inside
+the cycling clamp before it gives a figure (doc/failures.md, entry 17),
+and the switch unit's own row missed by 12 mV at one crossed corner
+outside the sign-off (datasheet section 7).
 
 ## Contents
 

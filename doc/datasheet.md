@@ -142,16 +142,21 @@ doc/leakage_temperature.csv.
 
 | Temperature (C) | Supply (nA) | Switch (nA) | To VSS (nA) | Without PNP estimates (nA) |
 |-----------------|-------------|-------------|-------------|----------------------------|
-| -20 | 1.27 | 0.0018 | 0.71 | 0.17 |
+| -20 | no figure | | | |
 | 0 | 1.35 | 0.013 | 0.78 | 0.23 |
 | 27 | 1.68 | 0.13 | 0.99 | 0.49 |
 | 50 | 3.98 | 0.68 | 2.73 | 1.38 |
 | 70 | 22.2 | 2.51 | 19.1 | 4.12 |
 
 Below 50 C the current stays under 4 nA. It rises about sixfold from 50 to
-70 C as the n-well junctions of the diode units take over. The idle bench
-runs with reltol 1e-4, since the default stopped the ramp at -20 C
-(doc/failures.md, entry 29).
+70 C as the n-well junctions of the diode units take over. The run at
+-20 C gave no figure: the transient stopped with 'timestep too small' at
+3.3 us, during the supply ramp, in the copy without the PNP estimates
+(doc/failures.md, entry 29). With reltol 1e-4 the same deck gave 1.27 nA
+there (extracted, a run of the leakage sweep with that option in the
+bench), but the option is not kept. The standby current at -20 C is
+therefore known from the slow corner (0.88 nA at ss and 3.0 V) and from
+that run, not from the committed sweep.
 
 ![Leakage against temperature](leakage_temperature.png)
 

@@ -294,6 +294,10 @@ buffer whose rail steps while its input stays low (0.6 ns). The error at
 
 The leakage sweep's idle run at ff, 3.6 V, bcs passives and -20 C stopped
 with 'timestep too small' at 3.3 us, during the supply ramp, at a node of
-the clamp copy without the PNP estimates. The bench now runs with reltol
-1e-4. The -20 C point then gives 1.27 nA, and the figures at tt, slow,
-fast and 0 C agree with the default's to four digits.
+the clamp copy without the PNP estimates. With reltol 1e-4 in the bench
+the point gave 1.27 nA, and the figures at tt, slow, fast and 0 C agreed
+with the default's to four digits. Not mended: the same option let the
+planted detector_swapped_in_cell fault's idle run crawl through the
+cycling clamp for more than 20 minutes in CI (it had stopped after 6 us),
+which took CI past its 30 minutes. The sweep keeps the point as 'no
+figure'.
