@@ -19,6 +19,16 @@ from plot_common import CORNERS
 RUN = "signoff run signoff/fujclamp.toml, model bench"
 
 
+def finish(figure, axis, xlabel, ylabel, title, output):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.suptitle(f"{title}\n({RUN})", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def peak_against_level(folder, output):
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=90)
     for corner, colour in CORNERS:
@@ -29,13 +39,7 @@ def peak_against_level(folder, output):
         axis.plot(level[measured], table["transistor_peak_v"][measured], colour + "o",
                   label=f"extracted, {corner}")
     axis.axhline(6.5, color="grey", linestyle=":", label="6.5 V limit")
-    axis.set_xlabel("HBM level (kV)")
-    axis.set_ylabel("peak rail (V)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, ncol=2)
-    figure.suptitle(f"Peak rail, model and extracted cells\n({RUN})", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output)
+    finish(figure, axis, "HBM level (kV)", "peak rail (V)", "Peak rail, model and extracted cells", output)
 
 
 def clamp_voltage_against_current(folder, output):
@@ -50,13 +54,7 @@ def clamp_voltage_against_current(folder, output):
             waves = load(folder / corner / f"{source}_2000" / "hbm.dat", HBM_COLUMNS)
             keep = (waves["time"] >= 12e-9) & (waves["gate_b"] >= 0.8 * waves["rail_b"])
             axis.plot(waves["isw_b"][keep], waves["rail_b"][keep], colour + style, label=f"{label}, {corner}")
-    axis.set_xlabel("clamp current (A)")
-    axis.set_ylabel("rail (V)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, ncol=2)
-    figure.suptitle(f"Clamp V against I, 2 kV decay, gate on\n({RUN})", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output)
+    finish(figure, axis, "clamp current (A)", "rail (V)", "Clamp V against I, 2 kV decay, gate on", output)
 
 
 if __name__ == "__main__":

@@ -481,11 +481,18 @@ the model and the extracted cells. The model's first peak comes about
 0.08 ns later than the transistors' and is 0.1 to 0.5 V lower, because
 its buffer is a single lag; it stays below the plateau at every corner.
 
-The model holds only over the range it is fitted on. With the planted
-switch-width fault (a switch of a tenth of its width) the fitted switch
-conductance falls from 1.20 to 0.113 S at tt and the model's peak rises
-to 27.6 V, against 16.2 V on the transistors, because the faulty switch
-runs far beyond the 4 V of drain voltage that the fit covers (model and
-extracted, `signoff sim signoff/fujclamp.toml model --corner tt` on a copy
-with the fault, 2026-12-24). Both are far above the 6.5 V limit, so
-peak_rail and model_peak each catch the fault.
+The model holds only over the range it is fitted on. The planted
+switch-width fault (a switch of a tenth of its width) runs in the sign-off
+run as two faults, one on peak_rail and one on model_peak. The table gives
+its figures (model and extracted, the sign-off run's fault runs).
+
+| Figure with the fault | tt | slow | fast |
+|-----------------------|----|------|------|
+| switch conductance at a 5 V gate, fitted (S) | 0.113 | 0.116 | 0.111 |
+| peak rail at 1.5 kV, model (V) | 27.6 | 31.8 | 24.0 |
+| peak rail at 1.5 kV, extracted (V) | 16.2 | 16.4 | 15.6 |
+
+The fitted conductance falls tenfold, as the switch does. The model's peak
+rises further than the transistors', because the faulty switch runs far
+beyond the 4 V of drain voltage that the fit covers. Both are far above
+the 6.5 V limit, so peak_rail and model_peak each catch the fault.
