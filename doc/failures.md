@@ -194,6 +194,12 @@ is listed as a miss in signoff/pending. The fault hold_to_rail, a hold
 timer returned to the rail, keeps the clamp on without cycling and is
 caught by the quiescent row.
 
+The fault is now aimed at turnon_release. The turn-on bench runs 20 us
+and ran through with the fault at every corner, where the cycling clamp
+draws 279 mA (tt), 236 mA (slow) and 316 mA (fast) 9 to 19 us after the
+step (extracted, `signoff sim` of the turnon bench on a patched copy). The
+20 us ramp bench stopped inside the cycling at tt as the idle bench does.
+
 ## 18 Substrate ring painted as a contact
 
 The switch unit's first ring was painted 0.6 um wide in Magic's p+
