@@ -53,6 +53,17 @@ build/extracted/%.spice: build/gds/%.gds circuits/%.sp signoff/%.toml
 build/folded/%.spice: build/extracted/%.spice scripts/fold_extracted.py
 	$(PYTHON) scripts/fold_extracted.py circuits/$*.sp $< $@
 
+# Magic does not see the kit's ESD diodes, and signoff's extract refuses a
+# cell that holds one. Such a cell takes its wiring capacitance from Magic
+# and its devices from the kit's KLayout deck; signoff's lvs matches it.
+ESD_CELLS := fujclamp_reverse_unit
+
+$(ESD_CELLS:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds scripts/extract_esd.sh
+	bash scripts/extract_esd.sh $*
+
+$(ESD_CELLS:%=build/folded/%.spice): build/folded/%.spice: build/extracted/%.spice scripts/fold_extracted.py
+	$(PYTHON) scripts/fold_extracted.py --devices build/extracted/$*.devices.cir circuits/$*.sp $< $@
+
 # ------------------------------------------------------------------
 # tests and sign-off
 # ------------------------------------------------------------------

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 """Fold the parallel fingers of a Magic extraction back into one device.
 
-usage: fold_extracted.py SCHEMATIC EXTRACTED OUT
+usage: fold_extracted.py [--devices KIT_DECK.cir] SCHEMATIC EXTRACTED OUT
 
 Magic writes one MOS device a finger. Fingers that share gate, bulk, the
 pair of source and drain nets, model, width and length become one device
@@ -13,6 +13,11 @@ of the summed width, or m copies of one finger where the schematic uses m
 simulate differently). Junction areas and perimeters are summed on the
 net that each side touches, so nothing drawn is lost. Every other device
 and every capacitor is kept as extracted.
+
+Magic does not see the kit's ESD diodes. For a cell that holds them, the
+kit's KLayout deck writes the devices (--devices), which are added in the
+kit subcircuit's terminal order. Their nets must be ports of the cell,
+since the two extractions name inner nets differently.
 """
 import re
 import sys
@@ -22,6 +27,11 @@ from pathlib import Path
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 JUNCTION = ("ad", "as", "pd", "ps")
 MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
+
+# The deck writes its three-terminal ESD class as C B E; the kit's
+# subcircuits take VDD PAD VSS, which are C E B.
+DECK_ORDER = ("C", "B", "E")
+KIT_ORDER = {"diodevss_2kv": ("C", "E", "B"), "diodevss_4kv": ("C", "E", "B")}
 
 
 class FoldError(Exception):
@@ -104,12 +114,40 @@ def schematic_forms(text, name):
     return forms, oriented
 
 
-def fold(schematic_text, extracted_text, name):
+def kit_devices(text, name, ports):
+    """Instance lines of the ESD devices that the kit's deck found in one cell."""
+    deck_ports, body = subckt(text, name)
+    if sorted(deck_ports) != sorted(ports):
+        raise FoldError(f"the kit deck's ports {deck_ports} differ from {ports}")
+    lines = []
+    for line in body:
+        words = line.split()
+        nets = [word for word in words[1:] if "=" not in word]
+        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        if words[0][0].lower() != "d" or len(nets) != 4:
+            raise FoldError(f"not a three-terminal device of the kit deck: {line}")
+        model = nets.pop()
+        if model not in KIT_ORDER:
+            raise FoldError(f"no terminal order known for {model}: {line}")
+        if number(params.get("m", "1")) != 1:
+            raise FoldError(f"combined devices, which the deck writes only without no_simplify: {line}")
+        inner = [net for net in nets if net not in ports]
+        if inner:
+            raise FoldError(f"net {inner[0]} is not a port of {name}: {line}")
+        terminal = dict(zip(DECK_ORDER, nets))
+        lines.append(f"Xk{len(lines)} {' '.join(terminal[t] for t in KIT_ORDER[model])} {model}")
+    if not lines:
+        raise FoldError(f"the kit deck found no device in {name}")
+    return lines
+
+
+def fold(schematic_text, extracted_text, name, devices_text=None):
     forms, oriented = schematic_forms(schematic_text, name)
     schematic_ports, _ = subckt(schematic_text, name)
     ports, body = subckt(extracted_text, name)
     if ports != schematic_ports:
         raise FoldError(f"ports {ports} differ from the schematic's {schematic_ports}")
+    added = kit_devices(devices_text, name, ports) if devices_text is not None else []
 
     groups = OrderedDict()
     kept = []
@@ -136,11 +174,14 @@ def fold(schematic_text, extracted_text, name):
             if kind != ".":
                 raise FoldError(f"unexpected line in {name}: {line}")
         kept.append(line)
-    if fingers == 0:
+    if fingers == 0 and not added:
         raise FoldError(f"no MOS device in {name}")
 
     out = [f"* {name}: Magic's extraction, parallel fingers folded by scripts/fold_extracted.py",
            f".subckt {name} {' '.join(ports)}"]
+    if added:
+        out[0] += ", kit devices from the kit's KLayout deck"
+    out.extend(added)
     for index, (key, members) in enumerate(groups.items()):
         model, gate, bulk, _, width_nm, length_nm, rest = key
         count = len(members)
@@ -175,21 +216,26 @@ def fold(schematic_text, extracted_text, name):
         out.append(f"Xf{index} {drain} {gate} {source} {bulk} {model} {size} {junction} {extra}".rstrip())
     out.extend(kept)
     out.append(f".ends {name}")
-    return "\n".join(out) + "\n", fingers, len(groups)
+    return "\n".join(out) + "\n", fingers, len(groups) + len(added)
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    argv = list(sys.argv[1:] if argv is None else argv)
+    deck = None
+    if argv[:1] == ["--devices"] and len(argv) > 1:
+        deck = Path(argv[1])
+        argv = argv[2:]
     if len(argv) != 3:
-        print("usage: fold_extracted.py SCHEMATIC EXTRACTED OUT", file=sys.stderr)
+        print("usage: fold_extracted.py [--devices KIT_DECK.cir] SCHEMATIC EXTRACTED OUT", file=sys.stderr)
         return 2
     schematic, extracted, out = (Path(arg) for arg in argv)
     name = extracted.stem
     try:
-        for path in (schematic, extracted):
+        for path in (schematic, extracted) + ((deck,) if deck else ()):
             if not path.is_file():
                 raise FoldError(f"{path} is missing")
-        text, fingers, devices = fold(schematic.read_text(), extracted.read_text(), name)
+        devices_text = deck.read_text() if deck else None
+        text, fingers, devices = fold(schematic.read_text(), extracted.read_text(), name, devices_text)
     except (FoldError, KeyError) as error:
         print(f"fold_extracted: {name}: {error}", file=sys.stderr)
         return 1

@@ -117,3 +117,67 @@ def test_garbled_netlist_fails(fold, tmp_path, damage):
     broken = tmp_path / "fold_pair.spice"
     broken.write_text(text.replace(damage[0], damage[1], 1))
     assert fold.main([str(CASES / "fold_pair.sp"), str(broken), str(tmp_path / "out.spice")]) == 1
+
+
+# ------------------------------------------------------------------
+# kit ESD devices from the kit's deck
+# ------------------------------------------------------------------
+def esd_folded(fold, deck=None):
+    schematic = (CASES / "fold_esd.sp").read_text()
+    extracted = (CASES / "fold_esd.spice").read_text()
+    deck = deck if deck is not None else (CASES / "fold_esd.cir").read_text()
+    return fold.fold(schematic, extracted, "fold_esd", deck)
+
+
+def test_esd_devices_take_the_kit_terminal_order(fold):
+    # the deck writes C B E, the kit's subcircuit takes VDD PAD VSS (C E B)
+    text, fingers, devices = esd_folded(fold)
+    assert (fingers, devices) == (0, 2)
+    lines = [line.split() for line in text.splitlines() if line.startswith("Xk")]
+    assert lines == [["Xk0", "VDD", "PAD", "VSS", "diodevss_2kv"], ["Xk1", "VDD", "PAD", "VSS", "diodevss_2kv"]]
+    assert "C0 PAD VSS 0.1p" in text and "C1 VDD VSS 2e-14" in text
+    assert ".subckt fold_esd PAD VDD VSS" in text
+
+
+def test_esd_cell_written_by_the_command(fold, tmp_path):
+    out = tmp_path / "fold_esd.spice"
+    argv = ["--devices", str(CASES / "fold_esd.cir"), str(CASES / "fold_esd.sp"), str(CASES / "fold_esd.spice"), str(out)]
+    assert fold.main(argv) == 0
+    assert out.read_text().count(" diodevss_2kv") == 2
+
+
+def test_cell_with_neither_mos_nor_deck_fails(fold, tmp_path):
+    argv = [str(CASES / "fold_esd.sp"), str(CASES / "fold_esd.spice"), str(tmp_path / "out.spice")]
+    assert fold.main(argv) == 1
+
+
+@pytest.mark.parametrize("damage", [
+    ("D$2 VDD VSS PAD diodevss_2kv m=1", "D$2 VDD VSS PAD dantenna m=1"),
+    ("D$2 VDD VSS PAD diodevss_2kv m=1", "D$2 VDD VSS PAD diodevss_2kv m=2"),
+    ("D$2 VDD VSS PAD diodevss_2kv m=1", "D$2 VDD VSS $7 diodevss_2kv m=1"),
+    ("D$2 VDD VSS PAD diodevss_2kv m=1", "D$2 VDD PAD diodevss_2kv m=1"),
+    ("D$2 VDD VSS PAD diodevss_2kv m=1", "R$2 VDD VSS PAD diodevss_2kv m=1"),
+    (".SUBCKT fold_esd VSS VDD PAD", ".SUBCKT fold_esd VSS VDD"),
+    (".ENDS fold_esd", ""),
+])
+def test_garbled_deck_netlist_fails(fold, tmp_path, damage):
+    text = (CASES / "fold_esd.cir").read_text()
+    assert damage[0] in text
+    broken = tmp_path / "fold_esd.cir"
+    broken.write_text(text.replace(damage[0], damage[1], 1))
+    out = tmp_path / "out.spice"
+    argv = ["--devices", str(broken), str(CASES / "fold_esd.sp"), str(CASES / "fold_esd.spice"), str(out)]
+    assert fold.main(argv) == 1
+    assert not out.exists()
+
+
+def test_deck_without_devices_fails(fold):
+    deck = ".SUBCKT fold_esd VSS VDD PAD\n.ENDS fold_esd\n"
+    with pytest.raises(fold.FoldError):
+        esd_folded(fold, deck)
+
+
+def test_missing_deck_netlist_fails(fold, tmp_path):
+    argv = ["--devices", str(tmp_path / "fold_esd.cir"), str(CASES / "fold_esd.sp"), str(CASES / "fold_esd.spice"),
+            str(tmp_path / "out.spice")]
+    assert fold.main(argv) == 1
