@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := idle hbm ramp_fast ramp_slow overshoot turnon model
+BENCHES := idle hbm hbm_negative ramp_fast ramp_slow overshoot turnon model
 CROSSINGS := slow_cold_bcs slow_hot_bcs fast_hot_wcs fast_cold_wcs fast_hot_low
 CORNER  ?= tt
 

@@ -6,6 +6,7 @@
 .include fujclamp_hold.sp
 .include fujclamp_diode_unit.sp
 .include fujclamp_switch_unit.sp
+.include fujclamp_reverse_unit.sp
 .include fujclamp_pnp_estimate.sp
 
 * pnp = 1 keeps the vertical PNP estimates, pnp = 0 leaves them out. The
@@ -15,9 +16,11 @@
 * ------------------------------------------------------------------
 * bus resistance estimates
 * ------------------------------------------------------------------
-* Wide Metal2 to Metal5 buses from the pads, 0.3 V and 0.2 V at 1 A.
+* Wide Metal2 to Metal5 buses from the pads, 0.3 V and 0.2 V at 1 A. The
+* reverse units' anodes reach the VSS pad over a bus of the same kind.
 xrail    VDD  rail  Rparasitic  R=0.3
 xgnd     src  VSSC  Rparasitic  R=0.2
+xvss     anode VSS  Rparasitic  R=0.2
 
 * ------------------------------------------------------------------
 * trigger
@@ -61,6 +64,14 @@ xs17     n2 g src VSS           fujclamp_switch_unit
 xs18     n2 g src VSS           fujclamp_switch_unit
 xs19     n2 g src VSS           fujclamp_switch_unit
 xs20     n2 g src VSS           fujclamp_switch_unit
+
+* ------------------------------------------------------------------
+* reverse units, 4 units of 1/4 A
+* ------------------------------------------------------------------
+xr1      rail anode             fujclamp_reverse_unit
+xr2      rail anode             fujclamp_reverse_unit
+xr3      rail anode             fujclamp_reverse_unit
+xr4      rail anode             fujclamp_reverse_unit
 
 * ------------------------------------------------------------------
 * wire load estimates

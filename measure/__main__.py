@@ -20,7 +20,7 @@ def seconds(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure")
-    parser.add_argument("bench", choices=["hbm", "idle", "ramp", "overshoot", "turnon"])
+    parser.add_argument("bench", choices=["hbm", "hbm_negative", "idle", "ramp", "overshoot", "turnon"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--file")
     parser.add_argument("--ramp-end", type=seconds)
@@ -33,6 +33,8 @@ def main(argv=None):
     try:
         if args.bench == "hbm":
             found = figures.hbm(load(path, figures.HBM_COLUMNS))
+        elif args.bench == "hbm_negative":
+            found = figures.hbm_negative(load(path, figures.HBM_NEGATIVE_COLUMNS))
         elif args.bench == "idle":
             found = figures.idle(load(path, figures.IDLE_COLUMNS))
         elif args.bench == "ramp":

@@ -6,6 +6,7 @@ import numpy as np
 from .waves import MeasureError, average, falling_crossings, finite, first_peak, first_rise, maximum, value_at, window
 
 RAIL_ARMED_V = 1.0       # gate timing starts once the rail passes this
+NEGATIVE_ARMED_V = 0.1   # a reversed discharge takes the rail at least this far down
 FIRST_PEAK_DROP_V = 0.2  # a fall that ends the first peak
 HOLD_TIME_S = 300e-9
 SETTLE_S = 20e-9         # swings are counted from this long after the overshoot starts
@@ -57,6 +58,30 @@ def hbm(waves):
 
 
 HBM_COLUMNS = ["rail", "gate", "isw", "rail_b", "gate_b", "isw_b", "rail_c", "gate_c", "ihbm"]
+
+
+def lowest(time, values):
+    """Most negative value over the run."""
+    return -maximum(time, -values, time[0], time[-1])[0]
+
+
+def hbm_negative(waves):
+    """The worse of the two networks, with and without the PNP estimates."""
+    time = waves["time"]
+    figures = {}
+    cases = {"pnp": "", "nopnp": "_b"}
+    for case, suffix in cases.items():
+        figures[f"peak_v_{case}"] = lowest(time, waves["rail" + suffix])
+    figures["peak_v"] = min(figures[f"peak_v_{case}"] for case in cases)
+    if figures["peak_v"] > -NEGATIVE_ARMED_V:
+        raise MeasureError(f"the rail never falls below -{NEGATIVE_ARMED_V:g} V")
+    figures["peak_a"] = max(-lowest(time, waves["ihbm" + suffix]) for suffix in cases.values())
+    figures["trigger_min_v"] = min(lowest(time, waves["trigger" + suffix]) for suffix in cases.values())
+    figures["rail_300ns_v"] = min(value_at(time, waves["rail" + suffix], HOLD_TIME_S) for suffix in cases.values())
+    return figures
+
+
+HBM_NEGATIVE_COLUMNS = ["rail", "trigger", "rail_b", "trigger_b", "ihbm", "ihbm_b"]
 
 
 # ------------------------------------------------------------------

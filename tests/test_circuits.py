@@ -54,6 +54,18 @@ def test_diode_gates_hold_only_the_junction_drop():
         assert drain == "A", instance
 
 
+def test_reverse_diodes_have_their_cathode_on_the_rail():
+    found = devices(CIRCUITS / "fujclamp_reverse_unit.sp")
+    assert found
+    for instance, nodes, model, parameters in found:
+        guard, cathode, anode = nodes
+        assert model == "diodevss_2kv", instance
+        assert guard == cathode == "K" and anode == "SUB", instance
+    for instance, nodes, model, parameters in devices(CIRCUITS / "fujclamp.sp"):
+        if model == "fujclamp_reverse_unit":
+            assert nodes == ["rail", "anode"], instance
+
+
 # ------------------------------------------------------------------
 # instances of the project's own subcircuits
 # ------------------------------------------------------------------
@@ -71,6 +83,7 @@ def test_top_instances():
     models = [model for _, _, model, _ in devices(CIRCUITS / "fujclamp.sp")]
     assert models.count("fujclamp_diode_unit") == 8
     assert models.count("fujclamp_switch_unit") == 20
+    assert models.count("fujclamp_reverse_unit") == 4
     assert models.count("fujclamp_detector") == 1
     assert models.count("fujclamp_buffer") == 1
     assert models.count("fujclamp_hold") == 1

@@ -239,6 +239,59 @@ def test_hbm_figures_take_worst_network(pnp, nopnp):
     assert found["gate_ratio_300ns_c100"] == pytest.approx(0.9)
 
 
+NEG_A = dict(low=-1.9, at=10, late=-0.8, trigger=-1.3, current=-0.97)
+NEG_B = dict(low=-2.2, at=12, late=-0.9, trigger=-1.6, current=-0.95)
+
+
+def negative_columns(pnp=NEG_A, nopnp=NEG_B):
+    """Rail, trigger and network current of both copies of the reversed discharge."""
+    columns = {}
+    for suffix, params in (("", pnp), ("_b", nopnp)):
+        rail = [(0, 0), (params["at"], params["low"]), (30, params["low"] / 2), (300, params["late"]), (400, 0)]
+        trigger = [(0, 0), (params["at"] + 1, params["trigger"]), (300, params["late"] / 2), (400, 0)]
+        current = [(0, 0), (10, params["current"]), (160, 0), (400, 0)]
+        columns["rail" + suffix] = pwl(HBM_TIME, rail, NS)
+        columns["trigger" + suffix] = pwl(HBM_TIME, trigger, NS)
+        columns["ihbm" + suffix] = pwl(HBM_TIME, current, NS)
+    return columns
+
+
+@pytest.mark.parametrize("pnp, nopnp", [(NEG_A, NEG_B), (NEG_B, NEG_A)], ids=["a_first", "b_first"])
+def test_hbm_negative_takes_the_lower_copy(tmp_path, capsys, pnp, nopnp):
+    write(tmp_path / "hbm_negative.dat", wrdata_lines(HBM_TIME, negative_columns(pnp, nopnp)))
+    code, found = cli(["hbm_negative", "--dir", str(tmp_path)], capsys)
+    assert code == 0
+    assert found["peak_v_pnp"] == pytest.approx(pnp["low"])
+    assert found["peak_v_nopnp"] == pytest.approx(nopnp["low"])
+    assert found["peak_v"] == pytest.approx(-2.2)
+    assert found["peak_a"] == pytest.approx(0.97)
+    assert found["trigger_min_v"] == pytest.approx(-1.6)
+    assert found["rail_300ns_v"] == pytest.approx(-0.9)
+
+
+NEGATIVE_FAULTS = ["missing file", "missing column", "garbled value", "positive discharge"]
+
+
+@pytest.mark.parametrize("case", NEGATIVE_FAULTS)
+def test_hbm_negative_fault_fails_cli(tmp_path, capsys, case):
+    columns = negative_columns()
+    if case == "missing column":
+        del columns["trigger_b"]
+    if case == "positive discharge":
+        columns = {name: -wave for name, wave in columns.items()}
+    lines = wrdata_lines(HBM_TIME, columns)
+    if case == "garbled value":
+        words = lines[20].split()
+        words[1] = "-1.9.1"
+        lines[20] = " ".join(words)
+    if case != "missing file":
+        write(tmp_path / "hbm_negative.dat", lines)
+    assert main(["hbm_negative", "--dir", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("measure hbm_negative: ")
+
+
 # ------------------------------------------------------------------
 # powered rail
 # ------------------------------------------------------------------
