@@ -301,3 +301,34 @@ planted detector_swapped_in_cell fault's idle run crawl through the
 cycling clamp for more than 20 minutes in CI (it had stopped after 6 us),
 which took CI past its 30 minutes. The sweep keeps the point as 'no
 figure'.
+
+## 30 No path for a negative discharge
+
+With VDD driven negative against VSS by the hbm bench's network (source
+reversed, -1.5 kV), the string's junctions block, the switch's body diode
+leads only to n2, and only the trigger's n-wells on the rail conduct. The
+hbm_negative bench on the extracted cells with the reverse units left out
+(the planted fault reverse_unit_missing, `signoff sim` at tt, slow and
+fast on a patched copy) gave -40.3 to -41.7 V with the PNP estimates and
+-79.5 to -81.1 V without them. The fix is four reverse units of three kit
+diodevss_2kv each between the rail and a VSS bus of its own (0.2 Ohm
+estimate), which hold the rail at -1.21 to -1.23 V at the same corners.
+
+## 31 Kit ESD diode not recognised in the drawn unit
+
+The kit's Magic script for diodevss_2kv stops on its last line, which
+reads 'set units' where 'units' is meant, after the cell is painted. The
+painted cell also lacks the ESD recognition layer (99/30), so the kit's
+KLayout deck found no device, and signoff's lvs reported that the ports
+K and SUB had no label on a shape. The unit now reads the kit's own cell
+from sg13g2_pr.gds with `gds readonly true`, which keeps that layer, and
+the kit's generator arrays it. DRC and LVS then pass.
+
+## 32 Reverse unit refused by signoff's extract
+
+Magic does not extract the kit's ESD diodes, and `signoff extract`
+stops with "Magic can't extract the diodevss_2kv" for such a cell. The
+build now extracts it in two parts (scripts/extract_esd.sh): Magic gives
+the wiring capacitance, the kit's KLayout deck gives the devices, and
+scripts/fold_extracted.py joins them in the kit subcircuit's terminal
+order. signoff's lvs still matches the layout, through the kit's deck.
