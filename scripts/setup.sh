@@ -20,7 +20,7 @@ fi
 python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # tools of the machine image
-for tool in signoff ngspice magic openvaf; do
+for tool in signoff ngspice magic klayout openvaf; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH; this machine cannot run the sign-off" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-/nonexistent}/ihp-sg13g2" ] || { echo "setup: PDK_ROOT does not hold ihp-sg13g2" >&2; exit 1; }
