@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := idle hbm ramp_fast ramp_slow overshoot turnon model
+BENCHES := idle hbm hbm_negative ramp_fast ramp_slow overshoot turnon model
 CROSSINGS := slow_cold_bcs slow_hot_bcs fast_hot_wcs fast_cold_wcs fast_hot_low
 CORNER  ?= tt
 
@@ -52,6 +52,17 @@ build/extracted/%.spice: build/gds/%.gds circuits/%.sp signoff/%.toml
 
 build/folded/%.spice: build/extracted/%.spice scripts/fold_extracted.py
 	$(PYTHON) scripts/fold_extracted.py circuits/$*.sp $< $@
+
+# Magic does not see the kit's ESD diodes, and signoff's extract refuses a
+# cell that holds one. Such a cell takes its wiring capacitance from Magic
+# and its devices from the kit's KLayout deck; signoff's lvs matches it.
+ESD_CELLS := fujclamp_reverse_unit
+
+$(ESD_CELLS:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds scripts/extract_esd.sh
+	bash scripts/extract_esd.sh $*
+
+$(ESD_CELLS:%=build/folded/%.spice): build/folded/%.spice: build/extracted/%.spice scripts/fold_extracted.py
+	$(PYTHON) scripts/fold_extracted.py --devices build/extracted/$*.devices.cir circuits/$*.sp $< $@
 
 # ------------------------------------------------------------------
 # tests and sign-off
