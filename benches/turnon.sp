@@ -14,7 +14,8 @@
 vsup     s      0    pwl(0 0 1u 0 1.1u {vdd})
 rsup     s      pin  20
 cdec     pin    0    100p
-xdut     pin    0    sw   fujclamp
+vclamp   pin    clamp 0
+xdut     clamp  0    sw   fujclamp
 vsw      sw     0    0
 
 * A clamp that fires again and again stopped the default run with
@@ -29,10 +30,13 @@ let isw   = i(vsw)
 let rail  = v(pin)
 let gate  = v(xdut.g)
 let x     = v(xdut.x)
+let isup  = -i(vsup)
+let iclamp = i(vclamp)
+let vs    = v(s)
 
 set wr_singlescale
 set wr_vecnames
-wrdata turnon.dat isw rail gate x
+wrdata turnon.dat isw rail gate x isup iclamp vs
 .endc
 
 .end

@@ -3,14 +3,14 @@
 # ------------------------------------------------------------------
 import numpy as np
 
-from .waves import MeasureError, average, falling_crossings, finite, first_peak, first_rise, maximum, value_at, window
+from .waves import MeasureError, average, falling_crossings, finite, first_peak, first_rise, integral, maximum, value_at, window
 
 RAIL_ARMED_V = 1.0       # gate timing starts once the rail passes this
 FIRST_PEAK_DROP_V = 0.2  # a fall that ends the first peak
 HOLD_TIME_S = 300e-9
 SETTLE_S = 20e-9         # swings are counted from this long after the overshoot starts
 IDLE_WINDOW_S = 1e-3
-TURNON_LATE_S = (9e-6, 19e-6)   # after the supply step starts
+TURNON_LATE_S = (9e-6, 19e-6)   # after the supply step starts, which also ends the event
 
 
 # ------------------------------------------------------------------
@@ -147,13 +147,44 @@ def turnon(waves, step_start):
     if not rises or not falls:
         raise MeasureError("the clamp does not both fire and let go after the step")
     late = (step_start + TURNON_LATE_S[0], step_start + TURNON_LATE_S[1])
-    return {"switch_late_ua": maximum(time, np.abs(waves["isw"]), *late)[0] * 1e6,
-            "firings": len(rises),
-            "release_us": (falls[-1] - step_start) * 1e6,
-            "rail_end_v": value_at(time, waves["rail"], time[-1])}
+    found = {"switch_late_ua": maximum(time, np.abs(waves["isw"]), *late)[0] * 1e6,
+             "firings": len(rises),
+             "release_us": (falls[-1] - step_start) * 1e6,
+             "rail_end_v": value_at(time, waves["rail"], time[-1])}
+    found.update(turnon_cost(waves, step_start))
+    return found
 
 
-TURNON_COLUMNS = ["isw", "rail", "gate", "x"]
+def turnon_cost(waves, step_start):
+    """Charge and energy that one turn-on draws from the supply, and the clamp's own part of them.
+
+    The clamp's own part is what flows into the clamp over the event less
+    its settled current, which is taken as the clamp current averaged over
+    the late window.
+    """
+    time = waves["time"]
+    event = (step_start, step_start + TURNON_LATE_S[1])
+    late = (step_start + TURNON_LATE_S[0], step_start + TURNON_LATE_S[1])
+    supply, clamp, source = waves["isup"], waves["iclamp"], waves["vs"]
+
+    settled = average(time, clamp, *late)
+    charge = integral(time, supply, *event)
+    clamp_charge = integral(time, clamp - settled, *event)
+    if charge <= 0:
+        raise MeasureError("the supply delivers no charge over the turn-on")
+    if clamp_charge <= 0:
+        raise MeasureError("the clamp takes no charge over the turn-on beyond its settled current")
+    if charge - integral(time, clamp, *event) <= 0:
+        raise MeasureError("the decoupling takes no charge over the turn-on")
+
+    return {"charge_nc": charge * 1e9,
+            "energy_nj": integral(time, source * supply, *event) * 1e9,
+            "clamp_charge_nc": clamp_charge * 1e9,
+            "clamp_energy_nj": integral(time, source * (clamp - settled), *event) * 1e9,
+            "settled_na": settled * 1e9}
+
+
+TURNON_COLUMNS = ["isw", "rail", "gate", "x", "isup", "iclamp", "vs"]
 
 
 def checked(figures):

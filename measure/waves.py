@@ -93,8 +93,15 @@ def average(time, values, start, stop):
     """Time average over the window, trapezoidal."""
     if stop <= start:
         raise MeasureError("an average needs a window of some length")
+    return integral(time, values, start, stop) / (stop - start)
+
+
+def integral(time, values, start, stop):
+    """Time integral over the window, trapezoidal."""
+    if stop <= start:
+        raise MeasureError("an integral needs a window of some length")
     times, picked = window(time, values, start, stop)
-    return float(np.trapezoid(picked, times) / (stop - start))
+    return float(np.trapezoid(picked, times))
 
 
 def first_rise(time, values, level, after=None):

@@ -131,7 +131,20 @@ def turnon_columns():
     isw = pwl(TURNON_TIME, [(0, 0), (1.03, 0.08), (1.61, 0.08), (1.62, 0), (3.0, 0), (3.01, 0.09), (3.11, 0.09),
                             (3.12, 0), (9.4, 0), (9.5, 5e-6), (9.6, 0), (11.9, 0), (12, -0.5e-6), (12.1, 0),
                             (20, 0)], US)
-    return {"isw": isw, "rail": rail, "gate": gate, "x": rail}
+    return {"isw": isw, "rail": rail, "gate": gate, "x": rail, **turnon_supply()}
+
+
+def turnon_supply(settled=20e-9):
+    """Supply step from 1.0 to 1.1 us to 3.6 V, drawing 50 nC into the clamp and 356.4 pC into the decoupling.
+
+    The clamp takes 0.1 A from 1.21 to 1.70 us with 10 ns edges, all at
+    3.6 V (180 nJ), on top of its settled current. The decoupling takes
+    3.6 mA while the source ramps.
+    """
+    clamp = settled + pwl(TURNON_TIME, [(0, 0), (1.2, 0), (1.21, 0.1), (1.7, 0.1), (1.71, 0), (20, 0)], US)
+    decoupling = pwl(TURNON_TIME, [(0, 0), (1.0, 0), (1.001, 3.6e-3), (1.099, 3.6e-3), (1.1, 0), (20, 0)], US)
+    source = pwl(TURNON_TIME, [(0, 0), (1.0, 0), (1.1, 3.6), (20, 3.6)], US)
+    return {"isup": clamp + decoupling, "iclamp": clamp, "vs": source}
 
 
 def cli(argv, capsys):
@@ -318,7 +331,40 @@ def test_turnon_counts_firings_and_late_current(tmp_path, capsys):
     assert found["rail_end_v"] == pytest.approx(3.6)
 
 
-@pytest.mark.parametrize("case", ["missing gate", "never fires", "no step start"])
+# The settled current runs through the 19 us event: 0.38 pC at 20 nA. The
+# ramp's energy into the decoupling is 0.6415 nJ with its 1 ns edges.
+@pytest.mark.parametrize("settled, charge, energy", [(20e-9, 50.35678, 180.6429), (1e-6, 50.3754, 180.7097)],
+                         ids=["20 nA", "1 uA"])
+def test_turnon_charge_and_energy(tmp_path, capsys, settled, charge, energy):
+    columns = turnon_columns()
+    columns.update(turnon_supply(settled))
+    write(tmp_path / "turnon.dat", wrdata_lines(TURNON_TIME, columns))
+    code, found = cli(["turnon", "--dir", str(tmp_path), "--step-start", "1u"], capsys)
+    assert code == 0
+    assert found["charge_nc"] == pytest.approx(charge, abs=2e-4)
+    assert found["energy_nj"] == pytest.approx(energy, abs=1e-3)
+    assert found["clamp_charge_nc"] == pytest.approx(50.0, rel=1e-5)
+    assert found["clamp_energy_nj"] == pytest.approx(180.0, rel=1e-5)
+    assert found["settled_na"] == pytest.approx(settled * 1e9, rel=1e-5)
+
+
+def test_turnon_charge_follows_the_clamp_current(tmp_path, capsys):
+    columns = turnon_columns()
+    columns["iclamp"] = 2 * columns["iclamp"]
+    columns["isup"] = columns["iclamp"] + turnon_supply()["isup"] - turnon_supply()["iclamp"]
+    write(tmp_path / "turnon.dat", wrdata_lines(TURNON_TIME, columns))
+    code, found = cli(["turnon", "--dir", str(tmp_path), "--step-start", "1u"], capsys)
+    assert code == 0
+    assert found["clamp_charge_nc"] == pytest.approx(100.0, rel=1e-5)
+    assert found["clamp_energy_nj"] == pytest.approx(360.0, rel=1e-5)
+    assert found["settled_na"] == pytest.approx(40.0, rel=1e-5)
+
+
+TURNON_FAULTS = ["missing gate", "never fires", "no step start", "missing supply", "garbled supply",
+                 "supply sign", "clamp sign", "supply and clamp swapped", "missing file"]
+
+
+@pytest.mark.parametrize("case", TURNON_FAULTS)
 def test_turnon_fault_fails_cli(tmp_path, capsys, case):
     columns = turnon_columns()
     argv = ["turnon", "--dir", str(tmp_path), "--step-start", "1u"]
@@ -326,9 +372,23 @@ def test_turnon_fault_fails_cli(tmp_path, capsys, case):
         del columns["gate"]
     elif case == "never fires":
         columns["gate"] = np.zeros_like(TURNON_TIME)
-    else:
+    elif case == "no step start":
         argv = argv[:-2]
-    write(tmp_path / "turnon.dat", wrdata_lines(TURNON_TIME, columns))
+    elif case == "missing supply":
+        del columns["isup"]
+    elif case == "supply sign":
+        columns["isup"] = -columns["isup"]
+    elif case == "clamp sign":
+        columns["iclamp"] = -columns["iclamp"]
+    elif case == "supply and clamp swapped":
+        columns["isup"], columns["iclamp"] = columns["iclamp"], columns["isup"]
+    lines = wrdata_lines(TURNON_TIME, columns)
+    if case == "garbled supply":
+        words = lines[1500].split()
+        words[list(columns).index("isup") + 1] = "3.6e-3e"
+        lines[1500] = " ".join(words)
+    if case != "missing file":
+        write(tmp_path / "turnon.dat", lines)
     assert main(argv) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
