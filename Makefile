@@ -7,7 +7,7 @@ BENCHES := idle hbm ramp_fast ramp_slow overshoot turnon model
 CROSSINGS := slow_cold_bcs slow_hot_bcs fast_hot_wcs fast_cold_wcs fast_hot_low
 CORNER  ?= tt
 
-.PHONY: all setup build gds model rules pytest signoff pending test sim crossings leakage-temperature ramp-time plots well-network clean
+.PHONY: all setup build gds model rules pytest signoff pending test sim crossings leakage-temperature ramp-time kit-clamp plots well-network clean
 
 all: build
 
@@ -114,6 +114,13 @@ leakage-temperature: gds
 
 ramp-time: gds
 	$(PYTHON) scripts/ramp_time.py sweeps/ramp_time.toml doc/ramp_time.md
+
+# The kit's own 3.3 V rail clamp on the clamp's benches, beside fujclamp in
+# the same signoff sim, outside CI. The copy of the kit's netlist and the
+# variant benches are written to build/kit_clamp at run time. The table is
+# written even where a run gave no figure, and the target then fails.
+kit-clamp: gds
+	$(PYTHON) scripts/kit_clamp.py doc/kit_clamp.md
 
 plots:
 	$(PYTHON) scripts/plot_hbm.py build/signoff/fujclamp/spec/hbm doc/hbm.png

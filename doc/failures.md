@@ -301,3 +301,18 @@ planted detector_swapped_in_cell fault's idle run crawl through the
 cycling clamp for more than 20 minutes in CI (it had stopped after 6 us),
 which took CI past its 30 minutes. The sweep keeps the point as 'no
 figure'.
+
+## 30 Kit clamp copy taken for the kit's cells
+
+The first copy of the kit's rail clamp kept the kit's subcircuit names.
+signoff took them for the kit's own cells, looked for their schematics in
+circuits/ and ran no bench. The copy's subcircuits are now named with kit_
+in place of sg13g2_, which also marks that their ports differ from the
+kit's.
+
+## 31 Kit clamp benches refused for the unused supply
+
+signoff refused the whole comparison run because the kit clamp's hbm deck
+never uses {vdd} and no row gave the reason. The generated configuration
+now carries each of the project's rows on those benches as a stretch row
+with the row's own reason.
