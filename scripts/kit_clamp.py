@@ -43,6 +43,7 @@ OVERSHOOT = [
     ("overshoot", "rail_peak_v", "rail peak, leading edge included", "V"),
     ("overshoot", "rail_max_v", "rail maximum from 20 ns after the leading edge", "V"),
     ("overshoot", "switch_late_ua", "switch current 2 to 4 us after the overshoot", "uA"),
+    ("overshoot", "gate_after_pulse_us", "gate above half the rail after the overshoot ends", "us"),
 ]
 TURNON = [
     ("turnon", "release_us", "clamp released after the step", "us"),
