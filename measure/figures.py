@@ -160,7 +160,9 @@ def turnon_cost(waves, step_start):
 
     The clamp's own part is what flows into the clamp over the event less
     its settled current, which is taken as the clamp current averaged over
-    the late window.
+    the late window. A clamp that still cycles there has no settled current,
+    and its own part can then read below zero, so only the charge into the
+    clamp as a whole must be positive.
     """
     time = waves["time"]
     event = (step_start, step_start + TURNON_LATE_S[1])
@@ -169,17 +171,17 @@ def turnon_cost(waves, step_start):
 
     settled = average(time, clamp, *late)
     charge = integral(time, supply, *event)
-    clamp_charge = integral(time, clamp - settled, *event)
+    into_clamp = integral(time, clamp, *event)
     if charge <= 0:
         raise MeasureError("the supply delivers no charge over the turn-on")
-    if clamp_charge <= 0:
-        raise MeasureError("the clamp takes no charge over the turn-on beyond its settled current")
-    if charge - integral(time, clamp, *event) <= 0:
+    if into_clamp <= 0:
+        raise MeasureError("the clamp takes no charge over the turn-on")
+    if charge - into_clamp <= 0:
         raise MeasureError("the decoupling takes no charge over the turn-on")
 
     return {"charge_nc": charge * 1e9,
             "energy_nj": integral(time, source * supply, *event) * 1e9,
-            "clamp_charge_nc": clamp_charge * 1e9,
+            "clamp_charge_nc": (into_clamp - settled * (event[1] - event[0])) * 1e9,
             "clamp_energy_nj": integral(time, source * (clamp - settled), *event) * 1e9,
             "settled_na": settled * 1e9}
 

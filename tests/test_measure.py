@@ -360,6 +360,19 @@ def test_turnon_charge_follows_the_clamp_current(tmp_path, capsys):
     assert found["settled_na"] == pytest.approx(40.0, rel=1e-5)
 
 
+def test_turnon_clamp_that_cycles_late_still_gives_figures(tmp_path, capsys):
+    """A 199 nC firing from 12 to 14 us reads as a settled current of 19.9 mA over 9 to 19 us."""
+    columns = turnon_columns()
+    late = pwl(TURNON_TIME, [(0, 0), (12, 0), (12.01, 0.1), (13.99, 0.1), (14, 0), (20, 0)], US)
+    columns["iclamp"] = columns["iclamp"] + late
+    columns["isup"] = columns["isup"] + late
+    write(tmp_path / "turnon.dat", wrdata_lines(TURNON_TIME, columns))
+    code, found = cli(["turnon", "--dir", str(tmp_path), "--step-start", "1u"], capsys)
+    assert code == 0
+    assert found["settled_na"] == pytest.approx(19.9e6, rel=1e-5)
+    assert found["clamp_charge_nc"] == pytest.approx(50.0 + 199.0 - 199.0 * 1.9, rel=1e-5)
+
+
 TURNON_FAULTS = ["missing gate", "never fires", "no step start", "missing supply", "garbled supply",
                  "supply sign", "clamp sign", "supply and clamp swapped", "missing file"]
 

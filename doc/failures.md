@@ -316,3 +316,13 @@ signoff refused the whole comparison run because the kit clamp's hbm deck
 never uses {vdd} and no row gave the reason. The generated configuration
 now carries each of the project's rows on those benches as a stretch row
 with the row's own reason.
+
+## 32 Turn-on cost check stopped a planted fault's row
+
+The first turn-on cost required the clamp's own charge, less its settled
+current, to be above zero. Under the planted fault reset_gate_on_rail the
+clamp still cycles from 9 to 19 us after the step at the fast corner, so
+the settled current read 93 uA, the own charge read -5.3 nC and the post
+failed. turnon_release then got no figure, which is no catch. Only the
+charge into the clamp as a whole must now be above zero, and the row reads
+274,791 uA there, as before.
