@@ -322,7 +322,7 @@ with the row's own reason.
 The first turn-on cost required the clamp's own charge, less its settled
 current, to be above zero. Under the planted fault reset_gate_on_rail the
 clamp still cycles from 9 to 19 us after the step at the fast corner, so
-the settled current read 93 uA, the own charge read -5.3 nC and the post
+the settled current read 93 mA, the own charge read -5.3 nC and the post
 failed. turnon_release then got no figure, which is no catch. Only the
 charge into the clamp as a whole must now be above zero. The row then
 reads 274,791 uA at the fast corner and is missed, in `signoff sim
