@@ -307,10 +307,10 @@ def write_table(path, results, corners, kit, areas, run):
     lines = [
         "# Comparison with the kit's rail clamp",
         "",
-        f"The kit's own 3.3 V rail clamp is the clamp of cell {PAD_CELL} in the kit's IO library. "
-        f"An rppd RC ({kit.parts[1]}) drives an inverter ({kit.parts[2]}), which drives "
-        f"{kit.switch_devices} sg13_hv_nmos switch devices of L {kit.switch_length_um:g} um, "
-        f"{kit.switch_width_um:.0f} um in all ({kit.parts[0]}). It has no diode string and no hold. "
+        f"The kit's own 3.3 V rail clamp is the clamp of cell {PAD_CELL} in the kit's IO library, made of "
+        f"{', '.join(kit.parts)}. An rppd RC drives an inverter, which drives {kit.switch_devices} sg13_hv_nmos "
+        f"switch devices of L {kit.switch_length_um:g} um, {kit.switch_width_um:.0f} um in all. "
+        "It has no diode string and no hold. "
         "It is simulated from the kit's schematic netlist, with no bus resistance, since it sits in its own "
         "pad cell. fujclamp is simulated on its drawn cells' folded extractions in the schematic top, "
         "as in its sign-off.",
