@@ -338,3 +338,30 @@ build now extracts it in two parts (scripts/extract_esd.sh): Magic gives
 the wiring capacitance, the kit's KLayout deck gives the devices, and
 scripts/fold_extracted.py joins them in the kit subcircuit's terminal
 order. signoff's lvs still matches the layout, through the kit's deck.
+
+## 33 Kit clamp copy taken for the kit's cells
+
+The first copy of the kit's rail clamp kept the kit's subcircuit names.
+signoff took them for the kit's own cells, looked for their schematics in
+circuits/ and ran no bench. The copy's subcircuits are now named with kit_
+in place of sg13g2_, which also marks that their ports differ from the
+kit's.
+
+## 34 Kit clamp benches refused for the unused supply
+
+signoff refused the whole comparison run because the kit clamp's hbm deck
+never uses {vdd} and no row gave the reason. The generated configuration
+now carries each of the project's rows on those benches as a stretch row
+with the row's own reason.
+
+## 35 Turn-on cost check stopped a planted fault's row
+
+The first turn-on cost required the clamp's own charge, less its settled
+current, to be above zero. Under the planted fault reset_gate_on_rail the
+clamp still cycles from 9 to 19 us after the step at the fast corner, so
+the settled current read 93 mA, the own charge read -5.3 nC and the post
+failed. turnon_release then got no figure, which is no catch. Only the
+charge into the clamp as a whole must now be above zero. The row then
+reads 274,791 uA at the fast corner and is missed, in `signoff sim
+signoff/fujclamp.toml turnon` on the extracted cells of a copy with the
+fault applied, outside CI.
