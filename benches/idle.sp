@@ -1,4 +1,4 @@
-* idle bench: supply current of the powered clamp (about 2 s a corner)
+* idle bench: supply current of the powered clamp (about 4 s a corner)
 * ------------------------------------------------------------------
 * idle.sp   supply current of the powered clamp
 * ------------------------------------------------------------------
@@ -18,25 +18,51 @@ vvss     vss    0    0
 * the same clamp without its PNP estimates, to show their share
 rsup_b   s      sb   1
 vidd_b   sb     pinb 0
-xbare    pinb   0    swb  fujclamp pnp=0
+xbare    pinb   vssb swb  fujclamp pnp=0
 vsw_b    swb    0    0
+vvss_b   vssb   0    0
+
+* ------------------------------------------------------------------
+* trigger alone, one probe a part
+* ------------------------------------------------------------------
+* Each cell has its own supply probe. The buffer's stage outputs are held
+* at their standby levels (A and the gate low, B on the rail), so each
+* holding source carries exactly the off device of its stage. The on
+* device beside it then has no voltage across it.
+rsup_t   s      tr   1
+vdet_t   tr     trd  0
+vbuf_t   tr     trb  0
+vhold_t  tr     trh  0
+xdet_t   trd    0    hbt  bdt  xt                 fujclamp_detector
+xbuf_t   trb    0    xt   hlt  at   bt   gt       fujclamp_buffer
+xhold_t  trh    0    at   bt   bdt  ht   hbt  hlt fujclamp_hold
+va_t     at     0    0
+vb_t     tr     bt   0
+vg_t     gt     0    0
 
 .control
 tran 1u 5m 0 20u
 
-let idd  = i(vidd)
-let isw  = i(vsw)
-let iss  = i(vvss)
-let idd_b = i(vidd_b)
-let rail = v(pin)
-let n1   = v(xdut.n1)
-let n2   = v(xdut.n2)
-let x    = v(xdut.x)
-let gate = v(xdut.g)
+let idd    = i(vidd)
+let isw    = i(vsw)
+let iss    = i(vvss)
+let idd_b  = i(vidd_b)
+let iss_b  = i(vvss_b)
+let idet   = i(vdet_t)
+let ibuf   = i(vbuf_t)
+let ihold  = i(vhold_t)
+let ifirst = i(va_t)
+let inor   = i(vb_t)
+let iout   = i(vg_t)
+let rail   = v(pin)
+let n1     = v(xdut.n1)
+let n2     = v(xdut.n2)
+let x      = v(xdut.x)
+let gate   = v(xdut.g)
 
 set wr_singlescale
 set wr_vecnames
-wrdata idle.dat idd isw iss idd_b rail n1 n2 x gate
+wrdata idle.dat idd isw iss idd_b iss_b idet ibuf ihold ifirst inor iout rail n1 n2 x gate
 .endc
 
 .end

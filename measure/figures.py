@@ -66,16 +66,36 @@ def idle(waves):
     time = waves["time"]
     end = time[-1]
     start = end - IDLE_WINDOW_S
-    figures = {"idd_na": average(time, waves["idd"], start, end) * 1e9}
-    figures["switch_na"] = average(time, waves["isw"], start, end) * 1e9
-    figures["ground_na"] = average(time, waves["iss"], start, end) * 1e9
-    figures["idd_nopnp_na"] = average(time, waves["idd_b"], start, end) * 1e9
+
+    def mean_na(name):
+        return average(time, waves[name], start, end) * 1e9
+
+    figures = {"idd_na": mean_na("idd")}
+    figures["switch_na"] = mean_na("isw")
+    figures["ground_na"] = mean_na("iss")
+    figures["idd_nopnp_na"] = mean_na("idd_b")
     for name in ("rail", "n1", "n2", "x", "gate"):
         figures[f"{name}_v"] = value_at(time, waves[name], end)
+
+    # breakdown by part
+    # The clamp's own current that reaches neither VSS nor the switch's
+    # source goes to the simulator's ground, which only gmin connects to.
+    figures["gmin_na"] = figures["idd_na"] - figures["switch_na"] - figures["ground_na"]
+    figures["nwell_na"] = figures["ground_na"] - mean_na("iss_b")
+    figures["detector_na"] = mean_na("idet")
+    figures["hold_na"] = mean_na("ihold")
+    figures["first_stage_na"] = mean_na("ifirst")
+    figures["nor_stage_na"] = mean_na("inor")
+    figures["output_stage_na"] = mean_na("iout")
+    figures["buffer_na"] = mean_na("ibuf") + figures["nor_stage_na"]
+    figures["trigger_na"] = figures["detector_na"] + figures["hold_na"] + figures["buffer_na"]
+    parts = ("switch_na", "gmin_na", "nwell_na", "trigger_na")
+    figures["rest_na"] = figures["idd_na"] - sum(figures[name] for name in parts)
     return figures
 
 
-IDLE_COLUMNS = ["idd", "isw", "iss", "idd_b", "rail", "n1", "n2", "x", "gate"]
+IDLE_COLUMNS = ["idd", "isw", "iss", "idd_b", "iss_b", "idet", "ibuf", "ihold", "ifirst", "inor", "iout",
+                "rail", "n1", "n2", "x", "gate"]
 
 
 def ramp(waves, ramp_end):

@@ -242,24 +242,67 @@ def test_hbm_figures_take_worst_network(pnp, nopnp):
 # ------------------------------------------------------------------
 # powered rail
 # ------------------------------------------------------------------
-def test_idle_averages_last_millisecond():
-    time = np.linspace(0, 5 * MS, 5001)
-    idd = [(0, 0), (0.02, 1e-3), (0.1, 1e-6), (3.9, 1e-6), (4.0, 10e-9), (5.0, 30e-9)]
+IDLE_TIME = np.linspace(0, 5 * MS, 5001)
+
+
+def idle_waves():
+    """Idle bench columns; each part has a known average over the last millisecond (nA)."""
+    time = IDLE_TIME
+
+    def settled(start_na, end_na, surge=1e-6):
+        """A surge during the ramp, then start_na to end_na over the last millisecond."""
+        return pwl(time, [(0, 0), (0.02, surge), (0.1, 1e-6), (3.9, 1e-6), (4.0, start_na * 1e-9),
+                          (5.0, end_na * 1e-9)], MS)
+
     rail = pwl(time, [(0, 0), (0.02, 3.3), (5, 3.3)], MS)
-    isw = [(0, 0), (0.02, 5e-4), (0.1, 0), (3.9, 0), (4.0, 4e-9), (5.0, 2e-9)]
-    iss = [(0, 0), (3.9, 0), (3.95, -1e-6), (4.0, -17e-9), (5.0, -17e-9)]
-    idd_b = [(0, 0), (0.02, 1e-3), (0.1, 1e-6), (3.9, 1e-6), (4.0, 6e-9), (5.0, 10e-9)]
-    waves = {"time": time, "idd": pwl(time, idd, MS), "isw": pwl(time, isw, MS), "iss": pwl(time, iss, MS),
-             "idd_b": pwl(time, idd_b, MS), "rail": rail, "n1": pwl(time, [(0, 0), (5, 1.2)], MS),
-             "n2": 2.2 * np.ones_like(time), "x": rail, "gate": pwl(time, [(0, 0.1), (5, 0.05)], MS)}
-    found = figures.idle(waves)
+    return {"time": time, "idd": settled(10, 30, 1e-3), "isw": settled(4, 2, 5e-4), "iss": settled(12, 12),
+            "idd_b": settled(6, 10, 1e-3), "iss_b": settled(8, 10), "idet": settled(0.5, 0.5),
+            "ibuf": settled(1, 3), "ihold": settled(2, 1), "ifirst": settled(0.25, 0.25),
+            "inor": settled(0.5, 1), "iout": settled(1, 1), "rail": rail,
+            "n1": pwl(time, [(0, 0), (5, 1.2)], MS), "n2": 2.2 * np.ones_like(time), "x": rail,
+            "gate": pwl(time, [(0, 0.1), (5, 0.05)], MS)}
+
+
+def test_idle_averages_last_millisecond():
+    found = figures.idle(idle_waves())
     assert found["idd_na"] == pytest.approx(20.0)
     assert found["switch_na"] == pytest.approx(3.0)
-    assert found["ground_na"] == pytest.approx(-17.0)
+    assert found["ground_na"] == pytest.approx(12.0)
     assert found["idd_nopnp_na"] == pytest.approx(8.0)
     assert found["rail_v"] == pytest.approx(3.3)
     assert found["n1_v"] == pytest.approx(1.2)
     assert found["gate_v"] == pytest.approx(0.05)
+
+
+def test_idle_breakdown_adds_up():
+    found = figures.idle(idle_waves())
+    # to ground 20 - 3 - 12, n-well 12 - 9, buffer 2 + 0.75
+    assert found["gmin_na"] == pytest.approx(5.0)
+    assert found["nwell_na"] == pytest.approx(3.0)
+    assert found["detector_na"] == pytest.approx(0.5)
+    assert found["hold_na"] == pytest.approx(1.5)
+    assert found["first_stage_na"] == pytest.approx(0.25)
+    assert found["nor_stage_na"] == pytest.approx(0.75)
+    assert found["output_stage_na"] == pytest.approx(1.0)
+    assert found["buffer_na"] == pytest.approx(2.75)
+    assert found["trigger_na"] == pytest.approx(4.75)
+    assert found["rest_na"] == pytest.approx(20 - 3 - 5 - 3 - 4.75)
+
+
+@pytest.mark.parametrize("case", ["missing file", "missing probe", "garbled value"])
+def test_idle_fault_fails_cli(tmp_path, capsys, case):
+    waves = idle_waves()
+    columns = {name: waves[name] for name in figures.IDLE_COLUMNS}
+    if case == "missing probe":
+        del columns["iss_b"]
+    lines = wrdata_lines(IDLE_TIME, columns)
+    if case == "garbled value":
+        lines[4000] = lines[4000].replace("e", "x", 3)
+    if case != "missing file":
+        write(tmp_path / "idle.dat", lines)
+    code, found = cli(["idle", "--dir", str(tmp_path)], capsys)
+    assert code != 0
+    assert found == {}
 
 
 def test_ramp_switch_peak_either_sign(tmp_path, capsys):
