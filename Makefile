@@ -7,7 +7,7 @@ BENCHES := idle hbm ramp_fast ramp_slow overshoot turnon model
 CROSSINGS := slow_cold_bcs slow_hot_bcs fast_hot_wcs fast_cold_wcs fast_hot_low
 CORNER  ?= tt
 
-.PHONY: all setup build gds model rules pytest signoff pending test sim crossings leakage-temperature ramp-time plots well-network clean
+.PHONY: all setup build gds model rules pytest signoff pending test sim crossings leakage-temperature ramp-time plots well-network pnp-scaling clean
 
 all: build
 
@@ -124,6 +124,11 @@ plots:
 # Diode unit current with the kit's bulk network and without it, outside CI.
 well-network:
 	$(PYTHON) scripts/well_network.py
+
+# One-device leakage of the PNP estimate against the kit's pnpMPA and well
+# diodes, and the idle bench with a small gmin, outside CI.
+pnp-scaling: gds
+	$(PYTHON) scripts/pnp_scaling.py
 
 clean:
 	rm -rf build .pytest_cache tests/__pycache__ measure/__pycache__

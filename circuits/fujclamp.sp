@@ -80,7 +80,7 @@ xcn1     n1   VSS               cparasitic  c=0.3p
 xcn2     n2   VSS               cparasitic  c=0.3p
 
 * ------------------------------------------------------------------
-* vertical PNP estimates, one set a diode unit
+* vertical PNP estimates, one a diode unit
 * ------------------------------------------------------------------
 .if (pnp > 0.5)
 xq1a     rail n1 VSS            fujclamp_pnp_estimate

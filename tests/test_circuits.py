@@ -77,6 +77,14 @@ def test_top_instances():
     assert models.count("fujclamp_pnp_estimate") == 8
 
 
+def test_pnp_estimate_is_one_device_at_unit_area():
+    text = re.sub(r"\n\+", " ", (CIRCUITS / "fujclamp_pnp_estimate.sp").read_text())
+    bipolars = [line.split() for line in text.splitlines() if line.lower().startswith("q")]
+    assert len(bipolars) == 1
+    parameters = dict(word.lower().split("=", 1) for word in bipolars[0] if "=" in word)
+    assert parameters == {"area": "1"}
+
+
 def test_no_antenna_diodes():
     for path in CIRCUITS.glob("*.sp"):
         assert "antenna" not in path.read_text().lower(), path.name

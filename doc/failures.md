@@ -301,3 +301,36 @@ planted detector_swapped_in_cell fault's idle run crawl through the
 cycling clamp for more than 20 minutes in CI (it had stopped after 6 us),
 which took CI past its 30 minutes. The sweep keeps the point as 'no
 figure'.
+
+## 30 PNP estimates read the n-well leakage 17 times high
+
+The 160 kit pnpMPA devices of entry 2 (a=17p, one a drain) gave 22.2 nA at
+the fast corner, 17.5 nA of it into the string's n-wells (extracted, idle
+bench). ngspice 45 applies a bipolar's area twice to its reverse
+base-collector current. At 3.58 V, 70 C and hbt_bcs, with gmin at 1e-15 so
+that it does not hide the junction, one pnpMPA of a=17p leaks 106.1 pA and
+one of a=1p 0.374 pA, a ratio of 284 where the area gives 17. Forward
+currents grow with the area. The estimate is now one device a unit: the
+kit's pnpMPA card with its area terms folded in, placed at area 1, for the
+unit's 340 um2 of drains and 1536 um2 of n-well. It leaks 125 pA a unit,
+1.0 nA for the eight, and its forward currents match the twenty kit
+devices to four digits (7.161 mA of collector current at 0.8 V). The kit's
+n-well diode models on the drawn n-well give less: 0.68 nA for the eight
+units with dsub_2kv_mod and 0.033 nA with ddnwpsub. The idle bench now
+reads 5.17 nA at the fast corner (extracted), and the hbm figures with the
+estimates moved by at most 9 mV (peak_v_pnp 3.266 to 3.257 V at fast, the
+first peak by 2 mV). Figures from `make pnp-scaling` and from `signoff sim`
+runs of the idle and hbm benches at tt, slow and fast.
+
+## 31 gmin counted as n-well leakage
+
+Each pnpMPA carries ngspice's gmin across its base-collector junction and
+across its implicit substrate node, 3.58 pA each at 3.58 V, and m
+multiplies both: one a=1p device with m=17 passes 60.9 pA to the
+simulator's ground beside 6.4 pA of junction current (`make pnp-scaling`).
+The 160 estimates of entry 2 added 1.14 nA to the supply current at the
+fast corner (22.21 nA against 21.07 nA with gmin 1e-15, extracted). The
+area-linear estimate written as a=1p with m would have put 9.8 nA to
+ground through its 2720 copies. With one device a unit, gmin 1e-15 lowers
+the idle figure by 0.057 nA (5.175 to 5.117 nA), and the idle bench
+reports the part that reaches the simulator's ground as gmin_na.
