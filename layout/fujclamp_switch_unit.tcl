@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# fujclamp_switch_unit.tcl   one 100 um slice of the discharge switch
+# fujclamp_switch_unit.tcl   one 115 um slice of the discharge switch
 # ------------------------------------------------------------------
 load fujclamp_switch_unit -silent
 units microns
@@ -10,14 +10,15 @@ source [file join [file dirname [info script]] common.tcl]
 # ------------------------------------------------------------------
 # device
 # ------------------------------------------------------------------
-# 20 fingers of 5 um at the kit's rail-clamp length. The generator puts
-# its via stack on the outer columns, which carry the source here, so
-# that the drain has ten columns, not eleven, and less junction.
-set finger_width 5
+# 20 fingers of 5.75 um at L 0.7 um. The generator puts its via stack
+# on the outer columns, which carry the source here, so that the drain
+# has ten columns, not eleven, and less junction.
+set finger_width 5.75
+set length       0.7
 
 set p [sg13g2::sg13_hv_nmos_defaults]
 dict set p w          $finger_width
-dict set p l          0.6
+dict set p l          $length
 dict set p nf         20
 dict set p guard      0
 dict set p topc       1
@@ -35,10 +36,14 @@ select cell xn
 move to 0 -0.18
 select clear
 
-set pitch    0.98
+set pitch    [expr {$length + 0.38}]
 set column   0.26
-set active_w 19.9
+set active_w [expr {20 * $pitch + 0.3}]
 set active_h $finger_width
+
+# cell edges, 3.2 um beyond the active area
+set left  -3.2
+set right [expr {$active_w + 3.2}]
 
 # Everything above the device is placed from the active area's top edge,
 # which moves with the finger width. The sums are rounded to the nm so
@@ -61,7 +66,7 @@ box values 0 -2.8 $active_w -1.0
 paint metal1
 box values 0.1 -2.7 [expr {$active_w - 0.1}] -1.1
 paint via1
-box values -3.2 -2.8 23.1 -1.0
+box values $left -2.8 $right -1.0
 paint metal2
 
 # ------------------------------------------------------------------
@@ -77,7 +82,7 @@ paint metal1
 box values -1.75 [above -0.05] -0.95 [above 0.55]
 paint via1
 paint via2
-box values -3.2 [above -0.1] 23.1 [above 0.6]
+box values $left [above -0.1] $right [above 0.6]
 paint metal3
 
 # ------------------------------------------------------------------
@@ -88,7 +93,7 @@ for {set k 0} {$k <= 20} {incr k 2} {
     box values $x [above -0.03] [expr {$x + 0.2}] [above 1.6]
     paint metal2
 }
-box values -3.2 [above 1.6] 23.1 [above 3.4]
+box values $left [above 1.6] $right [above 3.4]
 paint metal2
 
 # ------------------------------------------------------------------
@@ -96,9 +101,9 @@ paint metal2
 # ------------------------------------------------------------------
 # A closed, contacted p+ ring keeps every N+ of the unit within a few
 # um of a tie, far inside the 20 um of LU.b.
-set x0 -3.2
+set x0 $left
 set y0 -4.4
-set x1 23.1
+set x1 $right
 set y1 [above 5.2]
 ring $x0 $y0 $x1 $y1 0.8
 
