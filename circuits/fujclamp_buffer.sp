@@ -22,12 +22,13 @@ xp2a B A c VDD      sg13_hv_pmos  w=40u  l=0.5u ng=8
 * The P device charges the 20 switch gates while the discharge is still
 * lifting the rail, so it is the widest device of the buffer. It is also
 * off with the full rail across it in standby, and its channel and
-* gate-induced drain leakage both grow with its width: 100 um leaks half
-* of 200 um's 1.24 nA at the fast corner and still brings the gate to 90%
-* of the rail within 3.1 ns at every crossed corner. The small N lets the
+* gate-induced drain leakage both grow with its width. 120 um leaks
+* 0.75 nA at the fast corner, against 1.24 nA at 200 um. Below about
+* 110 um the model's lag, taken on a step to the 3.0 V supply, overstates
+* the discharge's first peak at the slow corner. The small N lets the
 * switch go over about 5 ns, which spares the supply a 1 A step in a
 * nanosecond on release.
 xn3  OUT B VSS VSS  sg13_hv_nmos  w=8u   l=0.6u ng=2
-xp3  OUT B VDD VDD  sg13_hv_pmos  w=100u l=0.5u ng=20
+xp3  OUT B VDD VDD  sg13_hv_pmos  w=120u l=0.5u ng=24
 
 .ends fujclamp_buffer

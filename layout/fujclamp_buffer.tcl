@@ -120,7 +120,7 @@ proc port_label {name layer x1 y1 x2 y2} {
 # VDD bus. Each stage is a column with its input riser on its left.
 # The NOR column, the tallest, gets 3 um between its N and P boxes.
 # Sizes are the schematic's, but the generator takes the width of one
-# finger: xp3 is 20 fingers of 5 um for w=100u ng=20.
+# finger: xp3 is 24 fingers of 5 um for w=120u ng=24.
 set riser_gap  0.6
 set column_gap 1.0
 set p_top [expr {5 + 2 * $n_margin + 3.0 + [p_height 5]}]
@@ -152,7 +152,7 @@ set x [expr {max([dev xn2h urx], [dev xp2h urx]) + $column_gap}]
 set x_b $x
 set x [expr {$x + 0.4 + $riser_gap}]
 device xn3 nmos 4 0.6 2 $x 0
-device xp3 pmos 5 0.5 20 $x [expr {$p_top - [p_height 5]}]
+device xp3 pmos 5 0.5 24 $x [expr {$p_top - [p_height 5]}]
 set x_right [expr {max([dev xn3 urx], [dev xp3 urx])}]
 
 # ------------------------------------------------------------------
@@ -268,7 +268,7 @@ rect m3 [expr {[strip_x xp2a 1] - 0.15}] $c_lo [expr {[strip_x xp2h 8] + 0.15}] 
 # along its strip for at most half the finger.
 lassign [middle xn3 xp3] out_lo out_hi
 set out_lx [expr {[strip_x xn3 0] - 0.15}]
-set out_rx [expr {[strip_x xp3 20] + 0.15}]
+set out_rx [expr {[strip_x xp3 24] + 0.15}]
 set mid [expr {([dev xp3 bottom] + [dev xp3 top]) / 2.0}]
 strip_to xn3 0 $out_hi
 strip_to xp3 0 $out_lo

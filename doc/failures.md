@@ -334,3 +334,52 @@ area-linear estimate written as a=1p with m would have put 9.8 nA to
 ground through its 2720 copies. With one device a unit, gmin 1e-15 lowers
 the idle figure by 0.057 nA (5.175 to 5.117 nA), and the idle bench
 reports the part that reaches the simulator's ground as gmin_na.
+
+## 32 Hot leakage no lower than the kit's rail clamp
+
+With the estimate of entry 30 the clamp drew 5.17 nA at 3.6 V, 70 C and the
+fast corner (extracted), about what the kit's plain rail clamp draws there,
+and the string's standby drop of 6 and 5 mV spared the switch nothing. The
+idle bench put 2.53 nA in the switch, 1.24 nA in the buffer's off output
+PMOS, 1.03 nA in the n-wells and 0.16 nA in the hold. Three changes were
+tried. Each was run with `signoff sim` of the idle bench at the fast corner
+and of the hbm bench at tt, slow, fast and at ss with bcs passives at 70 C
+(the slow hot crossing), on the extracted cells.
+
+| Change | Supply at fast (nA) | Peak, slow hot crossing (V) | Gate t90 there (ns) | Kept |
+|--------|---------------------|-----------------------------|---------------------|------|
+| none | 5.17 | 5.170 | 1.26 | |
+| output PMOS 200 to 100 um | 4.55 | 5.196 | 2.77 | yes, later 120 um |
+| switch unit at L 0.7 um and 115 um, in place of L 0.6 um and 100 um | 3.89 | 5.176 | 4.18 | yes |
+| output PMOS 100 to 80 um | 3.76 | 5.194 | 11.7 | no |
+| output PMOS 100 to 120 um | 4.01 | 5.165 | 3.11 | yes |
+
+The output PMOS leaks through its channel (0.70 nA at 200 um) and by
+gate-induced drain leakage (0.55 nA), and both grow with its width, while
+a longer channel would cut only the first. In one-device runs the switch
+at L 0.7 um leaks 2.00 nA for each ampere it carries at ss, 70 C, a 5 V
+gate and 1.5 V of drain, against 2.65 nA at L 0.6 um. A unit 15% wider
+therefore holds the peak, and it meets its own row at the slow hot
+crossing, which entry 23 left open (1.487 V at 1/20 A). Its 20 units
+present 7.4 pF of gate to 5 V (extracted, tt), within the buffer bench's
+7.5 pF load. The third change was dropped. The gate then follows the
+rising rail at 0.89 of it, so t90 at the slow hot crossing jumps from
+4.2 ns to 11.7 ns for 0.12 nA. The output PMOS was then widened to
+120 um, because at 100 um the model no longer agreed with the
+transistors (entry 33). The clamp now draws 4.01 nA at the fast corner.
+
+## 33 Model peak 10.7% over the transistors at the slow corner
+
+With the output PMOS at 100 um and the switch of entry 32, the model
+bench at the slow corner gave a peak of 5.05 V at 1.5 kV against 4.56 V
+on the transistors, so model_agreement read 10.66% (`signoff run
+signoff/fujclamp.toml --only spec`, extracted). The model charges the gate
+through one lag, which the model bench takes from the buffer's response
+to a step of the rail to the corner supply, 3.0 V at the slow corner
+(1.11 ns). In a discharge the rail reaches 4 to 5 V within half a
+nanosecond and the output PMOS charges the gate faster, so the model's
+first peak (5.05 V at 0.66 ns) stood above the transistors' (4.27 V).
+At 120 um the lag is 0.98 ns and the model gives 4.73 V against 4.56 V
+(3.8%, `signoff sim` of the model bench at the slow corner). A lag taken
+on a step to the discharge's rail would remove the model's dependence on
+the buffer's strength at the corner supply.
