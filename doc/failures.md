@@ -383,3 +383,17 @@ At 120 um the lag is 0.98 ns and the model gives 4.73 V against 4.56 V
 (3.8%, `signoff sim` of the model bench at the slow corner). A lag taken
 on a step to the discharge's rail would remove the model's dependence on
 the buffer's strength at the corner supply.
+
+## 34 Idle bench stopped in the one-device estimate
+
+With one estimate device a unit, the leakage sweep's idle run at 27 C on
+the fast process stopped with 'timestep too small' at 2.78 us, during the
+supply ramp, in a PNP estimate. Changes of no weight to the figure (the
+estimate's IRB or ISC left out) moved the stop to other corners (tt at
+3.22 us, -20 C at 3.32 us). Every stop came where the estimate's
+emitter-base voltage reached fc times vje (0.23 V at 27 C), the point at
+which ngspice turns the junction's depletion charge to its linear
+extension. The estimate now sets fc to 0.9, which the ramp never reaches,
+and the idle bench ran at the five temperatures of the sweep, the three
+sign-off corners and the five crossed corners (`signoff sim` runs,
+extracted). DC currents do not depend on fc.
