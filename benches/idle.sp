@@ -41,7 +41,7 @@ vb_t     tr     bt   0
 vg_t     gt     0    0
 
 .control
-tran 1u 5m 0 20u
+tran 0.1u 5m 0 20u
 
 let idd    = i(vidd)
 let isw    = i(vsw)

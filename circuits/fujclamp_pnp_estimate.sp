@@ -41,13 +41,5 @@ q1  C B E  fujclamp_pnp  area=1
 + trm1  = 0.001                       trm2 = 0
 + trc1  = -0.01121                    trc2 = 3.02e-5
 + tre1  = 0                           tre2 = 0
-+ fc    = 0.9
-
-* fc 0.9 in place of ngspice's 0.5, which the kit leaves as it is. A supply
-* ramp carries the emitter junction slowly through fc times vje (0.23 V at
-* 27 C), where the depletion charge turns to its linear extension, and the
-* idle bench stopped there with 'timestep too small'. DC currents do not
-* change, and the junction's depletion capacitance is small beside the
-* rail's.
 
 .ends fujclamp_pnp_estimate

@@ -384,16 +384,17 @@ At 120 um the lag is 0.98 ns and the model gives 4.73 V against 4.56 V
 on a step to the discharge's rail would remove the model's dependence on
 the buffer's strength at the corner supply.
 
-## 34 Idle bench stopped in the one-device estimate
+## 34 Idle bench stopped during the supply ramp
 
 With one estimate device a unit, the leakage sweep's idle run at 27 C on
 the fast process stopped with 'timestep too small' at 2.78 us, during the
-supply ramp, in a PNP estimate. Changes of no weight to the figure (the
-estimate's IRB or ISC left out) moved the stop to other corners (tt at
-3.22 us, -20 C at 3.32 us). Every stop came where the estimate's
-emitter-base voltage reached fc times vje (0.23 V at 27 C), the point at
-which ngspice turns the junction's depletion charge to its linear
-extension. The estimate now sets fc to 0.9, which the ramp never reaches,
-and the idle bench ran at the five temperatures of the sweep, the three
-sign-off corners and the five crossed corners (`signoff sim` runs,
-extracted). DC currents do not depend on fc.
+supply ramp (rail at 0.50 V), with the trouble reported in a PNP
+estimate. Changes of no weight to the figure (the estimate's IRB or ISC
+left out, or its fc raised to 0.9) moved the stop elsewhere: to tt at
+3.22 us, to -20 C at 3.32 us, and with fc at 0.9 to the overshoot bench's
+2 us copy at the fast corner. The estimate keeps the kit's card. The idle
+bench now starts its transient with a step of 0.1 us in place of 1 us.
+It then ran through at the sweep's five temperatures, the three sign-off
+corners, the five crossed corners and 14 further combinations of
+process, supply and temperature (`signoff sim` runs, extracted), and its
+figures moved by at most 0.5 pA.
