@@ -9,6 +9,13 @@
 * supply and clamp
 * ------------------------------------------------------------------
 vsup     s      0    pwl(0 0 20u {vdd})
+
+* The trigger wakes near 0.5 V of rail with the string's nodes afloat, and
+* steps of 0.5 us or more into that stopped the run with 'timestep too
+* small'. The edges of this pulse train, 80 periods of 0.25 us, keep the
+* steps short for the ramp alone.
+vtick    tick   0    pulse(0 1 0 10n 10n 0.1u 0.25u 80)
+rtick    tick   0    1meg
 rsup     s      sa   1
 vidd     sa     pin  0
 xdut     pin    vss  sw   fujclamp
@@ -29,19 +36,21 @@ vvss_b   vssb   0    0
 * at their standby levels (A and the gate low, B on the rail), so each
 * holding source carries exactly the off device of its stage. The on
 * device beside it then has no voltage across it.
-rsup_t   s      tr   1
-vdet_t   tr     trd  0
-vbuf_t   tr     trb  0
-vhold_t  tr     trh  0
+* This copy takes the supply source's own node, with no series resistor.
+* A node behind one moves within the solver's voltage tolerance from step
+* to step, and the nodes' capacitance then carries hundreds of picoamps.
+vdet_t   s      trd  0
+vbuf_t   s      trb  0
+vhold_t  s      trh  0
 xdet_t   trd    0    hbt  bdt  xt                 fujclamp_detector
 xbuf_t   trb    0    xt   hlt  at   bt   gt       fujclamp_buffer
 xhold_t  trh    0    at   bt   bdt  ht   hbt  hlt fujclamp_hold
 va_t     at     0    0
-vb_t     tr     bt   0
+vb_t     s      bt   0
 vg_t     gt     0    0
 
 .control
-tran 0.1u 5m 0 20u
+tran 1u 5m 0 20u
 
 let idd    = i(vidd)
 let isw    = i(vsw)

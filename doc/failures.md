@@ -390,11 +390,21 @@ With one estimate device a unit, the leakage sweep's idle run at 27 C on
 the fast process stopped with 'timestep too small' at 2.78 us, during the
 supply ramp (rail at 0.50 V), with the trouble reported in a PNP
 estimate. Changes of no weight to the figure (the estimate's IRB or ISC
-left out, or its fc raised to 0.9) moved the stop elsewhere: to tt at
-3.22 us, to -20 C at 3.32 us, and with fc at 0.9 to the overshoot bench's
-2 us copy at the fast corner. The estimate keeps the kit's card. The idle
-bench now starts its transient with a step of 0.1 us in place of 1 us.
-It then ran through at the sweep's five temperatures, the three sign-off
-corners, the five crossed corners and 14 further combinations of
-process, supply and temperature (`signoff sim` runs, extracted), and its
-figures moved by at most 0.5 pA.
+left out, its fc raised to 0.9, a first step of 0.1 us) moved the stop
+elsewhere: to tt at 3.22 and 3.48 us, to -20 C at 3.32 us, and with fc at
+0.9 to the overshoot bench's 2 us copy at the fast corner. Every stop came
+after steps of 0.5 us or more into the trigger's wake-up near 0.5 V of
+rail, while the string's nodes float. The same deck ran through with the
+step held below 0.25 us. The idle bench now holds short steps for the
+ramp alone with the edges of a pulse train of 80 periods of 0.25 us, and
+the estimate keeps the kit's card. The bench then ran through at the
+sweep's five temperatures, the three sign-off corners, the five crossed
+corners and 14 further combinations of process, supply and temperature,
+and again with the estimate's ISC and IRB left out (`signoff sim` runs,
+extracted). Its figures moved by at most 0.3 pA.
+
+The first trigger copy took its supply through 1 Ohm, and its probes
+then read up to 300 pA of noise from sample to sample. The node behind
+the resistor moves within the solver's voltage tolerance, and the cells'
+capacitance turns that into current. The copy now takes the supply
+source's own node, and each probe reads steady to 0.2 pA.
