@@ -16,6 +16,7 @@ vsup     s      0    pwl(0 0 20u {vdd})
 * steps short for the ramp alone.
 vtick    tick   0    pulse(0 1 0 10n 10n 0.1u 0.25u 80)
 rtick    tick   0    1meg
+
 rsup     s      sa   1
 vidd     sa     pin  0
 xdut     pin    vss  sw   fujclamp
