@@ -23,9 +23,9 @@ xp2a B A c VDD      sg13_hv_pmos  w=40u  l=0.5u ng=8
 * lifting the rail, so it is the widest device of the buffer. It is also
 * off with the full rail across it in standby, and its channel and
 * gate-induced drain leakage both grow with its width. 120 um leaks
-* 0.75 nA at the fast corner, against 1.24 nA at 200 um. Below about
-* 110 um the model's lag, taken on a step to the 3.0 V supply, overstates
-* the discharge's first peak at the slow corner. The small N lets the
+* 0.75 nA at the fast corner, against 1.24 nA at 200 um. At 100 um the
+* model's lag, taken on a step to the 3.0 V supply, overstated the
+* discharge's first peak at the slow corner by 11%. The small N lets the
 * switch go over about 5 ns, which spares the supply a 1 A step in a
 * nanosecond on release.
 xn3  OUT B VSS VSS  sg13_hv_nmos  w=8u   l=0.6u ng=2
