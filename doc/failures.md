@@ -365,3 +365,110 @@ charge into the clamp as a whole must now be above zero. The row then
 reads 274,791 uA at the fast corner and is missed, in `signoff sim
 signoff/fujclamp.toml turnon` on the extracted cells of a copy with the
 fault applied, outside CI.
+
+## 36 PNP estimates read the n-well leakage 17 times high
+
+The 160 kit pnpMPA devices of entry 2 (a=17p, one a drain) gave 22.2 nA at
+the fast corner, 17.5 nA of it into the string's n-wells (extracted, idle
+bench). ngspice 45 applies a bipolar's area twice to its reverse
+base-collector current. At 3.58 V, 70 C and hbt_bcs, with gmin at 1e-15 so
+that it does not hide the junction, one pnpMPA of a=17p leaks 106.1 pA and
+one of a=1p 0.374 pA, a ratio of 284 where the area gives 17. Forward
+currents grow with the area. The estimate is now one device a unit: the
+kit's pnpMPA card with its area terms folded in, placed at area 1, for the
+unit's 340 um2 of drains and 1536 um2 of n-well. It leaks 125 pA a unit,
+1.0 nA for the eight, and its forward currents match the twenty kit
+devices to four digits (7.161 mA of collector current at 0.8 V). The kit's
+n-well diode models on the drawn n-well give less: 0.68 nA for the eight
+units with dsub_2kv_mod and 0.033 nA with ddnwpsub. The idle bench now
+reads 5.17 nA at the fast corner (extracted), and the hbm figures with the
+estimates moved by at most 9 mV (peak_v_pnp 3.266 to 3.257 V at fast, the
+first peak by 2 mV). Figures from `make pnp-scaling` and from `signoff sim`
+runs of the idle and hbm benches at tt, slow and fast.
+
+## 37 gmin counted as n-well leakage
+
+Each pnpMPA carries ngspice's gmin across its base-collector junction and
+across its implicit substrate node, 3.58 pA each at 3.58 V, and m
+multiplies both: one a=1p device with m=17 passes 60.9 pA to the
+simulator's ground beside 6.4 pA of junction current (`make pnp-scaling`).
+The 160 estimates of entry 2 added 1.14 nA to the supply current at the
+fast corner (22.21 nA against 21.07 nA with gmin 1e-15, extracted). The
+area-linear estimate written as a=1p with m would have put 9.8 nA to
+ground through its 2720 copies. With one device a unit, gmin 1e-15 lowers
+the idle figure by 0.057 nA (5.175 to 5.117 nA), and the idle bench
+reports the part that reaches the simulator's ground as gmin_na.
+
+## 38 Hot leakage no lower than the kit's rail clamp
+
+With the estimate of entry 36 the clamp drew 5.17 nA at 3.6 V, 70 C and the
+fast corner (extracted), about what the kit's plain rail clamp draws there,
+and the string's standby drop of 6 and 5 mV spared the switch nothing. The
+idle bench put 2.53 nA in the switch, 1.24 nA in the buffer's off output
+PMOS, 1.03 nA in the n-wells and 0.16 nA in the hold. Three changes were
+tried. Each was run with `signoff sim` of the idle bench at the fast corner
+and of the hbm bench at tt, slow, fast and at ss with bcs passives at 70 C
+(the slow hot crossing), on the extracted cells.
+
+| Change | Supply at fast (nA) | Peak, slow hot crossing (V) | Gate t90 there (ns) | Kept |
+|--------|---------------------|-----------------------------|---------------------|------|
+| none | 5.17 | 5.170 | 1.26 | |
+| output PMOS 200 to 100 um | 4.55 | 5.196 | 2.77 | yes, later 120 um |
+| switch unit at L 0.7 um and 115 um, in place of L 0.6 um and 100 um | 3.89 | 5.176 | 4.18 | yes |
+| output PMOS 100 to 80 um | 3.76 | 5.194 | 11.7 | no |
+| output PMOS 100 to 120 um | 4.01 | 5.165 | 3.11 | yes |
+
+The output PMOS leaks through its channel (0.70 nA at 200 um) and by
+gate-induced drain leakage (0.55 nA), and both grow with its width, while
+a longer channel would cut only the first. In one-device runs the switch
+at L 0.7 um leaks 2.00 nA for each ampere it carries at ss, 70 C, a 5 V
+gate and 1.5 V of drain, against 2.65 nA at L 0.6 um. A unit 15% wider
+therefore holds the peak, and it meets its own row at the slow hot
+crossing, which entry 23 left open (1.487 V at 1/20 A). Its 20 units
+present 7.4 pF of gate to 5 V (extracted, tt), within the buffer bench's
+7.5 pF load. The third change was dropped. The gate then follows the
+rising rail at 0.89 of it, so t90 at the slow hot crossing jumps from
+4.2 ns to 11.7 ns for 0.12 nA. The output PMOS was then widened to
+120 um, because at 100 um the model no longer agreed with the
+transistors (entry 39). The clamp now draws 4.01 nA at the fast corner.
+
+## 39 Model peak 10.7% over the transistors at the slow corner
+
+With the output PMOS at 100 um and the switch of entry 38, the model
+bench at the slow corner gave a peak of 5.05 V at 1.5 kV against 4.56 V
+on the transistors, so model_agreement read 10.66% (`signoff run
+signoff/fujclamp.toml --only spec`, extracted). The model charges the gate
+through one lag, which the model bench takes from the buffer's response
+to a step of the rail to the corner supply, 3.0 V at the slow corner
+(1.11 ns). In a discharge the rail reaches 4 to 5 V within half a
+nanosecond and the output PMOS charges the gate faster, so the model's
+first peak (5.05 V at 0.66 ns) stood above the transistors' (4.27 V).
+At 120 um the lag is 0.98 ns and the model gives 4.73 V against 4.56 V
+(3.8%, `signoff sim` of the model bench at the slow corner). A lag taken
+on a step to the discharge's rail would remove the model's dependence on
+the buffer's strength at the corner supply.
+
+## 40 Idle bench stopped during the supply ramp
+
+With one estimate device a unit, the leakage sweep's idle run at 27 C on
+the fast process stopped with 'timestep too small' at 2.78 us, during the
+supply ramp (rail at 0.50 V), with the trouble reported in a PNP
+estimate. Changes of no weight to the figure (the estimate's IRB or ISC
+left out, its fc raised to 0.9, a first step of 0.1 us) moved the stop
+elsewhere: to tt at 3.22 and 3.48 us, to -20 C at 3.32 us, and with fc at
+0.9 to the overshoot bench's 2 us copy at the fast corner. Every stop came
+after steps of 0.5 us or more into the trigger's wake-up near 0.5 V of
+rail, while the string's nodes float. The same deck ran through with the
+step held below 0.25 us. The idle bench now holds short steps for the
+ramp alone with the edges of a pulse train of 80 periods of 0.25 us, and
+the estimate keeps the kit's card. The bench then ran through at the
+sweep's five temperatures, the three sign-off corners, the five crossed
+corners and 14 further combinations of process, supply and temperature,
+and again with the estimate's ISC and IRB left out (`signoff sim` runs,
+extracted). Its figures moved by at most 0.3 pA.
+
+The first trigger copy took its supply through 1 Ohm, and its probes
+then read up to 300 pA of noise from sample to sample. The node behind
+the resistor moves within the solver's voltage tolerance, and the cells'
+capacitance turns that into current. The copy now takes the supply
+source's own node, and each probe reads steady to 0.2 pA.
