@@ -17,6 +17,11 @@ cdec     pin    0    100p
 xdut     pin    0    sw   fujclamp
 vsw      sw     0    0
 
+* A ramp of 1.4 us at the slow corner, which fires the clamp, stopped the
+* default run with 'timestep too small' in the ramp-time sweep. A tighter
+* truncation control runs it through, as in the turn-on bench.
+.option trtol=1
+
 .control
 tran 10n 40u 0 50n
 

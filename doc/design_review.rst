@@ -338,3 +338,121 @@ CI.
      - Not mended, for the reason of U1. The datasheet states it.
      - The review's powered discharge deck on the final circuit: 6.81 V at
        tt and 7.06 V at fast, one firing and release.
+
+6 Review of the drawn clamp
+===========================
+
+The landed clamp (five drawn cells, hold timer, model, datasheet) was read
+as netlists and waveforms and run from a clean clone. Stress cases ran on
+its schematic cells outside the project. ``signoff --only spec`` below is
+``signoff run signoff/fujclamp.toml --only spec`` on the extracted cells,
+the run that the datasheet names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R17
+     - serious
+     - A 1.5 kV discharge with VDD negative against VSS found no path: the
+       string blocks, the switch's body diode leads only to n2, and the
+       trigger's n-wells took the current. The rail reached about -40 V
+       with the PNP estimates and -80 V without them.
+     - Four drawn reverse units of three kit diodevss_2kv each, cathode
+       and guard n-well on the rail, anode on a VSS bus of 0.2 Ohm
+       (estimate). The unit has its own configuration and row.
+     - The bench hbm_negative and the row negative_peak (-2.5 V or above,
+       every corner): -1.224, -1.213 and -1.232 V at tt, slow and fast in
+       ``signoff --only spec``. The planted fault reverse_unit_missing
+       (units left out) gave -40.3 to -41.7 V with the estimates and -79.5
+       to -81.1 V without them (doc/failures.md, entry 30).
+   * - R18
+     - serious
+     - The leakage breakdown gave 18 of 22.2 nA to the string's n-wells.
+       In ngspice 45 the kit's pnpMPA leaks with the square of its area
+       parameter, so the 160 estimates of 17 um2 read 17 times high.
+     - The estimate is one device a diode unit, the kit's pnpMPA card
+       with its area terms taken at the unit's drawn areas (340 um2 of
+       drains, 1536 um2 of n-well) and the device at area 1. Its forward
+       current matches the 20 kit devices to four digits.
+     - ``make pnp-scaling``: 106.1 pA at a=17p against 0.374 pA at a=1p
+       (entry 36). The idle bench's breakdown at the fast corner gives
+       1.03 nA for the eight n-wells, against 0.68 nA from dsub_2kv_mod
+       and 0.033 nA from ddnwpsub on the same drawn wells.
+   * - R19
+     - moderate
+     - With the true figures the clamp leaked about 5 nA at 3.6 V, 70 C,
+       fast, no less than the kit's plain rail clamp.
+     - The buffer's output PMOS from 200 to 120 um and the switch unit
+       at L 0.7 um and 115 um (entry 38, with the two attempts dropped).
+     - The idle bench's breakdown before and after (datasheet section 4):
+       4.25 nA at the fast corner with the reverse units, against 5.24 nA
+       for the kit's clamp on the same bench (``make kit-clamp``).
+   * - R20
+     - moderate
+     - The planted fault detector_swapped_in_cell was aimed at quiescent,
+       whose idle run stops with 'timestep too small' inside the cycling
+       clamp, so signoff counted no catch.
+     - The fault is aimed at turnon_release, whose 20 us run goes
+       through the cycling.
+     - The faults check of ``signoff run signoff/fujclamp.toml``. On a
+       patched copy the turnon bench gave 218, 184 and 250 mA 9 to 19 us
+       after the step at tt, slow and fast (entry 17).
+
+7 Review of the plans beyond the specification
+==============================================
+
+The plan's section 11 and the 1.2 V version's plan were read by one
+reviewer with the specification, the plans, the tool notes and measured
+single-device figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R21
+     - serious
+     - An area-linear estimate written as a=1p with m=17 puts ngspice's
+       gmin on every copy, 61 pA a drain at 3.6 V, so the idle bench would
+       read about 15 nA.
+     - One device a unit and no m. Its gmin passes 0.029 nA at the fast
+       corner, against 0.57 nA for the 160 devices before.
+     - ``make pnp-scaling``: 60.9 pA to ground at a=1p m=17 against
+       3.58 pA at m=1 (entry 37). With gmin at 1e-15 the idle bench moved
+       by 0.057 nA at the fast corner.
+   * - R22
+     - serious
+     - At ss with bcs passives at 70 C the peak was 5.17 V, 0.13 V under
+       the 5.3 V target, and the switch unit missed its own row there.
+     - Levers that cost no peak first. The switch change was checked at
+       that crossing before it was kept.
+     - ``make crossings`` (datasheet section 7): peak rail and the switch
+       unit's row at ss, bcs, 70 C.
+   * - R23
+     - serious
+     - A reverse unit of plain n+ extracts as dantenna, about 44 Ohm for
+       5,000 um2 and a transient that crawls.
+     - The kit's diodevss_2kv, read from the kit's own cell with its
+       recognition layer. The build takes its devices from the kit's
+       KLayout deck and its wiring capacitance from Magic (entries 31
+       and 32).
+     - signoff/fujclamp_reverse_unit.toml (DRC 0, LVS matched, forward
+       voltage at 1/4 A). Timed on the extracted unit at tt: hbm 64 s,
+       hbm_negative 19 s.
+   * - L1
+     - serious
+     - 1.2 V version: the switch's gate drive is the diode's drop plus its
+       drain voltage, so 1000 um leaves the plateau at 2.3 to 2.5 V.
+     - The 1.2 V plan's switch of 1600 to 2000 um.
+     - Not built yet: the 1.2 V clamp stands as fujclamp_lv in
+       signoff/pending. Its rows clamp_typical and peak_rail will cover it.

@@ -7,25 +7,33 @@ detector fires the switch through a tapered three-stage driver on a fast
 edge of the rail. A hold timer then keeps the switch on for 0.58 to 1.64 us
 after one firing, so a clamp that pulls down a powered rail holds it steady
 instead of oscillating, and a detector reset keeps the rail's recovery on
-release from firing the clamp again. The clamp holds a 1.5 kV human-body
-discharge to 4.69 V at worst and leaks 22.2 nA at 3.6 V and 70 C.
+release from firing the clamp again. Four reverse units of kit ESD diodes
+carry a discharge of the other polarity from VSS to the rail. The clamp
+holds a 1.5 kV human-body discharge to 4.69 V at worst, a -1.5 kV one to
+-1.23 V, and leaks 4.25 nA at 3.6 V and 70 C.
 
-All five cells (detector, buffer, hold, diode unit and switch unit) are
-drawn in Magic and simulated from their extracted netlists, with Magic's
+All six cells (detector, buffer, hold, diode unit, switch unit and reverse
+unit) are drawn in Magic and simulated from their extracted netlists, with Magic's
 parallel fingers folded back and every extracted capacitor kept. The top,
 which joins the cells with estimated bus resistances and wire loads, stays
 a schematic. Each figure below is marked extracted, schematic or model, and
-comes from one of the runs in the table below.
+comes from one of the runs in the table below. Figures named sign-off
+below come from the spec run, whose rows and figures are those of the
+sign-off run without its planted faults.
 
 | Run | Command | Netlist |
 |-----|---------|---------|
 | sign-off | `signoff run signoff/fujclamp.toml`, 2026-12-24 | extracted cells |
 | unit sign-off | `signoff run signoff/CELL.toml` for each drawn cell, 2026-12-24 | extracted cell |
+| spec run | `signoff run signoff/fujclamp.toml --only spec`, 2026-12-24, the rows alone without the faults | extracted cells |
 | idle at slow | `signoff sim signoff/fujclamp.toml idle --corner slow`, 2026-12-24 | extracted cells |
+| unit runs | `signoff sim signoff/CELL.toml BENCH` of each drawn cell at tt, slow and fast, 2026-12-24 | extracted cell |
 | model bench | the bench `model` within the sign-off run | model, and extracted cells for the transistors |
 | leakage sweep | `make leakage-temperature`, 2026-12-24 | extracted cells |
 | ramp-time sweep | `make ramp-time`, 2026-12-24 | extracted cells |
 | crossings | `make crossings`, 2026-12-24 | extracted cells |
+| kit comparison | `make kit-clamp`, 2026-12-24 (doc/kit_clamp.md) | extracted cells; the kit's clamp from its schematic netlist |
+| PNP scaling | `make pnp-scaling`, one-device runs, 2026-12-24 | kit pnpMPA and the project's estimate |
 | schematic runs | decks run outside CI on the schematic cells before they were drawn | schematic |
 
 ## 1 Pins
@@ -35,8 +43,8 @@ the benches named in sections 5 to 7.
 
 | Pin  | Function | In operation | Limits |
 |------|----------|--------------|--------|
-| VDD  | protected rail | 0 V while gated off, 3.0 to 3.6 V while powered | a powered overshoot fires the clamp near 6.4 to 6.5 V (section 6); a 1.5 kV discharge is held to 4.69 V; never below VSS by more than 0.3 V, because the trigger's n-wells sit on VDD and would forward-bias to the substrate |
-| VSS  | ground and substrate ties of every cell | 0 V | reference |
+| VDD  | protected rail | 0 V while gated off, 3.0 to 3.6 V while powered | a powered overshoot fires the clamp near 6.4 to 6.5 V (section 6); a 1.5 kV discharge is held to 4.69 V and a -1.5 kV one to -1.23 V (section 5) |
+| VSS  | ground and substrate ties of every cell; the reverse units' anodes over their own bus | 0 V | reference |
 | VSSC | source bus of the switch | joined to VSS at the ground pad in use | rises 0.2 V above VSS at 1 A through the estimated bus |
 
 ## 2 Ratings and operating conditions
@@ -57,7 +65,8 @@ The ratings that the design relies on are listed below.
 | supply in operation | 3.0 to 3.6 V | 3.6 V is 0.3 V above the kit's 3.3 V gate rating of the sg13_hv devices; every device whose gate holds the rail uses the rated lengths (0.6 um N, 0.5 um P) |
 | temperature | -20 to 70 C | |
 | discharge | 1.5 kV HBM into the unpowered rail, 2 kV by the model (section 9) | the peak stays below the 5.3 V minimum drain breakdown of the sg13_hv NMOS up to 1.75 kV (model) |
-| supply ramp, 0 to 3.6 V | 8.6 us or slower | faster ramps fire the clamp (section 6) |
+| negative discharge | -1.5 kV HBM into the unpowered rail | held by the reverse units (section 5.2) |
+| supply ramp, 0 to 3.6 V | 8.9 us or slower | faster ramps fire the clamp (section 6) |
 | powered overshoot | held for 0.69 to 1.77 us from its start | a longer overshoot is clamped only for the hold (section 6) |
 
 The simulated devices have no breakdown. The sg13_hv NMOS drain breakdown
@@ -74,15 +83,21 @@ The devices of the trigger are listed below (W/L in um).
 | Block | Devices | Function |
 |-------|---------|----------|
 | detector | rhigh 750 kOhm, cap_cmim 1.34 pF (tau 1.0 us); reset P 40/0.5 whose gate follows HB through 750 kOhm and 0.13 pF to the rail | node X lags the rail on a fast edge; X is held on the rail while the hold is set and for 120 to 280 ns after |
-| buffer | inv1 N 2/0.6, P 8/0.5; NOR N 10/0.6 on each input, P 40/0.5 + 40/0.5 in series; inv3 N 8/0.6, P 200/0.5 | A is high when X falls below about 0.52 of the rail (0.50 to 0.54 at the corners, model bench); B is low while A or HL is high; the gate follows B inverted |
+| buffer | inv1 N 2/0.6, P 8/0.5; NOR N 10/0.6 on each input, P 40/0.5 + 40/0.5 in series; inv3 N 8/0.6, P 120/0.5 | A is high when X falls below about 0.52 of the rail (0.50 to 0.54 at the corners, model bench); B is low while A or HL is high; the gate follows B inverted |
 | hold | set inverter N 4/0.6, P 8/0.5; set P 20/0.5 and diode-connected P 20/0.5; one-shot set P 10/0.5 + 10/0.5; start clamp of two diode-connected N 2/0.6; release N 1/2; hold sense N 4/0.6, P 1/2, then N 2/0.6, P 4/0.5; rhigh 2.25 MOhm, cap_cmim 0.68 pF | H is set when the clamp fires, starts near 1.8 V and decays to ground; HB and HL report it above about 0.6 V |
 | diode unit | 20 sg13_hv_pmos of 50/0.4, gate, source and well on the cathode | one quarter of a string diode |
-| switch unit | sg13_hv_nmos 100/0.6 in 20 fingers | one twentieth of the switch |
+| switch unit | sg13_hv_nmos 115/0.7 in 20 fingers | one twentieth of the switch |
+| reverse unit | three kit diodevss_2kv, n+ and guard n-well on the rail, anode on the substrate | one quarter of the reverse path |
 
 The top places two diodes of four units each over 20 switch units, with
-estimated bus resistances of 0.3 Ohm (rail) and 0.2 Ohm (source), and one
-kit pnpMPA a drawn drain as the estimate of the vertical PNPs, which Magic
-does not extract. Its estimated wire loads are those of the wiring that no
+estimated bus resistances of 0.3 Ohm (rail) and 0.2 Ohm (source), four
+reverse units between the rail and a VSS bus of 0.2 Ohm (estimate), and
+one bipolar device a diode unit as the estimate of its vertical PNP, which
+Magic does not extract. That device takes the kit's pnpMPA card with its
+area terms set to the unit's drawn areas (340 um2 of drains as emitter,
+1536 um2 of n-well as collector), because ngspice applies a bipolar's area
+twice to its reverse base-collector current and the kit's device at the
+unit's area would leak with the square of that area. Its estimated wire loads are those of the wiring that no
 cell draws: 10 fF on each trigger net between cells, and 0.3 to 0.5 pF on
 the rail and string buses.
 
@@ -108,33 +123,61 @@ the slow corner, and at ff with wcs passives at -20 C and 70 C).
 ## 4 Standby current
 
 The idle bench ramps the supply in 20 us, holds it for 5 ms and averages
-the last 1 ms. A second copy of the clamp without the PNP estimates, and a
-source in series with the switch, give the breakdown. The table gives the
-figures at each corner (extracted; tt and fast from the sign-off run, slow
+the last 1 ms. A second copy of the clamp without the PNP estimates, a
+source in series with the switch, and a copy of the trigger alone give the
+breakdown. In that copy each cell has its own supply probe and sources
+hold the buffer's stage outputs at their standby levels, so each holding
+source carries exactly the off device of its stage. The table gives the
+figures at each corner (extracted; tt and fast from the spec run, slow
 from the idle run at slow).
 
 | Figure | tt | slow | fast | Limit |
 |--------|----|------|------|-------|
-| supply current (nA) | 1.13 | 0.883 | 22.2 | 20 at tt, 300 at fast (stretch 100) |
-| switch current (nA) | 0.026 | 0.0001 | 2.51 | |
-| current to VSS (nA) | 0.59 | 0.44 | 19.1 | |
-| supply current without the PNP estimates (nA) | 0.052 | 0.016 | 4.12 | |
-| n1, n2 below the rail (mV) | 52, 89 | 172, 329 | 24, 40 | |
+| supply current (nA) | 0.194 | 0.173 | 4.25 | 20 at tt, 300 at fast (stretch 100) |
+| switch current (nA) | 0.021 | 0.0010 | 1.89 | |
+| current to VSS (nA) | 0.147 | 0.150 | 2.33 | |
+| supply current without the PNP estimates (nA) | 0.118 | 0.089 | 3.19 | |
+| n1, n2 below the rail (mV) | 12, 20 | 129, 251 | 5, 9 | |
 
-The supply current breaks down at each corner as follows (extracted, same
-runs).
+At tt and slow the supply current still falls slowly over the averaged
+millisecond as the string's nodes charge, so those two figures are upper
+bounds. The fast corner is settled.
 
-| Part | tt (nA) | slow (nA) | fast (nA) | How it is found |
-|------|---------|-----------|-----------|-----------------|
-| n-well junctions of the eight diode units | 1.08 | 0.867 | 18.1 | supply current with the PNP estimates less that without them |
-| switch | 0.026 | 0.0001 | 2.51 | the bench's own source in series with the switch |
-| trigger (buffer, hold, detector) and the rest | 0.026 | 0.016 | 1.61 | supply current without the PNP estimates less the switch |
+The supply current at the fast corner breaks down as follows (extracted).
+The column before gives the clamp as it stood before the reverse units and
+the leakage changes, with 160 PNP estimates of the kit's device at 17 um2
+each (the earlier sign-off run of the same day).
 
-Most of the current at the fast corner is the n-well leakage that the
-vertical PNP estimates carry to VSS. Note that the supply current also
-holds about 0.5 nA that ngspice's gmin passes across the implicit substrate
-node of the 160 PNP estimates, which the kit's three-terminal pnpMPA ties
-to the simulator's ground. It is counted, not subtracted.
+| Part | Before (nA) | Now (nA) | How it is found |
+|------|-------------|----------|-----------------|
+| switch | 2.51 | 1.89 | the bench's own source in series with the switch |
+| n-well junctions of the eight diode units | 17.5 | 1.03 | the PNP estimates' collector current |
+| gmin across the PNP estimates | 0.57 | 0.029 | ngspice's gmin at each estimate's implicit substrate node |
+| buffer output stage, off PMOS | 1.24 | 0.75 | the trigger copy's holding source on the gate |
+| buffer first stage and NOR, off devices | 0.076 | 0.075 | the trigger copy's holding sources on A and B |
+| hold | 0.16 | 0.16 | the trigger copy's probe on the hold |
+| detector | 0.00001 | 0.00001 | the trigger copy's probe on the detector |
+| reverse units | | 0.24 | one extracted unit at 3.6 V reverse (58.8 pA), four units |
+| the rest, mostly the switch's drain junction | 0.11 | 0.08 | supply current less the parts above |
+| supply current | 22.2 | 4.25 | |
+
+Three changes brought the current down. The PNP estimate is now one
+device a unit whose leakage grows with the drawn area (section 3), where
+the kit's device at 17 um2 leaked 17 times its area's share in ngspice
+(doc/failures.md, entry 36). The buffer's output PMOS is 120 um instead of
+200 um, and the switch units are 115 um at L 0.7 um instead of 100 um at
+L 0.6 um, which leaks a quarter less for the same on-current (entry 38).
+The reverse units add 0.24 nA.
+
+The n-well part rests on the PNP estimate, which takes the kit's pnpMPA
+card. The kit's two n-well diode models on the same drawn wells of the
+eight units give 0.68 nA (dsub_2kv_mod) and 0.033 nA (ddnwpsub) at 3.58 V
+reverse, 70 C and bcs (`make pnp-scaling`). The estimate is therefore the
+top of the range that the kit's models give, and the clamp's supply
+current lies between 3.2 and 4.25 nA at the fast corner.
+
+The kit's own 3.3 V rail clamp draws 5.24 nA on the same bench at the fast
+corner (section 10).
 
 The leakage sweep runs the idle bench at the fast corner's process, supply
 and passives from -20 to 70 C (extracted). Its table is
@@ -142,21 +185,14 @@ doc/leakage_temperature.csv.
 
 | Temperature (C) | Supply (nA) | Switch (nA) | To VSS (nA) | Without PNP estimates (nA) |
 |-----------------|-------------|-------------|-------------|----------------------------|
-| -20 | no figure | | | |
-| 0 | 1.35 | 0.013 | 0.78 | 0.23 |
-| 27 | 1.68 | 0.13 | 0.99 | 0.49 |
-| 50 | 3.98 | 0.68 | 2.73 | 1.38 |
-| 70 | 22.2 | 2.51 | 19.1 | 4.12 |
+| -20 | 0.287 | 0.0019 | 0.257 | 0.200 |
+| 0 | 0.317 | 0.0086 | 0.280 | 0.234 |
+| 27 | 0.465 | 0.086 | 0.350 | 0.404 |
+| 50 | 1.19 | 0.488 | 0.674 | 1.05 |
+| 70 | 4.25 | 1.89 | 2.33 | 3.19 |
 
-Below 50 C the current stays under 4 nA. It rises about sixfold from 50 to
-70 C as the n-well junctions of the diode units take over. The run at
--20 C gave no figure: the transient stopped with 'timestep too small' at
-3.3 us, during the supply ramp, in the copy without the PNP estimates
-(doc/failures.md, entry 29). With reltol 1e-4 the same deck gave 1.27 nA
-there (extracted, a run of the leakage sweep with that option in the
-bench), but the option is not kept. The standby current at -20 C is
-therefore known from the slow corner (0.88 nA at ss and 3.0 V) and from
-that run, not from the committed sweep.
+Below 50 C the current stays under 1.2 nA. From 50 to 70 C it rises
+3.6 times as the switch and the n-well junctions take over.
 
 ![Leakage against temperature](leakage_temperature.png)
 
@@ -165,38 +201,65 @@ The plot is drawn by scripts/plot_leakage.py from the leakage sweep's table
 
 ## 5 Discharge
 
+### 5.1 Positive discharge
+
 The hbm bench drives an uncharged 100 pF and 1.5 kOhm from a 0 to 1.5 kV
 ramp of 10 ns into the unpowered rail, with no decoupling. The peak is the
 worse of the clamp with and without its vertical PNP estimates, and is the
 case that both peak_rail and the model bench judge. The table gives the
-figures at each corner (extracted, sign-off run).
+figures at each corner (extracted, spec run).
 
 | Figure | tt | slow | fast | Limit |
 |--------|----|------|------|-------|
-| peak rail (V) | 4.66 | 4.60 | 4.69 | 6.5 |
-| peak rail with PNP estimates (V) | 3.34 | 3.55 | 3.27 | |
-| first peak (V) | 3.83 | 3.95 | 3.72 | |
-| first peak time (ns) | 0.46 | 0.48 | 0.45 | |
-| gate above 90% of the rail (ns) | 1.23 | 1.18 | 1.29 | 20 |
+| peak rail (V) | 4.64 | 4.56 | 4.69 | 6.5 |
+| peak rail with PNP estimates (V) | 3.67 | 3.77 | 3.59 | |
+| first peak (V) | 4.05 | 4.19 | 3.93 | |
+| first peak time (ns) | 0.57 | 0.59 | 0.57 | |
+| gate above 90% of the rail (ns) | 2.38 | 2.23 | 2.61 | 20 |
 | gate over rail at 300 ns | 0.979 | 0.983 | 0.974 | 0.5 or more |
 | peak discharge current (A) | 0.965 | 0.965 | 0.965 | |
-| peak rail with 100 pF on the rail (V) | 3.33 | 3.54 | 3.15 | |
+| peak rail with 100 pF on the rail (V) | 3.33 | 3.52 | 3.16 | |
 
 Under 8 mismatch samples at tt the gate over rail at 300 ns lies between
-0.97859 and 0.9786 (extracted, sign-off run). On the schematic cells the
-peak rail was 4.66, 4.60 and 4.69 V, so the drawn cells leave it where it
-was. One hbm run at tt takes about 50 s with the five cells extracted.
+0.97888 and 0.97889 (extracted, spec run). One hbm run at tt takes about
+65 s with the six cells extracted.
 
 The first peak is the highest value before the rail falls by 0.2 V, once it
 has passed 1 V. It comes while the buffer charges the switch gates from the
 rising rail, and it stays below the plateau at every corner, so the peak
-rail is set by the string and the switch at 1 A. The bench holds the time
-step at 20 ps with trtol 1.
+rail is set by the string and the switch at 1 A. The narrower output PMOS
+of the buffer lifts the first peak by about 0.2 V and doubles the time to
+90% of the rail against the 200 um device, which is the price of its lower
+leakage. The bench holds the time step at 20 ps with trtol 1.
 
 ![Discharge waveforms](hbm.png)
 
-The plot is drawn by scripts/plot_hbm.py (`make plots`) from the sign-off
+The plot is drawn by scripts/plot_hbm.py (`make plots`) from the spec
 run's waveforms, for the clamp without its PNP estimates (extracted).
+
+### 5.2 Negative discharge
+
+The hbm_negative bench drives the same network from a 0 to -1.5 kV ramp,
+so VDD is driven negative against VSS. The string blocks and the switch's
+body diode leads only to n2, so the discharge crosses the four reverse
+units, the rail bus and the VSS bus. The table gives the figures at each
+corner (extracted, spec run).
+
+| Figure | tt | slow | fast | Limit |
+|--------|----|------|------|-------|
+| most negative rail (V) | -1.224 | -1.213 | -1.232 | -2.5 or above |
+| most negative voltage across the trigger (V) | -0.934 | -0.971 | -0.898 | |
+| rail at 300 ns (V) | -0.756 | -0.822 | -0.694 | |
+| peak discharge current (A) | 0.967 | 0.967 | 0.967 | |
+
+The rail reaches its most negative value at the end of the 10 ns ramp and
+then decays smoothly with the discharge. The kit's model of
+diodevss_2kv puts most of the current in the guard n-well's junction to
+the substrate, which sits on the rail here. With the guard left
+unconnected the junctions alone held the rail at -1.92 to -2.00 V
+(schematic runs outside CI). Without the reverse units the rail reached
+-40 to -42 V with the PNP estimates and -80 to -81 V without them
+(doc/failures.md, entry 30).
 
 ## 6 Powered rail
 
@@ -204,12 +267,14 @@ run's waveforms, for the clamp without its PNP estimates (extracted).
 
 The ramp benches raise the supply from 0 to 3.6 V through 1 Ohm with
 100 pF on the rail. The table gives the largest switch current during the
-ramp at each corner (extracted, sign-off run).
+ramp at each corner (extracted; the 20 us ramp from `signoff sim` of the
+ramp_fast bench at each corner after its truncation control was tightened,
+the 1 ms ramp from the spec run).
 
 | Figure | tt | slow | fast | Limit |
 |--------|----|------|------|-------|
-| switch peak, 20 us ramp (uA) | 0.49 | 0.60 | 0.26 | 10 |
-| switch peak, 1 ms ramp (uA) | 0.0080 | 0.029 | 0.0058 | 10 |
+| switch peak, 20 us ramp (uA) | 0.65 | 1.05 | 0.27 | 10 |
+| switch peak, 1 ms ramp (uA) | 0.0068 | 0.025 | 0.0039 | 10 |
 
 The ramp-time sweep shortens the 20 us ramp, by a geometric bisection with
 a fixed count of ten ramps a corner between 0.1 and 20 us, to find the
@@ -218,42 +283,45 @@ Every ramp tried is in doc/ramp_time.md.
 
 | Corner | Fastest passing ramp (us) | Switch peak there (uA) | Slowest failing ramp (us) | Switch peak there (uA) |
 |--------|---------------------------|------------------------|---------------------------|------------------------|
-| tt   | 7.25 | 8.7 | 7.11 | 2025 |
-| slow | 8.56 | 4.2 | 8.39 | 12.4 |
-| fast | 6.41 | 6.0 | 6.28 | 244 |
+| tt   | 7.56 | 8.7 | 7.41 | 15.2 |
+| slow | 8.92 | 6.8 | 8.74 | 13.3 |
+| fast | 6.68 | 6.6 | 6.54 | 17.7 |
 
-The minimum supply ramp time is therefore 8.6 us, set by the slow corner,
+The minimum supply ramp time is therefore 8.9 us, set by the slow corner,
 whose detector time constant is longest. The step from passing to failing
-is sharp: a ramp a few percent faster than the minimum half fires the
-clamp and draws milliamps for about a microsecond.
+is sharp: a ramp 2% faster than the fastest passing one draws 13 to
+18 uA, and one 15% faster half fires the clamp and draws milliamps for
+about a microsecond. The ramp bench's tighter truncation control (trtol 1)
+raised the 20 us figures by up to 0.3 uA and the minimum ramp time from
+the 8.6 us of the earlier trigger (doc/failures.md, entry 41).
 
 ### 6.2 Overshoot, release and stability
 
 The overshoot bench lifts a settled 3.3 V rail to 8 V for 400 ns from
 10 Ohm with 10 ns edges and 100 pF on the rail. The clamp fires once near
-6.5 V and holds the rail at 2.5 to 2.7 V for the rest of the pulse. After
+6.5 to 6.6 V and holds the rail at 2.5 to 2.7 V for the rest of the pulse. After
 the pulse the 3.3 V source still sees the clamp on, so the rail sits near
 1.9 V until the hold runs out. Then the clamp lets go, the rail returns to
 3.3 V, and the detector node follows it. The table gives the figures at
-each corner (extracted, sign-off run).
+each corner (extracted, spec run).
 
 | Figure | tt | slow | fast | Limit |
 |--------|----|------|------|-------|
-| switch current 2 to 4 us after the pulse (uA) | 0.0064 | 0.025 | 0.0066 | 1 |
+| switch current 2 to 4 us after the pulse (uA) | 0.0063 | 0.025 | 0.0061 | 1 |
 | falling gate crossings during the pulse | 0 | 0 | 0 | 1 |
-| largest switch current during the pulse (mA) | 478 | 694 | 498 | 100 or more |
+| largest switch current during the pulse (mA) | 672 | 723 | 614 | 100 or more |
 | switch current at the pulse end (mA) | 310 | 374 | 268 | |
-| rail before the clamp fires (V) | 6.46 | 6.53 | 6.40 | |
-| rail held during the pulse (V) | 2.62 | 2.73 | 2.52 | |
-| gate on after the pulse end (us) | 1.07 | 1.80 | 0.53 | |
-| lowest detector node over rail after release | 0.94 | 0.94 | 0.94 | |
-| largest switch Vds (V) | 5.52 | 5.45 | 5.60 | |
-| largest buffer device voltage (V) | 6.26 | 6.36 | 6.17 | |
+| rail before the clamp fires (V) | 6.52 | 6.60 | 6.46 | |
+| rail held during the pulse (V) | 2.63 | 2.73 | 2.53 | |
+| gate on after the pulse end (us) | 1.07 | 1.79 | 0.53 | |
+| lowest detector node over rail after release | 0.95 | 0.95 | 0.95 | |
+| largest switch Vds (V) | 5.58 | 5.51 | 5.66 | |
+| largest buffer device voltage (V) | 6.25 | 6.37 | 6.18 | |
 
 During the pulse the rail does not move once the clamp has fired. The
-waveforms of each corner show one firing at 6.40 to 6.53 V, 8 ns after the
-leading edge starts, and the rail pulled to its held level within 1.1 to
-1.8 ns. From 20 ns after the leading edge to the pulse end the lowest and
+waveforms of each corner show one firing at 6.46 to 6.60 V, 8 ns after the
+leading edge starts, and the rail pulled to its held level within about
+1 ns. From 20 ns after the leading edge to the pulse end the lowest and
 highest rail agree to 1 mV at each corner, the gate stays at 2.3 to 2.6 V,
 and the gate never falls through half the rail.
 
@@ -277,20 +345,38 @@ with the rail at 7.95 V).
 ![Overshoot waveforms](overshoot.png)
 
 The plot is drawn by scripts/plot_overshoot.py (`make plots`) from the
-sign-off run's waveforms (extracted).
+spec run's waveforms (extracted).
 
 ### 6.3 Power-gate turn-on
 
 The turnon bench steps the supply to the corner's voltage in 100 ns through
 20 Ohm with 100 pF on the rail, as a weak power-gate switch does. The step
 fires the clamp, which holds the rail below 1.9 V, lets go and stays off.
-The table gives the figures at each corner (extracted, sign-off run).
+The table gives the figures at each corner (extracted, spec run). Charge
+and energy are taken from the supply over the 19 us from the start of the
+step. The clamp's own part is the current into the clamp less its settled
+current (its average from 9 to 19 us after the step), so it leaves out the
+charge of the 100 pF, about 0.3 nC.
 
 | Figure | tt | slow | fast | Limit |
 |--------|----|------|------|-------|
 | firings | 1 | 1 | 1 | |
-| release after the step (us) | 1.30 | 1.53 | 0.93 | |
-| switch current 9 to 19 us after the step (uA) | 7.9e-4 | 6.7e-4 | 0.0031 | 1 |
+| release after the step (us) | 1.30 | 1.54 | 0.93 | |
+| switch current 9 to 19 us after the step (uA) | 7.8e-4 | 6.6e-4 | 0.0026 | 1 |
+| charge drawn from the supply (nC) | 94.9 | 89.8 | 81.4 | |
+| energy drawn from the supply (nJ) | 311 | 268 | 290 | |
+| the clamp's own charge (nC) | 94.5 | 89.5 | 81.0 | |
+| the clamp's own energy (nJ) | 310 | 267 | 289 | |
+
+Almost all of the charge is the clamp's: while the hold runs, the switch
+takes the supply's current through 20 Ohm with the rail near 1.7 V. At
+100 such turn-ons a second the clamp's own part averages 9.45 uA (tt),
+8.95 uA (slow) and 8.10 uA (fast), 1,900 times the standby leakage at the
+fast corner and about 50,000 times at tt (`make kit-clamp`, extracted). A
+power gate that ramps the rail no faster than the minimum ramp time
+(section 6.1) does not fire the clamp and costs only the charge of the
+rail's own capacitance. The kit's rail clamp, which has no hold, draws
+29 to 48 nC a turn-on on the same bench (section 10).
 
 Any supply edge faster than the minimum ramp time fires the clamp in the
 same way and draws the supply's current for about a microsecond. Turn-ons

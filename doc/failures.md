@@ -189,16 +189,17 @@ With the hold and the detector reset, a detector with rhigh and cap_cmim
 exchanged makes the clamp fire, hold and let go every 2 us at 0.6 A from a
 powered rail, where the first circuit simply stayed on. The idle transient
 then stops with 'timestep too small' (at tt, after 10.4 us in the last
-sign-off run), so the planted fault gives no figure. It stays planted and
-is listed as a miss in signoff/pending. The fault hold_to_rail, a hold
+sign-off run), so the planted fault gave no figure and was listed as a
+miss in signoff/pending. The fault hold_to_rail, a hold
 timer returned to the rail, keeps the clamp on without cycling and is
 caught by the quiescent row.
 
 The fault is now aimed at turnon_release. The turn-on bench runs 20 us
 and ran through with the fault at every corner, where the cycling clamp
-draws 279 mA (tt), 236 mA (slow) and 316 mA (fast) 9 to 19 us after the
-step (extracted, `signoff sim` of the turnon bench on a patched copy). The
-20 us ramp bench stopped inside the cycling at tt as the idle bench does.
+draws 218 mA (tt), 184 mA (slow) and 250 mA (fast) 9 to 19 us after the
+step (extracted, `signoff sim` of the turnon bench on a patched copy of the
+clamp with its reverse units and lower-leakage trigger). The 20 us ramp
+bench stopped inside the cycling at tt as the idle bench does.
 
 ## 18 Substrate ring painted as a contact
 
@@ -472,3 +473,16 @@ then read up to 300 pA of noise from sample to sample. The node behind
 the resistor moves within the solver's voltage tolerance, and the cells'
 capacitance turns that into current. The copy now takes the supply
 source's own node, and each probe reads steady to 0.2 pA.
+
+## 41 Ramp-time sweep stopped at a firing ramp
+
+With the reverse units and the lower-leakage trigger, the ramp-time sweep
+stopped at the slow corner on its third ramp (1.41 us, which fires the
+clamp) with 'timestep too small' at the rail, so the corner gave no
+minimum ramp time. The ramp_fast bench now runs with trtol 1, as the
+turn-on bench does for a firing. The same ramp then ran through (459 mA,
+a clear failure), and the sweep found 8.92 us at the slow corner. The
+tighter control raised the 20 us ramp's switch peak from 0.51 to 0.65 uA
+(tt), 0.75 to 1.05 uA (slow) and 0.24 to 0.27 uA (fast), so the default
+control had been reading it low (`signoff sim` of the ramp_fast bench,
+extracted).
