@@ -56,20 +56,25 @@ figures, marked extracted.
      - serious
      - A switch fault of half the fingers still peaks below 6.5 V, and the
        model refits to it, so nothing fails.
-     - The planted switch fault is w=10u for w=100u, in the unit's
-       schematic and its layout script (fingers of 0.5 um for 5 um).
+     - The planted switch fault is w=12u for w=115u since the switch
+       unit became 115 um at L 0.7 um (it was w=10u for w=100u), in the
+       unit's schematic and its layout script.
      - Faults switch_width (spec:peak_rail) and switch_width_model
        (spec:model_peak) in ``signoff``. With the fault the extracted
-       peak rail is 15.6 to 16.4 V, and at tt the model bench's fitted
-       switch conductance falls from 1.20 to 0.113 S and its peak rail
-       rises to 27.6 V (extracted and model).
+       peak rail is 11.1 V at every corner, where the reverse units'
+       junctions break down in the kit's model, and at tt the model
+       bench's fitted switch conductance falls from 1.20 to 0.114 S and
+       its peak rail rises to 28.4 V (extracted and model, ``signoff sim``
+       on a patched copy).
    * - R5
      - serious
      - A layout fault that opens one side of the substrate ring leaves every
        N+ within 20 um of a tie and the ring one net.
-     - The planted layout fault removes the ring contacts.
-     - Not built yet: listed as fault_layout_ring in signoff/pending, with
-       the switch unit layout.
+     - The planted layout fault draws the switch unit without its
+       substrate ring, since a ring without contacts still passes the
+       kit's LU.b (R13).
+     - Fault switch_ring (drc) in the switch unit's configuration, and the
+       project's rule script, whose tie needs a contact and Metal1.
    * - R6
      - moderate
      - Each string diode drops about 1.22 V at 1 A, not 1.0 V, because the
@@ -436,8 +441,10 @@ single-device figures.
        the 5.3 V target, and the switch unit missed its own row there.
      - Levers that cost no peak first. The switch change was checked at
        that crossing before it was kept.
-     - ``make crossings`` (datasheet section 7): peak rail and the switch
-       unit's row at ss, bcs, 70 C.
+     - ``make crossings`` (datasheet section 7): at ss, bcs, 70 C the peak
+       rail is 5.17 V and the switch unit at L 0.7 um and 115 um drops
+       1.487 V at 1/20 A against its 1.5 V row, which the 100 um unit
+       missed by 12 mV.
    * - R23
      - serious
      - A reverse unit of plain n+ extracts as dantenna, about 44 Ohm for

@@ -10,23 +10,27 @@ for 0.58 to 1.64 us after one firing (the hold cell's own row at the
 sign-off corners, extracted, in `signoff run signoff/fujclamp_hold.toml`
 of 2026-12-24), so the clamp holds a powered rail steady instead of
 oscillating against the supply's impedance, and a detector reset keeps
-the rail's recovery on release from firing it again. Its figure of merit is
-standby leakage when hot, and it holds a 1.5 kV human-body-model discharge
-below 6.5 V.
+the rail's recovery on release from firing it again. Four reverse units of
+the kit's ESD diodes carry a discharge of the other polarity from VSS to
+the rail. Its figure of merit is standby leakage when hot, 4.25 nA at
+3.6 V and 70 C, and it holds a 1.5 kV human-body-model discharge below
+6.5 V.
 
 ## Block diagram
 
 ```
- VDD --[0.3 ohm est.]--+ rail ------------------+-------------------+
-                       |                        |                   |
-                 [detector]                  [buffer]          [diode string]
-         rhigh 750 k   | x ---> inv1 -a-> NOR -b-> inv3 ---+    D1: 4 units, n1
-         cmim 1.34 pF  |          |        ^ hl  |         | g  D2: 4 units, n2
-         reset P <-bd--|          a        |     b         |         |
-                 ^     |          v        |     v         |         |
-                 +-hb-------- [hold timer: rhigh 2.25 M, cmim 0.68 pF] |
-                       |                                   |         |
- VSS ------------------+-----------------------------------+--> [switch] 20 units
+ VDD --[0.3 ohm est.]--+ rail ------------------+-------------------+------------------+
+                       |                        |                   |                  |
+                 [detector]                  [buffer]          [diode string]     [reverse unit]
+         rhigh 750 k   | x ---> inv1 -a-> NOR -b-> inv3 ---+    D1: 4 units, n1    4 units, cathode
+         cmim 1.34 pF  |          |        ^ hl  |         | g  D2: 4 units, n2    on the rail
+         reset P <-bd--|          a        |     b         |         |                  | anode
+                 ^     |          v        |     v         |         |                  |
+                 +-hb-------- [hold timer: rhigh 2.25 M, cmim 0.68 pF] |                  |
+                       |                                   |         |                  |
+ VSS ------------------+-----------------------------------+--> [switch] 20 units       |
+  |                                                                  |                  |
+  +--[0.2 ohm est.]--------------------------------------------------)------------------+
                                                                      |
  VSSC --[0.2 ohm est.]-----------------------------------------------+ source bus
 ```
@@ -34,49 +38,62 @@ below 6.5 V.
 Each box is one hand-written subcircuit in circuits/ and one Magic script
 in layout/ that draws it from the kit's device generators. The top,
 circuits/fujclamp.sp, is not drawn: it joins the cells with estimated bus
-resistances and wire loads, and one kit pnpMPA a drawn drain as the
-estimate of the vertical PNPs, which Magic does not extract.
+resistances and wire loads, and one bipolar device a diode unit, the kit's
+pnpMPA card at the unit's drawn areas, as the estimate of its vertical
+PNP, which Magic does not extract.
 
 ## Results
 
 The table gives the worst figure over the corners tt, slow (ss, 3.0 V,
 -20 C) and fast (ff, 3.6 V, 70 C), from the run `signoff run
-signoff/fujclamp.toml` of 2026-12-24. A figure marked extracted comes from
-the drawn cells' extracted netlists, with Magic's fingers folded back into
-the schematic's device form and every extracted capacitor kept, in the
-schematic top. A figure marked model comes from model/fujclamp.va, fitted
-at each corner to the extracted cells by the model bench.
-doc/datasheet.md has the figures at each corner.
+signoff/fujclamp.toml --only spec` of 2026-12-24 (the rows without the
+planted faults), and for ramp_20us from `signoff sim` of the ramp_fast
+bench at each corner after its truncation control was tightened. A figure
+marked extracted comes from the drawn cells' extracted netlists, with
+Magic's fingers folded back into the schematic's device form and every
+extracted capacitor kept, in the schematic top. A figure marked model
+comes from model/fujclamp.va, fitted at each corner to the extracted cells
+by the model bench. doc/datasheet.md has the figures at each corner.
 
 | Row | Figure | Worst | Limit | Status |
 |-----|--------|-------|-------|--------|
-| leakage | supply current at 3.6 V, 70 C, ff | 22.2 nA | 300 nA | met, extracted |
-| leakage_stretch | the same | 22.2 nA | 100 nA | met, extracted (stretch) |
-| quiescent | supply current at 3.3 V, 27 C, tt | 1.13 nA | 20 nA | met, extracted |
-| clamp_typical | peak rail, 1.5 kV HBM, tt | 4.66 V | 6.5 V | met, extracted |
+| leakage | supply current at 3.6 V, 70 C, ff | 4.25 nA | 300 nA | met, extracted |
+| leakage_stretch | the same | 4.25 nA | 100 nA | met, extracted (stretch) |
+| quiescent | supply current at 3.3 V, 27 C, tt | 0.194 nA | 20 nA | met, extracted |
+| clamp_typical | peak rail, 1.5 kV HBM, tt | 4.64 V | 6.5 V | met, extracted |
 | peak_rail | peak rail, 1.5 kV HBM | 4.69 V (fast) | 6.5 V | met, extracted |
-| gate_rise | gate above 90% of the rail | 1.29 ns (fast) | 20 ns | met, extracted |
+| gate_rise | gate above 90% of the rail | 2.61 ns (fast) | 20 ns | met, extracted |
 | gate_hold | gate over rail at 300 ns | 0.974 (fast) | 0.5 or more | met, extracted |
-| gate_hold_mismatch | the same, 8 mismatch samples at tt | 0.9786 | 0.5 or more | met, extracted |
-| ramp_20us | switch current, 20 us ramp to 3.6 V | 0.60 uA (slow) | 10 uA | met, extracted |
-| ramp_1ms | switch current, 1 ms ramp to 3.6 V | 0.029 uA (slow) | 10 uA | met, extracted |
+| gate_hold_mismatch | the same, 8 mismatch samples at tt | 0.97888 | 0.5 or more | met, extracted |
+| ramp_20us | switch current, 20 us ramp to 3.6 V | 1.05 uA (slow) | 10 uA | met, extracted |
+| ramp_1ms | switch current, 1 ms ramp to 3.6 V | 0.025 uA (slow) | 10 uA | met, extracted |
 | overshoot_release | switch current 2 to 4 us after the overshoot | 0.025 uA (slow) | 1 uA | met, extracted |
 | overshoot_stable | falling gate crossings during the overshoot | 0 | 1 | met, extracted |
-| overshoot_fires | switch current during the overshoot (own row) | 478 mA (tt) | 100 mA or more | met, extracted |
-| turnon_release | switch current 9 to 19 us after a 100 ns step through 20 ohm (own row) | 0.0031 uA (fast) | 1 uA | met, extracted |
-| model_agreement | Verilog-A model against the extracted cells, peak rail at 1.5 kV | 2.96% (slow) | 10% | met, model against extracted |
-| model_peak | peak rail at 1.5 kV, model (own row) | 4.74 V (slow) | 6.5 V | met, model |
+| overshoot_fires | switch current during the overshoot (own row) | 614 mA (fast) | 100 mA or more | met, extracted |
+| turnon_release | switch current 9 to 19 us after a 100 ns step through 20 ohm (own row) | 0.0026 uA (fast) | 1 uA | met, extracted |
+| negative_peak | most negative rail, -1.5 kV HBM (own row) | -1.23 V (fast) | -2.5 V or above | met, extracted |
+| model_agreement | Verilog-A model against the extracted cells, peak rail at 1.5 kV | 3.79% (slow) | 10% | met, model against extracted |
+| model_peak | peak rail at 1.5 kV, model (own row) | 4.73 V (slow) | 6.5 V | met, model |
 
 Each drawn cell also passes its own configuration (signoff/CELL.toml):
 zero DRC errors, an LVS match and one row on the cell alone, listed in
 datasheet section 8 with the drawn areas. The drawn cells take
-35,700 um2; with an estimated 16,000 um2 of buses the clamp is about
-0.052 mm2. The model gives a peak rail of 5.61 to 5.77 V at 2 kV, against
-5.68 to 5.71 V on the extracted cells, and the minimum supply ramp time
-is 8.6 us (extracted, `make ramp-time`).
+46,700 um2; with an estimated 20,000 um2 of buses the clamp is about
+0.067 mm2. The model gives a peak rail of 5.62 to 5.71 V at 2 kV, against
+5.59 to 5.69 V on the extracted cells, and the minimum supply ramp time
+is 8.9 us (extracted, `make ramp-time`).
+
+At 3.6 V, 70 C and the fast corner the clamp draws 4.25 nA, against
+5.24 nA for the kit's own 3.3 V rail clamp on the same bench, which peaks
+at 6.71 to 6.86 V under the same 1.5 kV discharge (`make kit-clamp`,
+datasheet section 10). Of the 4.25 nA, 1.89 nA is the switch and 1.03 nA
+the string's n-wells by the PNP estimate, whose figure the kit's n-well
+diode models put between 0.03 and 0.68 nA (datasheet section 4).
 
 An overshoot longer than the hold (0.69 us at the fast corner) is clamped
-only for the hold, as datasheet section 6 shows.
+only for the hold, as datasheet section 6 shows. A supply that rises
+faster than the minimum ramp time fires the clamp, which then draws 81 to
+95 nC from the supply over its hold (datasheet section 6.3).
 
 ## Set-up and tests
 
@@ -96,9 +113,13 @@ crossings/ outside CI, `make leakage-temperature` and `make ramp-time` run
 the two sweeps of sweeps/ outside CI into doc/leakage_temperature.csv (with
 its plot) and doc/ramp_time.md, `make plots` redraws doc/hbm.png,
 doc/overshoot.png, doc/peak_level.png, doc/clamp_iv.png and doc/layout.png
-from the last sign-off run and the built GDS, and
+from the last sign-off run and the built GDS,
 `make well-network` compares a diode unit with and without the kit's bulk
-network.
+network, `make pnp-scaling` runs the one-device checks of the PNP
+estimate against the kit's pnpMPA and n-well diodes, and `make kit-clamp`
+runs the kit's own rail clamp (read from the kit's IO netlist at run time)
+beside fujclamp on the idle, hbm, overshoot and turnon benches into
+doc/kit_clamp.md, all outside CI.
 
 The project needs these tools, which the machine image provides:
 
@@ -108,16 +129,15 @@ The project needs these tools, which the machine image provides:
 | ngspice 45 | every simulation, with the kit's OSDI models |
 | OpenVAF | compiles the Verilog-A model for ngspice |
 | Magic 8.3 | draws the cells from the kit's device generators |
+| KLayout | runs the kit's LVS deck, which gives the reverse unit's ESD diodes that Magic does not extract |
 | IHP SG13G2 kit in $PDK_ROOT | device models, Magic tech and generators, KLayout decks |
 | $PYTHON_EXE with the klayout module | adds the resistor layers that Magic leaves out of rhigh |
 | python3 with numpy, pytest, matplotlib and klayout | measurement code, the model's fits, the folding and rule scripts, their tests and the plots (scripts/setup.sh installs them) |
 
 SIGNOFF OPEN means that everything that failed is on the open list,
-signoff/pending, which CI prints. That list now holds two items: the
-planted fault detector_swapped_in_cell, whose idle transient stops inside
-the cycling clamp before it gives a figure (doc/failures.md, entry 17),
-and the switch unit's own row missed by 12 mV at one crossed corner
-outside the sign-off (datasheet section 7).
+signoff/pending, which CI prints. That list now holds one item, the 1.2 V
+version fujclamp_lv, whose locked limits are in signoff/ but whose
+circuits and configuration are not built yet.
 
 ## Contents
 
@@ -127,13 +147,13 @@ The project is laid out as follows.
 |--------|----------|
 | circuits/ | one subcircuit a block, the vertical PNP estimate, and the top |
 | layout/ | one Magic script a drawn cell |
-| benches/ | ngspice decks of the idle, hbm, ramp, overshoot and turnon benches, one unit bench a drawn cell, and the model bench (model.py with its block decks) |
+| benches/ | ngspice decks of the idle, hbm, hbm_negative, ramp, overshoot and turnon benches, one unit bench a drawn cell, and the model bench (model.py with its block decks) |
 | model/ | the Verilog-A model |
 | measure/ | the figures of each bench from its waveforms, the model's fits, and the reader of the sweep tables |
 | signoff/ | the clamp's configuration, the locked limits, one configuration a drawn cell, and the open list |
 | crossings/ | the crossed corners and the configurations that run them, outside CI |
 | sweeps/ | the temperature corners of the leakage sweep and the search settings of the ramp-time sweep, outside CI |
 | tests/ | pytest tests and planted faults (tests/faults/) |
-| tests/cases/ | netlists for the folding tests; the rule tests write their small GDS here at run time |
-| doc/ | datasheet, design review, design failures, sweep results and plots |
-| scripts/ | set-up, the GDS build, the resistor layers, the folding and rule scripts, the sweeps, plots and the bulk-network comparison |
+| tests/cases/ | netlists for the folding tests and a small IO netlist for the kit-clamp copy's tests; the rule tests write their small GDS here at run time |
+| doc/ | datasheet, design review, design failures, sweep results, the kit clamp comparison and plots |
+| scripts/ | set-up, the GDS build, the resistor layers, the extraction of the ESD cell, the folding and rule scripts, the sweeps, plots, the bulk-network comparison, the PNP scaling runs and the kit clamp comparison |

@@ -43,7 +43,7 @@ the benches named in sections 5 to 7.
 
 | Pin  | Function | In operation | Limits |
 |------|----------|--------------|--------|
-| VDD  | protected rail | 0 V while gated off, 3.0 to 3.6 V while powered | a powered overshoot fires the clamp near 6.4 to 6.5 V (section 6); a 1.5 kV discharge is held to 4.69 V and a -1.5 kV one to -1.23 V (section 5) |
+| VDD  | protected rail | 0 V while gated off, 3.0 to 3.6 V while powered | a powered overshoot fires the clamp near 6.5 to 6.6 V (section 6); a 1.5 kV discharge is held to 4.69 V and a -1.5 kV one to -1.23 V (section 5) |
 | VSS  | ground and substrate ties of every cell; the reverse units' anodes over their own bus | 0 V | reference |
 | VSSC | source bus of the switch | joined to VSS at the ground pad in use | rises 0.2 V above VSS at 1 A through the estimated bus |
 
@@ -71,7 +71,7 @@ The ratings that the design relies on are listed below.
 
 The simulated devices have no breakdown. The sg13_hv NMOS drain breakdown
 of 5.3 V is therefore a design target, not a simulated limit. A powered
-overshoot lifts the rail to 6.4 to 6.5 V before the clamp fires, above that
+overshoot lifts the rail to 6.5 to 6.6 V before the clamp fires, above that
 figure, because an RC detector on a powered rail fires only when the edge
 carries the rail well above its trip.
 
@@ -292,8 +292,9 @@ whose detector time constant is longest. The step from passing to failing
 is sharp: a ramp 2% faster than the fastest passing one draws 13 to
 18 uA, and one 15% faster half fires the clamp and draws milliamps for
 about a microsecond. The ramp bench's tighter truncation control (trtol 1)
-raised the 20 us figures by up to 0.3 uA and the minimum ramp time from
-the 8.6 us of the earlier trigger (doc/failures.md, entry 41).
+raised the 20 us figures by up to 0.3 uA (doc/failures.md, entry 41).
+The trigger with the 200 um output PMOS needed 8.6 us at the slow
+corner.
 
 ### 6.2 Overshoot, release and stability
 
@@ -396,29 +397,31 @@ schematic run (an upper bound, since the models have no breakdown).
 
 The crossings run took every bench of the clamp and every cell's unit bench
 to five crossed corners, each with the passives, temperature and supply
-shown (extracted). The overshoot bench stopped at ff with wcs passives at
--20 C in that run (doc/failures.md, entry 22); its rows below come from
-`signoff sim crossings/fujclamp_crossings.toml overshoot` at each crossed
-corner after the mend, on the same day. The hbm, ramp and overshoot benches
-do not use the corner supply, so the last corner repeats the fast corner
-there.
+shown (extracted), and every run returned zero. The 20 us ramp rows come
+from `signoff sim crossings/fujclamp_crossings.toml ramp_fast` at each
+crossed corner after its truncation control was tightened, on the same
+day. The hbm, ramp and overshoot benches do not use the corner supply, so
+the last corner repeats the fast corner there.
 
 | Figure | ss, bcs, -20 C, 3.0 V | ss, bcs, 70 C, 3.0 V | ff, wcs, 70 C, 3.6 V | ff, wcs, -20 C, 3.6 V | ff, bcs, 70 C, 3.0 V | Limit |
 |--------|------|------|------|------|------|-------|
-| supply current (nA) | 0.88 | 18.2 | 18.3 | 1.27 | 21.1 | 300 at fast |
-| peak rail, 1.5 kV HBM (V) | 4.60 | 5.17 | 4.69 | 4.21 | 4.69 | 6.5 |
-| gate above 90% of the rail (ns) | 1.18 | 1.26 | 1.28 | 1.23 | 1.29 | 20 |
-| gate over rail at 300 ns | 0.983 | 0.975 | 0.974 | 0.982 | 0.974 | 0.5 or more |
-| switch peak, 20 us ramp (uA) | 0.83 | 0.33 | 0.42 | 0.34 | 0.26 | 10 |
-| switch peak, 1 ms ramp (uA) | 0.035 | 0.0033 | 0.0056 | 0.019 | 0.0058 | 10 |
-| switch current 2 to 4 us after the overshoot (uA) | 0.0041 | 0.0050 | 0.011 | 0.014 | 0.0066 | 1 |
+| supply current (nA) | 0.17 | 1.51 | 4.02 | 0.29 | 3.65 | 300 at fast |
+| peak rail, 1.5 kV HBM (V) | 4.56 | 5.17 | 4.69 | 4.18 | 4.69 | 6.5 |
+| first peak (V) | 4.19 | 4.58 | 3.93 | 3.58 | 3.93 | |
+| gate above 90% of the rail (ns) | 2.23 | 3.11 | 2.61 | 2.12 | 2.61 | 20 |
+| gate over rail at 300 ns | 0.983 | 0.975 | 0.975 | 0.983 | 0.974 | 0.5 or more |
+| most negative rail, -1.5 kV HBM (V) | -1.21 | -1.23 | -1.23 | -1.21 | -1.23 | -2.5 or above |
+| switch peak, 20 us ramp (uA) | 1.00 | 0.34 | 0.53 | 0.81 | 0.27 | 10 |
+| switch peak, 1 ms ramp (uA) | 0.020 | 0.0027 | 0.0038 | 0.016 | 0.0039 | 10 |
+| switch current 2 to 4 us after the overshoot (uA) | 0.0040 | 0.0050 | 0.011 | 0.013 | 0.0061 | 1 |
 | falling gate crossings during the overshoot | 0 | 0 | 0 | 0 | 0 | 1 |
-| largest switch current during the overshoot (mA) | 685 | 344 | 540 | 796 | 498 | 100 or more |
-| rail held during the overshoot (V) | 2.65 | 2.58 | 2.63 | 2.66 | 2.52 | |
+| largest switch current during the overshoot (mA) | 669 | 493 | 670 | 893 | 614 | 100 or more |
+| rail held during the overshoot (V) | 2.64 | 2.58 | 2.64 | 2.66 | 2.53 | |
 | gate on after the overshoot's end (us) | 0.77 | 0.63 | 1.28 | 1.62 | 0.53 | |
 | hold of a 2 us overshoot (us) | 0.96 | 0.77 | 1.21 | 1.62 | 0.69 | |
 | firings after the turn-on step | 1 | 1 | 1 | 1 | 1 | |
-| switch current 9 to 19 us after the step (uA) | 6.1e-4 | 9.1e-4 | 0.0032 | 7.0e-4 | 0.0027 | 1 |
+| switch current 9 to 19 us after the step (uA) | 6.1e-4 | 9.7e-4 | 0.0027 | 7.0e-4 | 0.0023 | 1 |
+| model's error at 1.5 kV (%) | 3.79 | 1.50 | 0.46 | 3.21 | 0.17 | 10 |
 
 The unit benches at the same corners are listed below (extracted, same
 run).
@@ -426,20 +429,19 @@ run).
 | Unit row | ss, bcs, -20 C, 3.0 V | ss, bcs, 70 C, 3.0 V | ff, wcs, 70 C, 3.6 V | ff, wcs, -20 C, 3.6 V | ff, bcs, 70 C, 3.0 V | Limit |
 |----------|------|------|------|------|------|-------|
 | detector time constant (us) | 0.769 | 0.626 | 1.264 | 1.558 | 0.625 | 0.5 to 2.0 |
-| buffer rise into 7.5 pF (ns) | 1.69 | 1.99 | 1.32 | 1.12 | 1.56 | 5 |
+| buffer rise into 7.5 pF (ns) | 2.28 | 2.67 | 1.72 | 1.45 | 2.03 | 5 |
 | hold after one firing (us) | 0.915 | 0.763 | 0.941 | 1.243 | 0.665 | 0.4 to 2.0 |
 | diode unit at 1/4 A (V) | 1.536 | 1.479 | 1.433 | 1.473 | 1.433 | 1.8 |
-| switch unit at 1/20 A (V) | 1.032 | 1.512 | 1.072 | 0.766 | 1.072 | 1.5 |
+| switch unit at 1/20 A (V) | 1.006 | 1.487 | 1.069 | 0.753 | 1.069 | 1.5 |
+| reverse unit at 1/4 A (V) | 0.811 | 0.677 | 0.677 | 0.811 | 0.677 | 1.6 |
 
-One case misses. The switch unit at ss with bcs passives at 70 C drops
-1.512 V at 1/20 A, 12 mV over its share of the peak-rail budget. The
-clamp's own peak rail at that corner is 5.17 V, the highest of all the
-corners run, within the 5.3 V design target and the 6.5 V limit. The miss
-is listed in signoff/pending. signoff sim also judged the quiescent row,
-which the specification sets at the typical corner alone, at the last
-corner and reported it missed at 21.1 nA; that run is no case of the row.
-The crossings run therefore ended with a non-zero exit from these two runs
-and the stopped overshoot run.
+The hardest case is ss with bcs passives at 70 C. There the peak rail is
+5.17 V, 0.13 V under the 5.3 V design target, and the switch unit drops
+1.487 V at 1/20 A, 13 mV within its share of the budget. The switch unit
+at L 0.7 um and 115 um meets that row, which the 100 um unit at L 0.6 um
+missed by 12 mV. The time to 90% of the rail is longest there (3.11 ns),
+where the gate follows the rising rail at about 0.91 of it, close to the
+90% threshold.
 
 ## 8 Layout and area
 
@@ -447,35 +449,42 @@ Each cell is drawn by its own Magic script in layout/, from the kit's
 device generators, and built by `make gds` into build/gds. Each is signed
 off alone by signoff/CELL.toml: zero DRC errors in the kit's KLayout deck,
 an LVS match, and one row on that cell alone, simulated on its folded
-extraction. The table gives the unit rows (extracted, unit sign-off runs).
+extraction. The reverse unit holds the kit's ESD diodes, which Magic does
+not extract, so the build takes its devices from the kit's KLayout deck and
+its wiring capacitance from Magic (scripts/extract_esd.sh). The table gives
+the unit rows (extracted, unit runs).
 
 | Cell | Unit row | tt | slow | fast | Limit |
 |------|----------|----|------|------|-------|
 | detector | time constant of X after a supply step (us) | 1.021 | 1.558 | 0.622 | 0.5 to 2.0 |
-| buffer | IN falling to OUT at 90% of the supply, 7.5 pF load (ns) | 1.48 | 1.69 | 1.32 | 5 |
+| buffer | IN falling to OUT at 90% of the supply, 7.5 pF load (ns) | 1.95 | 2.28 | 1.72 | 5 |
 | hold | hold after one firing of 20 ns (us) | 1.004 | 1.643 | 0.580 | 0.4 to 2.0 |
 | diode unit | forward voltage at 1/4 A (V) | 1.485 | 1.536 | 1.433 | 1.8 |
-| switch unit | drain voltage at 1/20 A with a 5 V gate (V) | 1.062 | 1.032 | 1.072 | 1.5 |
+| switch unit | drain voltage at 1/20 A with a 5 V gate (V) | 1.051 | 1.006 | 1.069 | 1.5 |
+| reverse unit | forward voltage at 1/4 A, rail below VSS (V) | 0.742 | 0.811 | 0.677 | 1.6 |
 
 The drawn areas are the cells' bounding boxes, as signoff reports them.
 
 | Cell | Size (um) | Area (um2) | Count | Total (um2) |
 |------|-----------|------------|-------|-------------|
 | detector | 58.6 x 53.6 | 3,137 | 1 | 3,137 |
-| buffer | 67.1 x 20.9 | 1,403 | 1 | 1,403 |
+| buffer | 53.0 x 20.9 | 1,108 | 1 | 1,108 |
 | hold | 66.7 x 52.3 | 3,493 | 1 | 3,493 |
 | diode unit | 33.2 x 75.3 | 2,496 | 8 | 19,965 |
-| switch unit | 26.4 x 14.7 | 386 | 20 | 7,729 |
-| drawn cells | | | | 35,726 |
+| switch unit | 28.4 x 15.4 | 437 | 20 | 8,741 |
+| reverse unit | 43.3 x 59.2 | 2,563 | 4 | 10,251 |
+| drawn cells | | | | 46,695 |
 
-The top is not drawn. The switch units abut in a row of 528 um with their
+The top is not drawn. The switch units abut in a row of 567 um with their
 drain, gate and source buses running through, and the diode units abut in
-the same way with their anode and cathode buses. The buses that join the
-string, the array, the trigger and the pads (the rail, n1, n2 and the
-source bus to VSSC) are estimated as a channel of 20 um beside each array,
-about 16,000 um2. The clamp is therefore about 52,000 um2 (0.052 mm2), of
-which the bus channel is an estimate. The eight diode units, at 1000 um of
-PMOS each with an n-well tie beside every drain, take 38% of it.
+the same way with their anode and cathode buses. The reverse units stand
+in a row of 173 um. The buses that join the string, the array, the
+reverse units, the trigger and the pads (the rail, n1, n2, the source bus
+to VSSC and the reverse units' VSS bus) are estimated as a channel of
+20 um beside each row, about 20,000 um2. The clamp is therefore about
+67,000 um2 (0.067 mm2), of which the bus channel is an estimate. The eight
+diode units, at 1000 um of PMOS each with an n-well tie beside every
+drain, take 30% of it, and the reverse units 15%.
 
 The project's own rule script (scripts/layout_rules.py, run by `make
 rules` in CI) measures LU.b with every point of an N+ area outside a well
@@ -487,12 +496,16 @@ and only contacted ties, and the wide-metal spacing, on each built GDS.
 | buffer | 6.57 | 0.50 (Metal1, limit 0.22) |
 | hold | 5.43 | 0.68 (Metal1, limit 0.22) |
 | diode unit | no N+ outside a well | 0.23 (Metal1, limit 0.22), 0.25 (Metal2, limit 0.24) |
-| switch unit | 6.50 | 0.90 (Metal1, limit 0.22) |
+| switch unit | 6.85 | 0.90 (Metal1, limit 0.22) |
+| reverse unit | 1.59 | 0.24 (Metal2, limit 0.24) |
 
 ![Drawn cells](layout.png)
 
 The plot is drawn by scripts/plot_layout.py (`make plots`) from the GDS
-that `make gds` builds.
+that `make gds` builds. The reverse unit reads the kit's own diodevss_2kv
+cell from the kit's GDS, because the kit's Magic script for it stops on
+its last line and its painted cell lacks the ESD recognition layer
+(doc/failures.md, entry 31).
 
 ## 9 Model
 
@@ -520,47 +533,46 @@ switch error above 10% rms). The hold and the vertical PNPs are not in the
 model. The judged case is the clamp without its PNP estimates, and the
 peak comes within 10 ns, long before the hold acts.
 
-The table gives the agreement at each corner (model and extracted,
-sign-off run).
+The table gives the agreement at each corner (model and extracted, spec
+run).
 
 | Figure | tt | slow | fast | Limit |
 |--------|----|------|------|-------|
-| model's error at 1.5 kV (%) | 0.90 | 2.96 | 0.82 | 10 |
-| peak rail at 1.5 kV, model (V) | 4.70 | 4.74 | 4.65 | 6.5 (model_peak) |
-| peak rail at 1.5 kV, extracted (V) | 4.66 | 4.60 | 4.69 | 6.5 (peak_rail) |
-| peak rail at 2 kV, model (V) | 5.69 | 5.77 | 5.61 | |
-| peak rail at 2 kV, extracted (V) | 5.70 | 5.68 | 5.71 | |
-| switch conductance at a 5 V gate, fitted (S) | 1.20 | 1.26 | 1.18 | |
+| model's error at 1.5 kV (%) | 1.42 | 3.79 | 0.46 | 10 |
+| peak rail at 1.5 kV, model (V) | 4.71 | 4.73 | 4.67 | 6.5 (model_peak) |
+| peak rail at 1.5 kV, extracted (V) | 4.64 | 4.56 | 4.69 | 6.5 (peak_rail) |
+| peak rail at 2 kV, model (V) | 5.67 | 5.71 | 5.62 | |
+| peak rail at 2 kV, extracted (V) | 5.65 | 5.59 | 5.69 | |
+| switch conductance at a 5 V gate, fitted (S) | 1.20 | 1.26 | 1.17 | |
 
-The fitted parameters are listed below (model, sign-off run).
+The fitted parameters are listed below (model, spec run).
 
 | Parameter | tt | slow | fast |
 |-----------|----|------|------|
 | diode n | 2.84 | 2.75 | 2.51 |
 | diode series part, four units (Ohm) | 0.529 | 0.560 | 0.539 |
 | worst diode error, 10 to 250 mA (mV) | 22.9 | 26.4 | 21.0 |
-| switch fit error (% rms) | 3.37 | 4.49 | 2.61 |
+| switch fit error (% rms) | 3.72 | 5.02 | 2.85 |
 | detector tau (us) | 1.03 | 1.57 | 0.63 |
 | trip ratio | 0.520 | 0.503 | 0.537 |
-| buffer lag into the switch gates (ns) | 0.62 | 0.66 | 0.59 |
-| switch gate capacitance, 20 units (pF) | 6.22 | 6.01 | 6.45 |
+| buffer lag into the switch gates (ns) | 0.91 | 0.98 | 0.86 |
 
 The model's peak rail over the discharge level is listed below (model,
-sign-off run). It stays below the 6.5 V limit up to 2 kV at every corner,
+spec run). It stays below the 6.5 V limit up to 2 kV at every corner,
 and below the 5.3 V design target up to 1.75 kV.
 
 | Level (kV) | 0.25 | 0.5 | 0.75 | 1.0 | 1.25 | 1.5 | 1.75 | 2.0 |
 |------------|------|-----|------|-----|------|-----|------|-----|
-| tt (V) | 2.15 | 2.72 | 3.24 | 3.73 | 4.22 | 4.70 | 5.19 | 5.69 |
-| slow (V) | 2.22 | 2.77 | 3.27 | 3.76 | 4.24 | 4.74 | 5.24 | 5.77 |
-| fast (V) | 2.07 | 2.66 | 3.19 | 3.69 | 4.17 | 4.65 | 5.13 | 5.61 |
+| tt (V) | 2.23 | 2.82 | 3.26 | 3.75 | 4.23 | 4.71 | 5.18 | 5.67 |
+| slow (V) | 2.49 | 3.14 | 3.62 | 4.00 | 4.34 | 4.73 | 5.21 | 5.71 |
+| fast (V) | 2.08 | 2.68 | 3.21 | 3.71 | 4.19 | 4.67 | 5.14 | 5.62 |
 
 ![Peak rail against discharge level](peak_level.png)
 
 ![Clamp voltage against current](clamp_iv.png)
 
 Both plots are drawn by scripts/plot_model.py (`make plots`) from the
-sign-off run's model bench: the peak rail of the model at each level with
+spec run's model bench: the peak rail of the model at each level with
 the extracted points at 1.5 and 2 kV, and the rail against the switch
 current over the decay of the 2 kV discharge while the gate is on, from
 the model and the extracted cells. The model's first peak comes about
@@ -568,17 +580,21 @@ the model and the extracted cells. The model's first peak comes about
 its buffer is a single lag; it stays below the plateau at every corner.
 
 The model holds only over the range it is fitted on. The planted
-switch-width fault (a switch of a tenth of its width) runs in the sign-off
-run as two faults, one on peak_rail and one on model_peak. The table gives
-its figures (model and extracted, the sign-off run's fault runs).
+switch-width fault (a switch of about a tenth of its width, 12 um units
+for 115 um) runs in the sign-off run as two faults, one on peak_rail and
+one on model_peak. The table gives its figures (model and extracted,
+`signoff sim` of the hbm and model benches on a patched copy, 2026-12-24).
 
 | Figure with the fault | tt | slow | fast |
 |-----------------------|----|------|------|
-| switch conductance at a 5 V gate, fitted (S) | 0.113 | 0.116 | 0.111 |
-| peak rail at 1.5 kV, model (V) | 27.6 | 31.8 | 24.0 |
-| peak rail at 1.5 kV, extracted (V) | 16.2 | 16.4 | 15.6 |
+| switch conductance at a 5 V gate, fitted (S) | 0.114 | 0.118 | 0.113 |
+| peak rail at 1.5 kV, model (V) | 28.4 | 33.4 | 24.3 |
+| peak rail at 1.5 kV, extracted (V) | 11.1 | 11.1 | 11.1 |
 
 The fitted conductance falls tenfold, as the switch does. The model's peak
 rises further than the transistors', because the faulty switch runs far
-beyond the 4 V of drain voltage that the fit covers. Both are far above
-the 6.5 V limit, so peak_rail and model_peak each catch the fault.
+beyond the 4 V of drain voltage that the fit covers, and because the
+transistors' rail stops near 11 V, where the reverse units' junctions
+break down in the kit's model. The model has no reverse units. Both are
+far above the 6.5 V limit, so peak_rail and model_peak each catch the
+fault.

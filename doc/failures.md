@@ -406,7 +406,7 @@ With the estimate of entry 36 the clamp drew 5.17 nA at 3.6 V, 70 C and the
 fast corner (extracted), about what the kit's plain rail clamp draws there,
 and the string's standby drop of 6 and 5 mV spared the switch nothing. The
 idle bench put 2.53 nA in the switch, 1.24 nA in the buffer's off output
-PMOS, 1.03 nA in the n-wells and 0.16 nA in the hold. Three changes were
+PMOS, 1.03 nA in the n-wells and 0.16 nA in the hold. Four changes were
 tried. Each was run with `signoff sim` of the idle bench at the fast corner
 and of the hbm bench at tt, slow, fast and at ss with bcs passives at 70 C
 (the slow hot crossing), on the extracted cells.
@@ -429,7 +429,7 @@ crossing, which entry 23 left open (1.487 V at 1/20 A). Its 20 units
 present 7.4 pF of gate to 5 V (extracted, tt), within the buffer bench's
 7.5 pF load. The third change was dropped. The gate then follows the
 rising rail at 0.89 of it, so t90 at the slow hot crossing jumps from
-4.2 ns to 11.7 ns for 0.12 nA. The output PMOS was then widened to
+4.2 ns to 11.7 ns for 0.13 nA. The output PMOS was then widened to
 120 um, because at 100 um the model no longer agreed with the
 transistors (entry 39). The clamp now draws 4.01 nA at the fast corner.
 
