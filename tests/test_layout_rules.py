@@ -4,11 +4,11 @@
 import importlib.util
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
+from gds_cases import CASES, write
+
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "scripts" / "layout_rules.py"
 
 ACTIV, PSD, CONT, METAL1, METAL2, NWELL = (1, 0), (14, 0), (6, 0), (8, 0), (10, 0), (31, 0)
@@ -25,20 +25,6 @@ def rules():
 # ------------------------------------------------------------------
 # small layouts, written into tests/cases
 # ------------------------------------------------------------------
-def write(name, shapes):
-    """A one-cell GDS from (layer, x0, y0, x1, y1) boxes in um."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(name)
-    for layer, x0, y0, x1, y1 in shapes:
-        index = layout.layer(*layer)
-        cell.shapes(index).insert(db.DBox(x0, y0, x1, y1))
-    CASES.mkdir(exist_ok=True)
-    path = CASES / f"{name}.gds"
-    layout.write(str(path))
-    return path
-
-
 def tie(x0, y0, contacted=True):
     """A 1 um square p+ tie, with a contact under Metal1 or bare."""
     shapes = [(ACTIV, x0, y0, x0 + 1, y0 + 1), (PSD, x0 - 0.1, y0 - 0.1, x0 + 1.1, y0 + 1.1)]

@@ -4,11 +4,11 @@
 import importlib.util
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
+from gds_cases import CASES, write
+
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "scripts" / "pnp_scaling.py"
 NWELL, METAL1 = (31, 0), (8, 0)
 
@@ -20,18 +20,6 @@ def script():
     spec.loader.exec_module(module)
     return module
 
-
-def write(name, boxes):
-    """A one-cell GDS from (layer, x0, y0, x1, y1) boxes in um, written into tests/cases."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(name)
-    for layer, x0, y0, x1, y1 in boxes:
-        cell.shapes(layout.layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
-    CASES.mkdir(exist_ok=True)
-    path = CASES / f"{name}.gds"
-    layout.write(str(path))
-    return path
 
 
 def test_sides_of_rectangle(script):
