@@ -21,7 +21,6 @@ def script():
     return module
 
 
-
 def test_sides_of_rectangle(script):
     assert script.sides(6.0, 10.0) == pytest.approx((3.0, 2.0))
     assert script.sides(29.98 * 51.24, 2 * (29.98 + 51.24)) == pytest.approx((51.24, 29.98))
