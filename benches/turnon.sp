@@ -20,11 +20,13 @@ vsw      sw     0    0
 
 * A clamp that fires again and again stopped the default run with
 * 'timestep too small' in a PNP estimate; a tighter truncation control
-* runs through.
+* runs through. With the reverse units in the top it also stopped in an
+* ESD diode after 15 us of cycling at the fast corner, which a step of at
+* most 5 ns runs through.
 .option trtol=1
 
 .control
-tran 1n 20u 0 10n
+tran 1n 20u 0 5n
 
 let isw   = i(vsw)
 let rail  = v(pin)

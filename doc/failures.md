@@ -486,3 +486,18 @@ tighter control raised the 20 us ramp's switch peak from 0.51 to 0.65 uA
 (tt), 0.75 to 1.05 uA (slow) and 0.24 to 0.27 uA (fast), so the default
 control had been reading it low (`signoff sim` of the ramp_fast bench,
 extracted).
+
+## 42 Turn-on bench stopped in a reverse unit under a planted fault
+
+With the reverse units in the top, the planted fault reset_gate_on_rail
+(the detector reset never turns on, so the clamp fires on every release)
+stopped the turnon bench at the fast corner with 'timestep too small' in a
+diodevss_2kv of a reverse unit, after 15.1 us of cycling, so the sign-off
+run's faults check counted no catch. The bench now holds its step at
+5 ns or less. The faulty clamp then ran through with 21 firings and
+233 mA 9 to 19 us after the step at the fast corner, and a step of 2 ns
+gave the same figures. The clean clamp's turn-on figures moved only in
+their fifth digit, and the in-cell swapped-detector fault is still caught
+at every corner (`signoff sim` of the turnon bench on the clean clamp and
+on patched copies, extracted). At tt and slow the faulty clamp fires twice
+and then stays off, so only the fast corner catches this fault.
