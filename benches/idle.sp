@@ -65,14 +65,15 @@ let ifirst = i(va_t)
 let inor   = i(vb_t)
 let iout   = i(vg_t)
 let rail   = v(pin)
-let n1     = v(xdut.n1)
-let n2     = v(xdut.n2)
+let drain  = v(xdut.n2)
 let x      = v(xdut.x)
+let bd     = v(xdut.bd)
+let hold   = v(xdut.h)
 let gate   = v(xdut.g)
 
 set wr_singlescale
 set wr_vecnames
-wrdata idle.dat idd isw iss idd_b iss_b idet ibuf ihold ifirst inor iout rail n1 n2 x gate
+wrdata idle.dat idd isw iss idd_b iss_b idet ibuf ihold ifirst inor iout rail drain x bd hold gate
 .endc
 
 .end

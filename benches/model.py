@@ -190,9 +190,9 @@ def at_level(deck, level):
     return deck.replace(found[0], f".param hbm_v = {level}")
 
 
-def discharge(folder, deck):
+def discharge(folder, deck, vdd):
     simulate(folder, "hbm", deck[0], deck[1])
-    return figures.hbm(load(folder / "hbm.dat", figures.HBM_COLUMNS))
+    return figures.hbm(load(folder / "hbm.dat", figures.HBM_COLUMNS), vdd)
 
 
 def model_library(run, params):
@@ -234,14 +234,14 @@ def main():
     model_deck = with_includes(hbm, [header, run / "model_clamp.spice"])
     model_peaks = {}
     for level in LEVELS_V:
-        found = discharge(run / f"model_{level}", (at_level(model_deck, level), init))
+        found = discharge(run / f"model_{level}", (at_level(model_deck, level), init), vdd)
         model_peaks[level] = found["peak_v"]
 
     (run / "clamp.spice").write_text(top_netlist(netlist))
     clamp_deck = with_includes(hbm, [header, netlist, run / "clamp.spice"])
     transistor_peaks = {}
     for level in (JUDGED_V, TOP_V):
-        found = discharge(run / f"transistor_{level}", (at_level(clamp_deck, level), None))
+        found = discharge(run / f"transistor_{level}", (at_level(clamp_deck, level), None), vdd)
         transistor_peaks[level] = found["peak_v"]
 
     with open(run / "model_sweep.csv", "w") as table:

@@ -42,7 +42,7 @@ tran 1n 10u 0 2n
 let isw   = i(vsw)
 let rail  = v(pin)
 let inner = v(xdut.rail)
-let n2    = v(xdut.n2)
+let drain = v(xdut.n2)
 let src   = v(xdut.src)
 let gate  = v(xdut.g)
 let x     = v(xdut.x)
@@ -54,7 +54,7 @@ let gate_l = v(xlong.g)
 
 set wr_singlescale
 set wr_vecnames
-wrdata overshoot.dat isw rail inner n2 src gate x a b hold rail_l gate_l
+wrdata overshoot.dat isw rail inner drain src gate x a b hold rail_l gate_l
 .endc
 
 .end

@@ -2,12 +2,11 @@
 * fujclamp_pnp_estimate.sp   vertical PNP of one diode unit, estimated
 * ------------------------------------------------------------------
 * Magic does not extract this device, so the top places one beside each unit.
-.subckt fujclamp_pnp_estimate E B C
+.subckt fujclamp_pnp_estimate E B C emitter=340 well=1536
 
-* drawn areas of one unit (um2)
-* The emitter is the 20 drains of 50 um x 0.34 um, the collector the
-* unit's n-well of 29.98 um x 51.24 um.
-.param emitter=340 well=1536
+* areas of one unit (um2)
+* The defaults are the drawn 3.3 V unit: the emitter is the 20 drains of
+* 50 um x 0.34 um, the collector the unit's n-well of 29.98 um x 51.24 um.
 
 * one device of the unit's area
 * ngspice applies a bipolar's area twice to its reverse base-collector

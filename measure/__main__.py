@@ -18,6 +18,19 @@ def seconds(text):
     return float(text)
 
 
+def supply(text):
+    """The corner's supply, which sets the rail levels that the figures are judged from."""
+    if text is None:
+        raise MeasureError("no supply: give --vdd or set SIGNOFF_VDD")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"the supply {text!r} is not a number") from None
+    if not value > 0:
+        raise MeasureError(f"the supply {text!r} is not a positive voltage")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure")
     parser.add_argument("bench", choices=["hbm", "hbm_negative", "idle", "ramp", "overshoot", "turnon"])
@@ -28,11 +41,13 @@ def main(argv=None):
     parser.add_argument("--pulse-end", type=seconds)
     parser.add_argument("--long-end", type=seconds)
     parser.add_argument("--step-start", type=seconds)
+    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"),
+                        help="the corner's supply in V (default: $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
     path = Path(args.dir) / (args.file or f"{args.bench}.dat")
     try:
         if args.bench == "hbm":
-            found = figures.hbm(load(path, figures.HBM_COLUMNS))
+            found = figures.hbm(load(path, figures.HBM_COLUMNS), supply(args.vdd))
         elif args.bench == "hbm_negative":
             found = figures.hbm_negative(load(path, figures.HBM_NEGATIVE_COLUMNS))
         elif args.bench == "idle":
@@ -44,12 +59,13 @@ def main(argv=None):
         elif args.bench == "turnon":
             if args.step_start is None:
                 raise MeasureError("turnon needs --step-start")
-            found = figures.turnon(load(path, figures.TURNON_COLUMNS), args.step_start)
+            found = figures.turnon(load(path, figures.TURNON_COLUMNS), supply(args.vdd), args.step_start)
         else:
             if args.pulse_start is None or args.pulse_end is None:
                 raise MeasureError("overshoot needs --pulse-start and --pulse-end")
             columns = figures.OVERSHOOT_COLUMNS + (figures.LONG_COLUMNS if args.long_end is not None else [])
-            found = figures.overshoot(load(path, columns), args.pulse_start, args.pulse_end, args.long_end)
+            found = figures.overshoot(load(path, columns), supply(args.vdd), args.pulse_start, args.pulse_end,
+                                      args.long_end)
         found = figures.checked(found)
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)

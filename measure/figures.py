@@ -5,9 +5,9 @@ import numpy as np
 
 from .waves import MeasureError, average, falling_crossings, finite, first_peak, first_rise, integral, maximum, value_at, window
 
-RAIL_ARMED_V = 1.0       # gate timing starts once the rail passes this
+ARMED_SHARE = 0.3        # of the supply: gate timing starts once the rail passes this
+FIRST_PEAK_DROP_SHARE = 0.06   # of the supply: a fall that ends the first peak
 NEGATIVE_ARMED_V = 0.1   # a reversed discharge takes the rail at least this far down
-FIRST_PEAK_DROP_V = 0.2  # a fall that ends the first peak
 HOLD_TIME_S = 300e-9
 SETTLE_S = 20e-9         # swings are counted from this long after the overshoot starts
 IDLE_WINDOW_S = 1e-3
@@ -17,11 +17,18 @@ TURNON_LATE_S = (9e-6, 19e-6)   # after the supply step starts, which also ends 
 # ------------------------------------------------------------------
 # discharge
 # ------------------------------------------------------------------
-def gate_timing(time, rail, gate):
+def armed_level(supply):
+    """Rail level from which the trigger is judged, a share of the clamp's supply."""
+    if not supply > 0:
+        raise MeasureError(f"the supply {supply!r} is not a positive voltage")
+    return ARMED_SHARE * supply
+
+
+def gate_timing(time, rail, gate, armed_v):
     """(t90 in s, gate over rail at 300 ns) of one discharge network."""
-    armed = first_rise(time, rail, RAIL_ARMED_V)
+    armed = first_rise(time, rail, armed_v)
     if armed is None:
-        raise MeasureError(f"the rail never reaches {RAIL_ARMED_V:g} V")
+        raise MeasureError(f"the rail never reaches {armed_v:g} V")
     t90 = first_rise(time, gate - 0.9 * rail, 0.0, after=armed)
     if t90 is None:
         raise MeasureError("the gate never reaches 90% of the rail")
@@ -31,7 +38,8 @@ def gate_timing(time, rail, gate):
     return t90, value_at(time, gate, HOLD_TIME_S) / rail_hold
 
 
-def hbm(waves):
+def hbm(waves, supply):
+    armed_v = armed_level(supply)
     time = waves["time"]
     end = time[-1]
     figures = {}
@@ -39,8 +47,8 @@ def hbm(waves):
     peaks, firsts, t90s, ratios = {}, {}, {}, {}
     for case, (rail, gate) in cases.items():
         peaks[case] = maximum(time, waves[rail], 0.0, end)[0]
-        firsts[case] = first_peak(time, waves[rail], RAIL_ARMED_V, FIRST_PEAK_DROP_V)
-        t90s[case], ratios[case] = gate_timing(time, waves[rail], waves[gate])
+        firsts[case] = first_peak(time, waves[rail], armed_v, FIRST_PEAK_DROP_SHARE * supply)
+        t90s[case], ratios[case] = gate_timing(time, waves[rail], waves[gate], armed_v)
         figures[f"peak_v_{case}"] = peaks[case]
     worst_first = max(cases, key=lambda case: firsts[case][0])
     figures["peak_v"] = max(peaks.values())
@@ -50,7 +58,7 @@ def hbm(waves):
     figures["gate_ratio_300ns"] = min(ratios.values())
     figures["peak_a"] = maximum(time, waves["ihbm"], 0.0, end)[0]
     figures["switch_peak_a"] = max(maximum(time, waves[name], 0.0, end)[0] for name in ("isw", "isw_b"))
-    t90, ratio = gate_timing(time, waves["rail_c"], waves["gate_c"])
+    t90, ratio = gate_timing(time, waves["rail_c"], waves["gate_c"], armed_v)
     figures["peak_v_c100"] = maximum(time, waves["rail_c"], 0.0, end)[0]
     figures["gate_t90_ns_c100"] = t90 * 1e9
     figures["gate_ratio_300ns_c100"] = ratio
@@ -99,7 +107,7 @@ def idle(waves):
     figures["switch_na"] = mean_na("isw")
     figures["ground_na"] = mean_na("iss")
     figures["idd_nopnp_na"] = mean_na("idd_b")
-    for name in ("rail", "n1", "n2", "x", "gate"):
+    for name in ("rail", "drain", "x", "bd", "hold", "gate"):
         figures[f"{name}_v"] = value_at(time, waves[name], end)
 
     # breakdown by part
@@ -120,7 +128,7 @@ def idle(waves):
 
 
 IDLE_COLUMNS = ["idd", "isw", "iss", "idd_b", "iss_b", "idet", "ibuf", "ihold", "ifirst", "inor", "iout",
-                "rail", "n1", "n2", "x", "gate"]
+                "rail", "drain", "x", "bd", "hold", "gate"]
 
 
 def ramp(waves, ramp_end):
@@ -143,7 +151,8 @@ def last_above(time, margin, start, stop=None):
     return falls[-1] if falls else start
 
 
-def overshoot(waves, pulse_start, pulse_end, long_end=None):
+def overshoot(waves, supply, pulse_start, pulse_end, long_end=None):
+    armed_v = armed_level(supply)
     time = waves["time"]
     isw = np.abs(waves["isw"])
     figures = {"switch_late_ua": maximum(time, isw, pulse_end + 2e-6, pulse_end + 4e-6)[0] * 1e6}
@@ -155,12 +164,12 @@ def overshoot(waves, pulse_start, pulse_end, long_end=None):
     figures["gate_swings"] = len(falling_crossings(time, margin, 0.0, *held))
     released = last_above(time, margin, pulse_start)
     figures["gate_after_pulse_us"] = max(0.0, released - pulse_end) * 1e6
-    after = window(time, waves["x"] / np.maximum(waves["rail"], RAIL_ARMED_V), max(released, pulse_end), time[-1])[1]
+    after = window(time, waves["x"] / np.maximum(waves["rail"], armed_v), max(released, pulse_end), time[-1])[1]
     figures["x_ratio_after_release"] = float(np.min(after))
     figures["rail_min_v"] = -maximum(time, -waves["rail"], *held)[0]
     figures["rail_max_v"] = maximum(time, waves["rail"], *held)[0]
     span = (time[0], time[-1])
-    figures["switch_vds_max_v"] = maximum(time, np.abs(waves["n2"] - waves["src"]), *span)[0]
+    figures["switch_vds_max_v"] = maximum(time, np.abs(waves["drain"] - waves["src"]), *span)[0]
     figures["switch_vgs_max_v"] = maximum(time, np.abs(waves["gate"] - waves["src"]), *span)[0]
     inner = waves["inner"]
     nodes = [waves[name] for name in ("x", "a", "b", "hold", "gate")]
@@ -176,17 +185,17 @@ def overshoot(waves, pulse_start, pulse_end, long_end=None):
     return figures
 
 
-OVERSHOOT_COLUMNS = ["isw", "rail", "inner", "n2", "src", "gate", "x", "a", "b", "hold"]
+OVERSHOOT_COLUMNS = ["isw", "rail", "inner", "drain", "src", "gate", "x", "a", "b", "hold"]
 LONG_COLUMNS = ["rail_l", "gate_l"]
 
 
-def turnon(waves, step_start):
+def turnon(waves, supply, step_start):
     """Firings and the late switch current after a fast supply step."""
     time = waves["time"]
     margin = waves["gate"] - 0.5 * waves["rail"]
-    # Below 1 V of rail the gate and rail sit near zero and their
-    # difference changes sign on rounding alone.
-    margin = np.where(waves["rail"] < RAIL_ARMED_V, -1.0, margin)
+    # Near zero rail the gate and rail sit near zero and their difference
+    # changes sign on rounding alone.
+    margin = np.where(waves["rail"] < armed_level(supply), -1.0, margin)
     rises = falling_crossings(time, -margin, 0.0, step_start, time[-1])
     falls = falling_crossings(time, margin, 0.0, step_start, time[-1])
     if not rises or not falls:

@@ -99,7 +99,7 @@ def overshoot_columns():
             (5.47, 0), (10, 0)]
     rail = pwl(OVERSHOOT_TIME, rail, US)
     zero = np.zeros_like(OVERSHOOT_TIME)
-    return {"isw": pwl(OVERSHOOT_TIME, isw, US), "rail": rail, "inner": rail, "n2": rail,
+    return {"isw": pwl(OVERSHOOT_TIME, isw, US), "rail": rail, "inner": rail, "drain": rail,
             "src": zero, "gate": pwl(OVERSHOOT_TIME, gate, US), "a": zero, "b": zero, "hold": zero,
             "x": pwl(OVERSHOOT_TIME, [(0, 3.3), (5.3, 3.3), (5.5, 2.3), (10, 3.3)], US),
             "rail_l": pwl(OVERSHOOT_TIME, LONG_RAIL, US), "gate_l": pwl(OVERSHOOT_TIME, LONG_GATE, US)}
@@ -237,7 +237,7 @@ def test_window_outside_run():
 @pytest.mark.parametrize("pnp, nopnp", [(NET_A, NET_B), (NET_B, NET_A)], ids=["a_first", "b_first"])
 def test_hbm_figures_take_worst_network(pnp, nopnp):
     waves = {"time": HBM_TIME, **hbm_columns(pnp, nopnp)}
-    found = figures.hbm(waves)
+    found = figures.hbm(waves, 3.3)
     assert found["peak_v_pnp"] == pytest.approx(pnp["peak"])
     assert found["peak_v_nopnp"] == pytest.approx(nopnp["peak"])
     assert found["peak_v"] == pytest.approx(6.4)
@@ -325,7 +325,8 @@ def idle_waves():
             "idd_b": settled(6, 10, 1e-3), "iss_b": settled(8, 10), "idet": settled(0.5, 0.5),
             "ibuf": settled(1, 3), "ihold": settled(2, 1), "ifirst": settled(0.25, 0.25),
             "inor": settled(0.5, 1), "iout": settled(1, 1), "rail": rail,
-            "n1": pwl(time, [(0, 0), (5, 1.2)], MS), "n2": 2.2 * np.ones_like(time), "x": rail,
+            "drain": pwl(time, [(0, 0), (5, 1.2)], MS), "x": rail, "bd": 0.9 * rail,
+            "hold": pwl(time, [(0, 0), (5, 0.01)], MS),
             "gate": pwl(time, [(0, 0.1), (5, 0.05)], MS)}
 
 
@@ -336,7 +337,9 @@ def test_idle_averages_last_millisecond():
     assert found["ground_na"] == pytest.approx(12.0)
     assert found["idd_nopnp_na"] == pytest.approx(8.0)
     assert found["rail_v"] == pytest.approx(3.3)
-    assert found["n1_v"] == pytest.approx(1.2)
+    assert found["drain_v"] == pytest.approx(1.2)
+    assert found["bd_v"] == pytest.approx(2.97)
+    assert found["hold_v"] == pytest.approx(0.01)
     assert found["gate_v"] == pytest.approx(0.05)
 
 
@@ -381,7 +384,7 @@ def test_ramp_switch_peak_either_sign(tmp_path, capsys):
 
 def test_overshoot_late_switch_current(tmp_path, capsys):
     write(tmp_path / "overshoot.dat", wrdata_lines(OVERSHOOT_TIME, overshoot_columns()))
-    argv = ["overshoot", "--dir", str(tmp_path), "--pulse-start", "5u", "--pulse-end", "5.41u"]
+    argv = ["overshoot", "--dir", str(tmp_path), "--vdd", "3.3", "--pulse-start", "5u", "--pulse-end", "5.41u"]
     code, found = cli(argv, capsys)
     assert code == 0
     assert found["switch_late_ua"] == pytest.approx(0.8)
@@ -400,7 +403,7 @@ def test_overshoot_late_switch_current(tmp_path, capsys):
 
 def test_overshoot_long_pulse(tmp_path, capsys):
     write(tmp_path / "overshoot.dat", wrdata_lines(OVERSHOOT_TIME, overshoot_columns()))
-    argv = ["overshoot", "--dir", str(tmp_path), "--pulse-start", "5u", "--pulse-end", "5.41u", "--long-end", "7.01u"]
+    argv = ["overshoot", "--dir", str(tmp_path), "--vdd", "3.3", "--pulse-start", "5u", "--pulse-end", "5.41u", "--long-end", "7.01u"]
     code, found = cli(argv, capsys)
     assert code == 0
     assert found["long_hold_us"] == pytest.approx(0.80)
@@ -411,7 +414,7 @@ def test_overshoot_long_pulse(tmp_path, capsys):
 
 def test_overshoot_swings_follow_the_window(tmp_path, capsys):
     write(tmp_path / "overshoot.dat", wrdata_lines(OVERSHOOT_TIME, overshoot_columns()))
-    argv = ["overshoot", "--dir", str(tmp_path), "--pulse-start", "5.2u", "--pulse-end", "5.5u"]
+    argv = ["overshoot", "--dir", str(tmp_path), "--vdd", "3.3", "--pulse-start", "5.2u", "--pulse-end", "5.5u"]
     code, found = cli(argv, capsys)
     assert code == 0
     assert found["gate_swings"] == 2
@@ -419,7 +422,7 @@ def test_overshoot_swings_follow_the_window(tmp_path, capsys):
 
 def test_turnon_counts_firings_and_late_current(tmp_path, capsys):
     write(tmp_path / "turnon.dat", wrdata_lines(TURNON_TIME, turnon_columns()))
-    code, found = cli(["turnon", "--dir", str(tmp_path), "--step-start", "1u"], capsys)
+    code, found = cli(["turnon", "--dir", str(tmp_path), "--vdd", "3.6", "--step-start", "1u"], capsys)
     assert code == 0
     assert found["firings"] == 2
     assert found["release_us"] == pytest.approx(2.104)
@@ -435,7 +438,7 @@ def test_turnon_charge_and_energy(tmp_path, capsys, settled, charge, energy):
     columns = turnon_columns()
     columns.update(turnon_supply(settled))
     write(tmp_path / "turnon.dat", wrdata_lines(TURNON_TIME, columns))
-    code, found = cli(["turnon", "--dir", str(tmp_path), "--step-start", "1u"], capsys)
+    code, found = cli(["turnon", "--dir", str(tmp_path), "--vdd", "3.6", "--step-start", "1u"], capsys)
     assert code == 0
     assert found["charge_nc"] == pytest.approx(charge, abs=2e-4)
     assert found["energy_nj"] == pytest.approx(energy, abs=1e-3)
@@ -449,7 +452,7 @@ def test_turnon_charge_follows_the_clamp_current(tmp_path, capsys):
     columns["iclamp"] = 2 * columns["iclamp"]
     columns["isup"] = columns["iclamp"] + turnon_supply()["isup"] - turnon_supply()["iclamp"]
     write(tmp_path / "turnon.dat", wrdata_lines(TURNON_TIME, columns))
-    code, found = cli(["turnon", "--dir", str(tmp_path), "--step-start", "1u"], capsys)
+    code, found = cli(["turnon", "--dir", str(tmp_path), "--vdd", "3.6", "--step-start", "1u"], capsys)
     assert code == 0
     assert found["clamp_charge_nc"] == pytest.approx(100.0, rel=1e-5)
     assert found["clamp_energy_nj"] == pytest.approx(360.0, rel=1e-5)
@@ -463,10 +466,63 @@ def test_turnon_clamp_that_cycles_late_still_gives_figures(tmp_path, capsys):
     columns["iclamp"] = columns["iclamp"] + late
     columns["isup"] = columns["isup"] + late
     write(tmp_path / "turnon.dat", wrdata_lines(TURNON_TIME, columns))
-    code, found = cli(["turnon", "--dir", str(tmp_path), "--step-start", "1u"], capsys)
+    code, found = cli(["turnon", "--dir", str(tmp_path), "--vdd", "3.6", "--step-start", "1u"], capsys)
     assert code == 0
     assert found["settled_na"] == pytest.approx(19.9e6, rel=1e-5)
     assert found["clamp_charge_nc"] == pytest.approx(50.0 + 199.0 - 199.0 * 1.9, rel=1e-5)
+
+
+def scaled_turnon(share):
+    """The turn-on columns with every voltage scaled, as a 1.2 V clamp would give them from 3.6 V ones."""
+    columns = turnon_columns()
+    for name in ("rail", "gate", "x", "vs"):
+        columns[name] = share * columns[name]
+    return columns
+
+
+# The 1.2 V clamp's held rail sits at 0.57 V, above 0.3 of its supply
+# (0.36 V) and below 0.3 of a 3.6 V one (1.08 V), where the measure would
+# take the firing for a rail near zero.
+@pytest.mark.parametrize("supply, fires", [("1.2", True), ("3.6", False)], ids=["own supply", "3.3 V supply"])
+def test_turnon_levels_follow_the_supply(tmp_path, capsys, supply, fires):
+    write(tmp_path / "turnon.dat", wrdata_lines(TURNON_TIME, scaled_turnon(1 / 3)))
+    code, found = cli(["turnon", "--dir", str(tmp_path), "--vdd", supply, "--step-start", "1u"], capsys)
+    if fires:
+        assert code == 0
+        assert found["firings"] == 2
+        assert found["release_us"] == pytest.approx(2.104)
+        assert found["rail_end_v"] == pytest.approx(1.2)
+    else:
+        assert code == 1
+        assert found == {}
+
+
+def test_turnon_supply_from_the_corner(tmp_path, capsys, monkeypatch):
+    write(tmp_path / "turnon.dat", wrdata_lines(TURNON_TIME, scaled_turnon(1 / 3)))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.32")
+    code, found = cli(["turnon", "--dir", str(tmp_path), "--step-start", "1u"], capsys)
+    assert code == 0
+    assert found["firings"] == 2
+    monkeypatch.setenv("SIGNOFF_VDD", "3.6")
+    code, found = cli(["turnon", "--dir", str(tmp_path), "--step-start", "1u"], capsys)
+    assert code == 1
+
+
+@pytest.mark.parametrize("bench", ["hbm", "overshoot", "turnon"])
+@pytest.mark.parametrize("supply", [None, "abc", "0", "-1.2"], ids=["none", "garbled", "zero", "negative"])
+def test_missing_or_bad_supply_fails_cli(tmp_path, capsys, monkeypatch, bench, supply):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    write(tmp_path / "hbm.dat", wrdata_lines(HBM_TIME, hbm_columns()))
+    write(tmp_path / "overshoot.dat", wrdata_lines(OVERSHOOT_TIME, overshoot_columns()))
+    write(tmp_path / "turnon.dat", wrdata_lines(TURNON_TIME, turnon_columns()))
+    argv = {"hbm": ["hbm"], "overshoot": ["overshoot", "--pulse-start", "5u", "--pulse-end", "5.41u"],
+            "turnon": ["turnon", "--step-start", "1u"]}[bench] + ["--dir", str(tmp_path)]
+    if supply is not None:
+        argv += ["--vdd", supply]
+    assert main(argv) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "supply" in captured.err
 
 
 TURNON_FAULTS = ["missing gate", "never fires", "no step start", "missing supply", "garbled supply",
@@ -476,7 +532,7 @@ TURNON_FAULTS = ["missing gate", "never fires", "no step start", "missing supply
 @pytest.mark.parametrize("case", TURNON_FAULTS)
 def test_turnon_fault_fails_cli(tmp_path, capsys, case):
     columns = turnon_columns()
-    argv = ["turnon", "--dir", str(tmp_path), "--step-start", "1u"]
+    argv = ["turnon", "--dir", str(tmp_path), "--vdd", "3.6", "--step-start", "1u"]
     if case == "missing gate":
         del columns["gate"]
     elif case == "never fires":
@@ -535,8 +591,8 @@ HBM_FAULTS = ["missing file", "missing column", "garbled value", "time backwards
 def test_hbm_fault_raises_and_fails_cli(tmp_path, capsys, case):
     path = bad_hbm(tmp_path, case)
     with pytest.raises(MeasureError):
-        figures.hbm(load(path, figures.HBM_COLUMNS))
-    assert main(["hbm", "--dir", str(tmp_path)]) == 1
+        figures.hbm(load(path, figures.HBM_COLUMNS), 3.3)
+    assert main(["hbm", "--dir", str(tmp_path), "--vdd", "3.3"]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert captured.err.startswith("measure hbm: ")
@@ -558,7 +614,7 @@ def test_overshoot_gate_that_stays(tmp_path, capsys, gate, after, long_hold):
     for name, rail in (("gate", "rail"), ("gate_l", "rail_l")):
         columns[name] = columns[rail].copy() if gate == "rail" else np.zeros_like(OVERSHOOT_TIME)
     write(tmp_path / "overshoot.dat", wrdata_lines(OVERSHOOT_TIME, columns))
-    argv = ["overshoot", "--dir", str(tmp_path), "--pulse-start", "5u", "--pulse-end", "5.41u", "--long-end", "7.01u"]
+    argv = ["overshoot", "--dir", str(tmp_path), "--vdd", "3.3", "--pulse-start", "5u", "--pulse-end", "5.41u", "--long-end", "7.01u"]
     code, found = cli(argv, capsys)
     assert code == 0
     assert found["gate_swings"] == 0
@@ -576,7 +632,7 @@ def test_overshoot_fault_fails_cli(tmp_path, capsys, case):
     else:
         end = "9.5u"
     write(tmp_path / "overshoot.dat", wrdata_lines(OVERSHOOT_TIME, columns))
-    assert main(["overshoot", "--dir", str(tmp_path), "--pulse-start", "5u", "--pulse-end", end]) == 1
+    assert main(["overshoot", "--dir", str(tmp_path), "--vdd", "3.3", "--pulse-start", "5u", "--pulse-end", end]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert captured.err.startswith("measure overshoot: ")
@@ -584,7 +640,7 @@ def test_overshoot_fault_fails_cli(tmp_path, capsys, case):
 
 def test_cli_subprocess_exit_code(tmp_path):
     bad_hbm(tmp_path, "garbled value")
-    run = subprocess.run([sys.executable, "-m", "measure", "hbm", "--dir", str(tmp_path)],
+    run = subprocess.run([sys.executable, "-m", "measure", "hbm", "--dir", str(tmp_path), "--vdd", "3.3"],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1
     assert run.stdout == ""

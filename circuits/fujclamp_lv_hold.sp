@@ -1,0 +1,52 @@
+* ------------------------------------------------------------------
+* fujclamp_lv_hold.sp   timed hold of the fired LV clamp
+* ------------------------------------------------------------------
+.subckt fujclamp_lv_hold VDD VSS A B BD H HB HL
+
+* fire sense
+xni  ab A VSS VSS  sg13_lv_nmos  w=1u   l=0.13u ng=1
+xpi  ab A VDD VDD  sg13_lv_pmos  w=2u   l=0.18u ng=1
+
+* set switch
+* H is set straight from the rail. The 3.3 V hold's threshold drop
+* would leave H at 0.6 V on a 1.08 V rail, barely above the sense trip.
+xps  H ab VDD VDD  sg13_lv_pmos  w=4u   l=0.18u ng=1
+
+* set while fired, one shot
+* B low with BD still high marks the time from firing until the detector
+* reset turns on, and this pair finishes the set then.
+xnn  bn BD VSS VSS sg13_lv_nmos  w=0.5u l=0.13u ng=1
+xpn  bn BD VDD VDD sg13_lv_pmos  w=1u   l=0.18u ng=1
+xpf  f B VDD VDD   sg13_lv_pmos  w=2u   l=0.18u ng=1
+xpg  H bn f VDD    sg13_lv_pmos  w=2u   l=0.18u ng=1
+
+* start level
+* Two thresholds to ground fix where H starts (about 1 V), so the hold
+* does not follow the rail that the event holds.
+xk1  H H k VSS     sg13_lv_nmos  w=1u   l=0.13u ng=1
+xk2  k k VSS VSS   sg13_lv_nmos  w=1u   l=0.13u ng=1
+
+* release
+* B rises as the hold runs out, and dumping H then keeps the rail's jump
+* from coupling H back over the trip. In standby this device holds H at
+* ground against the off set devices' leakage.
+xnr  H B VSS VSS   sg13_lv_nmos  w=0.5u l=1u   ng=1
+
+* hold sense
+* The weak P puts the trip near one threshold whatever the rail.
+xnh  HB H VSS VSS  sg13_lv_nmos  w=2u   l=0.13u ng=1
+xph  HB H VDD VDD  sg13_lv_pmos  w=0.5u l=2u   ng=1
+xnl  HL HB VSS VSS sg13_lv_nmos  w=1u   l=0.13u ng=1
+xpl  HL HB VDD VDD sg13_lv_pmos  w=2u   l=0.18u ng=1
+
+* hold timer
+* The 3.3 V hold's 2.25 MOhm on 0.41 pF, the detector's rhigh and
+* cap_cmim, so the hold tracks the detector over the corners. A fired
+* clamp holds a 1.08 V rail near 0.8 V at the slow corner, where the sense
+* trip falls to about 0.27 V, so the hold there lasts three times the fast
+* corner's. 0.41 pF keeps the fast hold above 0.6 us and the slow one
+* ending within 2 us of a 400 ns overshoot.
+xr  H VSS VSS      rhigh     w=0.5u l=694.5u b=0
+xc  H VSS          cap_cmim  w=16.4u l=16.4u
+
+.ends fujclamp_lv_hold
