@@ -460,6 +460,11 @@ single-device figures.
      - serious
      - 1.2 V version: the switch's gate drive is the diode's drop plus its
        drain voltage, so 1000 um leaves the plateau at 2.3 to 2.5 V.
-     - The 1.2 V plan's switch of 1600 to 2000 um.
-     - Not built yet: the 1.2 V clamp stands as fujclamp_lv in
-       signoff/pending. Its rows clamp_typical and peak_rail will cover it.
+     - The 1.2 V plan's switch of 1600 to 2000 um. The clamp is built
+       with 1800 um (18 units of 100 um at L 0.13 um) and a buffer whose
+       last stage is a 40 um P at L 0.18 um.
+     - The rows clamp_typical and peak_rail of
+       ``signoff run signoff/fujclamp_lv.toml`` on the schematic: 1.93 V
+       at tt and 1.91 to 1.97 V over the three corners, against 2.5 V.
+       peak_rail on an extracted layout stays open in signoff/pending
+       until the 1.2 V cells are drawn.

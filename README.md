@@ -16,6 +16,15 @@ the rail. Its figure of merit is standby leakage when hot, 4.25 nA at
 3.6 V and 70 C, and it holds a 1.5 kV human-body-model discharge below
 6.5 V.
 
+fujclamp_lv is its 1.2 V version for the chip's power-gated 1.2 V rails
+(1.08 to 1.32 V), built from sg13_lv devices. It has one diode of four
+units over an 1800 um sg13_lv NMOS switch, the same detector, buffer and
+hold structure in sg13_lv devices, and the 3.3 V clamp's reverse units. It
+holds a 1.5 kV discharge to 1.97 V at worst against its 2.5 V limit and
+leaks 2.77 uA at 1.32 V and 70 C, almost all of it the thin-oxide switch's
+own standby current. Its cells are not drawn yet, so its figures are from
+the schematic.
+
 ## Block diagram
 
 ```
@@ -42,7 +51,26 @@ resistances and wire loads, and one bipolar device a diode unit, the kit's
 pnpMPA card at the unit's drawn areas, as the estimate of its vertical
 PNP, which Magic does not extract.
 
+The 1.2 V clamp differs as below. Its cells are the fujclamp_lv_ cells of
+circuits/, and its top is circuits/fujclamp_lv.sp.
+
+```
+ VDD --[0.3 ohm est.]--+ rail -------------------------------+-----------------+----------------+
+                       |                                     |                 |                |
+                 [lv detector] x --> [lv buffer] --------+   [lv diode]        [reverse unit]
+                 750 k, 1.34 pF      inv1, NOR, inv3     | g  4 units, n1      4 units, the
+                 reset P <-bd--      P at L 0.18 um      |         |           3.3 V clamp's
+                       ^                  ^ hl           |         |                | anode
+                       +--- [lv hold timer: 2.25 M, 0.41 pF]       |                |
+                       |                                 |         |                |
+ VSS ------------------+---------------------------------+--> [lv switch] 18 x 100 um |
+ VSSC --[0.2 ohm est.]---------------------------------------------+ source bus     |
+ VSS  --[0.2 ohm est.]--------------------------------------------------------------+ anode bus
+```
+
 ## Results
+
+### The 3.3 V clamp
 
 The table gives the worst figure over the corners tt, slow (ss, 3.0 V,
 -20 C) and fast (ff, 3.6 V, 70 C), from the run `signoff run
@@ -95,6 +123,35 @@ only for the hold, as datasheet section 6 shows. A supply that rises
 faster than the minimum ramp time fires the clamp, which then draws 81 to
 95 nC from the supply over its hold (datasheet section 6.3).
 
+### The 1.2 V clamp
+
+The table gives the worst figure over the corners tt (1.2 V, 27 C), slow
+(ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 70 C) from the run `signoff run
+signoff/fujclamp_lv.toml` of 2026-12-24. Every figure is from the
+schematic, since no 1.2 V cell is drawn yet. Datasheet section 11 has the
+figures at each corner.
+
+| Row | Figure | Worst | Limit | Status |
+|-----|--------|-------|-------|--------|
+| clamp_typical | peak rail, 1.5 kV HBM, tt | 1.93 V | 2.5 V | met, schematic |
+| peak_rail | peak rail, 1.5 kV HBM | 1.97 V (fast) | 2.5 V | met on the schematic; open until the cells are drawn and extracted |
+| overshoot_stable | falling gate crossings during a 1.2 to 3.0 V overshoot | 0 | 1 | met, schematic |
+| model_agreement | model against transistors, peak rail at 1 A | none | 10% | open, no 1.2 V model yet |
+| leakage | supply current at 1.32 V, 70 C, ff (own row) | 2768 nA | 8000 nA | met, schematic |
+| quiescent | supply current at 1.2 V, 27 C, tt (own row) | 74.8 nA | 200 nA | met, schematic |
+| gate_rise | gate above 90% of the rail (own row) | 1.88 ns (fast) | 20 ns | met, schematic |
+| gate_hold | gate over rail at 300 ns (own row) | 0.946 (fast) | 0.5 or more | met, schematic |
+| gate_hold_mismatch | the same, 8 mismatch samples at tt (own row) | 0.9558 | 0.5 or more | met, schematic |
+| ramp_20us | switch current, 20 us ramp to 1.32 V (own row) | 4.71 uA (fast) | 10 uA | met, schematic |
+| ramp_1ms | switch current, 1 ms ramp to 1.32 V (own row) | 2.70 uA (fast) | 10 uA | met, schematic |
+| overshoot_release | switch current 2 to 4 us after the overshoot (own row) | 2.51 uA (fast) | 10 uA | met, schematic |
+| overshoot_fires | switch current during the overshoot (own row) | 573 mA (tt) | 100 mA or more | met, schematic |
+| turnon_release | switch current 9 to 19 us after a 100 ns step through 20 ohm (own row) | 2.70 uA (fast) | 10 uA | met, schematic |
+| negative_peak | most negative rail, -1.5 kV HBM (own row) | -1.23 V (fast) | -2.5 V or above | met, schematic |
+
+At the fast corner the ramp, release and turn-on rows read the switch's
+own standby current of 2.70 uA, not a firing.
+
 ## Set-up and tests
 
 On a fresh machine of this kind, from the project's root:
@@ -135,9 +192,9 @@ The project needs these tools, which the machine image provides:
 | python3 with numpy, pytest, matplotlib and klayout | measurement code, the model's fits, the folding and rule scripts, their tests and the plots (scripts/setup.sh installs them) |
 
 SIGNOFF OPEN means that everything that failed is on the open list,
-signoff/pending, which CI prints. That list now holds one item, the 1.2 V
-version fujclamp_lv, whose locked limits are in signoff/ but whose
-circuits and configuration are not built yet.
+signoff/pending, which CI prints. That list now holds the 1.2 V clamp's
+model_agreement row, for which no 1.2 V model exists yet, and its layout,
+without which peak_rail is met on the schematic only.
 
 ## Contents
 
@@ -145,12 +202,12 @@ The project is laid out as follows.
 
 | Folder | Contents |
 |--------|----------|
-| circuits/ | one subcircuit a block, the vertical PNP estimate, and the top |
+| circuits/ | one subcircuit a block, the vertical PNP estimate, and the top, for each clamp (the 1.2 V cells are fujclamp_lv_*) |
 | layout/ | one Magic script a drawn cell |
-| benches/ | ngspice decks of the idle, hbm, hbm_negative, ramp, overshoot and turnon benches, one unit bench a drawn cell, and the model bench (model.py with its block decks) |
+| benches/ | ngspice decks of the idle, hbm, hbm_negative, ramp, overshoot and turnon benches, one unit bench a drawn cell, and the model bench (model.py with its block decks); benches/lv/ holds the 1.2 V clamp's decks |
 | model/ | the Verilog-A model |
 | measure/ | the figures of each bench from its waveforms, the model's fits, and the reader of the sweep tables |
-| signoff/ | the clamp's configuration, the locked limits, one configuration a drawn cell, and the open list |
+| signoff/ | each clamp's configuration, the locked limits, one configuration a drawn cell, and the open list |
 | crossings/ | the crossed corners and the configurations that run them, outside CI |
 | sweeps/ | the temperature corners of the leakage sweep and the search settings of the ramp-time sweep, outside CI |
 | tests/ | pytest tests and planted faults (tests/faults/) |

@@ -598,3 +598,137 @@ transistors' rail stops near 11 V, where the reverse units' junctions
 break down in the kit's model. The model has no reverse units. Both are
 far above the 6.5 V limit, so peak_rail and model_peak each catch the
 fault.
+
+## 11 The 1.2 V version
+
+fujclamp_lv is the clamp for the chip's power-gated 1.2 V rails (1.08 to
+1.32 V, -20 to 70 C). It keeps the 3.3 V clamp's structure, and every MOS
+device is sg13_lv. The string is one diode of four units (20 sg13_lv_pmos
+drains of 50 um at L 0.13 um a unit), because a second diode would add
+about 1 V at 1 A to a window of 2.5 V. The switch is 18 units of 100 um of
+sg13_lv_nmos at L 0.13 um. Its gate is driven to the rail behind the bus,
+while its source sits up on the source bus, so its gate-source voltage
+during a discharge is the diode's drop plus its own drain voltage, about
+1.5 V. The reverse units are the 3.3 V clamp's. The detector and hold use
+the 3.3 V clamp's rhigh resistors, the detector its 1.33 pF, and the hold
+0.41 pF in place of 0.68 pF (section 11.3). No cell is drawn yet, so every
+figure in this section is from the schematic. The runs are listed below.
+
+| Run | Command | Netlist |
+|-----|---------|---------|
+| LV sign-off | `signoff run signoff/fujclamp_lv.toml`, 2026-12-24 | schematic cells |
+| LV bench runs | `signoff sim signoff/fujclamp_lv.toml BENCH --corner tt,slow,fast`, 2026-12-24 | schematic cells |
+
+### 11.1 Pins and operating conditions
+
+The pins are those of the 3.3 V clamp (section 1). The corners are listed
+below.
+
+| Corner | Process | Supply | Temperature | Passives |
+|--------|---------|--------|-------------|----------|
+| tt     | tt      | 1.2 V  | 27 C        | typical  |
+| slow   | ss      | 1.08 V | -20 C       | wcs      |
+| fast   | ff      | 1.32 V | 70 C        | bcs      |
+
+The window is set by the protected sg13_lv devices. Their drain-source
+breakdown at L 0.13 um is 2.0 V minimum and 2.7 V target for the NMOS
+(SG13G2 Process Specification, section 2.1), and the kit gives no pulsed
+oxide breakdown. The 2.5 V limit is the 3.3 V clamp's ratio of limit to
+breakdown applied to the LV NMOS. The simulated devices have no breakdown.
+Note that the plateau of a 1.5 kV discharge, 1.91 to 1.97 V, sits at the
+LV NMOS's minimum drain breakdown. The trigger's sg13_lv gates see up to
+2.0 V during that discharge and up to 2.5 V on the leading edge of a
+powered overshoot to 3.0 V before the clamp fires, above their 1.65 V
+rating.
+
+### 11.2 Results
+
+The rows and their figures at each corner are listed below (schematic,
+LV sign-off). The rows leakage and quiescent are judged at one corner
+each. gate_hold_mismatch takes eight mismatch samples at tt.
+
+| Row | Figure | tt | slow | fast | Limit |
+|-----|--------|----|------|------|-------|
+| clamp_typical, peak_rail | peak rail, 1.5 kV HBM (V) | 1.93 | 1.91 | 1.97 | 2.5 |
+| gate_rise | gate above 90% of the rail (ns) | 1.36 | 1.10 | 1.88 | 20 |
+| gate_hold | gate over rail at 300 ns | 0.956 | 0.965 | 0.946 | 0.5 or more |
+| gate_hold_mismatch | the same, worst of 8 samples | 0.9558 | | | 0.5 or more |
+| leakage | supply current at 1.32 V, 70 C (nA) | | | 2768 | 8000 |
+| quiescent | supply current at 1.2 V, 27 C (nA) | 74.8 | | | 200 |
+| ramp_20us | switch current, 20 us ramp to 1.32 V (uA) | 0.165 | 0.736 | 4.71 | 10 |
+| ramp_1ms | switch current, 1 ms ramp to 1.32 V (uA) | 0.077 | 0.0025 | 2.70 | 10 |
+| overshoot_stable | falling gate crossings, 1.2 to 3.0 V overshoot | 0 | 0 | 0 | 1 |
+| overshoot_fires | switch current during the overshoot (mA) | 573 | 637 | 590 | 100 or more |
+| overshoot_release | switch current 2 to 4 us after it (uA) | 0.070 | 0.0001 | 2.51 | 10 |
+| turnon_release | switch current 9 to 19 us after a 100 ns step through 20 ohm (uA) | 0.071 | 0.0001 | 2.70 | 10 |
+| negative_peak | most negative rail, -1.5 kV HBM (V) | -1.22 | -1.21 | -1.23 | -2.5 or above |
+| model_agreement | model against transistors at 1 A | | | | open, no model yet |
+
+At the fast corner the ramp, release and turn-on rows read the switch's
+own standby current (2.70 uA), not a firing. The 20 us ramp's 4.71 uA at
+the fast corner comes 3.1 us into the ramp, with the rail at 0.2 V, while
+the trigger wakes. The idle bench's ramp of the same rate shows the gate
+rising to 0.11 V there. The release and ramp rows
+hold 10 uA for that reason, while a held clamp draws about 190 mA from the
+overshoot's 10 ohm source.
+
+The waveforms of every bench were read at each corner. A 1.5 kV discharge
+reaches a first peak of 1.37 to 1.74 V in 0.3 to 0.4 ns, the gate follows
+within 2 ns, and the rail's plateau at 10 ns is the figure above. The gate stays
+above 0.82 of the rail up to 300 ns. The overshoot fires the clamp once.
+The clamp holds the rail at 0.99 to 1.08 V through the overshoot, then at
+0.68 to 0.79 V on the 1.2 V source, lets go once, 0.36 us (fast) to
+1.86 us (slow) after the overshoot, and stays off. The turn-on fires once
+and lets go 0.84 to 2.43 us after the step. Neither ramp fires the clamp.
+
+### 11.3 Hold
+
+A fired 1.2 V clamp holds a 1.08 V rail near 0.8 V at the slow corner,
+and there the hold sense trips near 0.27 V, while the hold's time
+constant is 2.4 us with wcs passives at -20 C. The hold therefore lasts
+about three times as long at the slow corner as at the fast one. The hold
+capacitor of 0.41 pF balances the two ends: a sustained overshoot is held
+for 0.56 us at the fast corner (the 2 us copy of the overshoot bench), and
+the clamp lets go 1.86 us after a 400 ns overshoot at the slow corner,
+0.14 us inside the release row's window. With the 3.3 V clamp's 0.68 pF it
+let go only after 2.97 us and drew 40.9 mA in that window; that capacitor
+is the planted fault lv_hold_capacitor, caught by the LV sign-off run. The
+hold sets H straight from the rail, without the 3.3 V hold's threshold
+drop, which would leave H at 0.6 V on a 1.08 V rail.
+
+### 11.4 Standby
+
+The supply current by part at the fast corner is listed below (schematic,
+LV sign-off, idle bench, 1.32 V, 70 C). The slow corner draws 0.455 nA
+(LV bench runs).
+
+| Part | Current (nA) |
+|------|--------------|
+| switch, 1800 um | 2703.6 |
+| trigger: buffer | 43.2 |
+| trigger: hold | 9.9 |
+| trigger: detector | 0.29 |
+| diode n-wells by the PNP estimate | 0.52 |
+| gmin | 0.004 |
+| rest (diode channels and junctions, reverse units) | 9.9 |
+| total | 2767.5 |
+
+The switch is 98% of the standby current. An sg13_lv NMOS at L 0.13 um
+leaks about 1.5 nA per um at this corner, and a longer channel leaks more,
+because its threshold falls with length. Every P device of the trigger is
+at L 0.18 um, which leaks 0.7 nA per um off against 2.5 nA at L 0.13 um.
+
+The megohm nodes must stay near their standby levels against the
+sg13_lv leakage, or the detector would sag toward its trip and the hold
+would start early. Their levels at the end of the 5 ms idle run are listed
+below (schematic, LV sign-off, idle bench).
+
+| Node | Set by | tt | fast | Rail |
+|------|--------|----|------|------|
+| detector node x | 750 kOhm to the rail | 1.19998 V | 1.31985 V | 1.2 / 1.32 V |
+| reset gate bd | 750 kOhm to hb | 1.19998 V | 1.31980 V | 1.2 / 1.32 V |
+| hold node h | 2.25 MOhm to ground, release N on | 1.9 uV | 33.9 uV | |
+
+At the fast corner the detector node sits 0.15 mV below the rail, 0.2 nA
+through its resistor, and the reset gate 0.2 mV below it, so neither is
+near a trip.

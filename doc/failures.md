@@ -501,3 +501,29 @@ their fifth digit, and the in-cell swapped-detector fault is still caught
 at every corner (`signoff sim` of the turnon bench on the clean clamp and
 on patched copies, extracted). At tt and slow the faulty clamp fires twice
 and then stays off, so only the fast corner catches this fault.
+
+## 43 The 1.2 V overshoot bench stopped at the slow corner
+
+The first run of the 1.2 V clamp's overshoot bench, with the 3.3 V deck's
+controls (default truncation, steps of at most 2 ns), stopped at the slow
+corner with 'timestep too small' in a diodevss_2kv of a reverse unit in the
+2 us copy, 6.5 ns into the overshoot. trtol 1, a step of at most 1 ns and
+reltol 1e-4 each ran through, with the same figures within 2%. The 1.2 V
+deck now runs with trtol 1, as the ramp and turn-on decks do (`signoff sim`
+of the overshoot bench, schematic).
+
+## 44 The 1.2 V hold outlasted the release row at the slow corner
+
+The first 1.2 V hold took the 3.3 V hold's 0.68 pF on 2.25 MOhm. At the
+slow corner it kept the clamp on 2.97 us after a 400 ns overshoot, so the
+switch still drew 40.9 mA 2 to 4 us after it, against the 10 uA row. The
+fired clamp holds the 1.08 V supply's rail near 0.79 V through 10 ohm, and
+on that rail the hold sense trips near 0.27 V at -20 C, so H decays from
+1.02 V over 1.3 time constants, and the time constant itself is 2.4 us
+with wcs passives at -20 C. At the fast corner the hold was 1.13 us, a
+third of the slow one. The capacitor is now 0.41 pF (16.4 um square),
+which releases the clamp 1.86 us after the overshoot at the slow corner
+and still holds a sustained overshoot for 0.56 us at the fast corner
+(`signoff sim` of the overshoot bench, schematic). The old capacitor is
+kept as the planted fault lv_hold_capacitor, which the sign-off run
+catches on overshoot_release.
