@@ -7,7 +7,7 @@ BENCHES := idle hbm hbm_negative ramp_fast ramp_slow overshoot turnon model
 CROSSINGS := slow_cold_bcs slow_hot_bcs fast_hot_wcs fast_cold_wcs fast_hot_low
 CORNER  ?= tt
 
-.PHONY: all setup build gds model rules pytest signoff pending test sim crossings leakage-temperature ramp-time kit-clamp plots well-network pnp-scaling clean
+.PHONY: all setup build gds model rules pytest signoff pending test sim crossings leakage-temperature ramp-time kit-clamp plots well-network pnp-scaling lv-leakage-check clean
 
 all: build
 
@@ -147,6 +147,11 @@ well-network:
 # diodes, and the idle bench with a small gmin, outside CI.
 pnp-scaling: gds
 	$(PYTHON) scripts/pnp_scaling.py
+
+# The kit's sg13_lv inverter alone in ngspice against the leakage of the
+# kit's Liberty at its three corners, outside CI.
+lv-leakage-check:
+	$(PYTHON) scripts/lv_leakage_check.py doc/lv_leakage_check.md
 
 clean:
 	rm -rf build .pytest_cache tests/__pycache__ measure/__pycache__

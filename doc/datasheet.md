@@ -718,6 +718,16 @@ leaks about 1.5 nA per um at this corner, and a longer channel leaks more,
 because its threshold falls with length. Every P device of the trigger is
 at L 0.18 um, which leaks 0.7 nA per um off against 2.5 nA at L 0.13 um.
 
+These figures rest on the kit's sg13_lv model alone. As a second source,
+the kit's sg13g2_inv_1 was simulated from the kit's own netlist against
+the leakage that the kit's standard-cell Liberty gives at its three
+corners (`make lv-leakage-check`, 2026-12-24, doc/lv_leakage_check.md).
+The off NMOS agrees within 7% at every corner. The off PMOS agrees within
+4% once the gates' tunnelling current from the high input is counted,
+which the Liberty includes. Note that the Liberty was characterised by
+the kit, most likely from the same models, so the check confirms the
+model as it runs here, not the silicon.
+
 The megohm nodes must stay near their standby levels against the
 sg13_lv leakage, or the detector would sag toward its trip and the hold
 would start early. Their levels at the end of the 5 ms idle run are listed
