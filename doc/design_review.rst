@@ -113,7 +113,8 @@ figures, marked extracted.
      - The leakage budget multiplied the switch leakage by the PNPs'
        (1 + beta)\ :sup:`2`.
      - Rebudgeted: the string conducts through its channels at nanoamps.
-     - The idle bench prints n1_v, n2_v, switch_na and ground_na. At the
+     - The idle bench printed n1_v, n2_v (now drain_v alone), switch_na
+       and ground_na. At the
        fast corner in ``signoff`` the string drops 24 mV and 16 mV, the
        switch carries 2.5 nA, and 20.2 nA goes to VSS through the n-well
        junctions of the PNP estimates and the buffer, of a 23.3 nA total.
