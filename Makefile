@@ -5,9 +5,10 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := idle hbm hbm_negative ramp_fast ramp_slow overshoot turnon model
 CROSSINGS := slow_cold_bcs slow_hot_bcs fast_hot_wcs fast_cold_wcs fast_hot_low
+LV_BENCHES := idle hbm hbm_negative ramp_fast ramp_slow overshoot turnon
 CORNER  ?= tt
 
-.PHONY: all setup build gds model rules pytest signoff pending test sim crossings leakage-temperature ramp-time kit-clamp plots well-network pnp-scaling clean
+.PHONY: all setup build gds model rules pytest signoff pending test sim crossings crossings-lv leakage-temperature ramp-time kit-clamp plots well-network pnp-scaling clean
 
 all: build
 
@@ -98,7 +99,7 @@ sim:
 # benches, then each drawn cell's unit bench. signoff sim judges every row
 # at every corner, the typical-only quiescent row too, so every run goes
 # ahead and those that returned non-zero are listed at the end.
-UNITS := $(patsubst crossings/%_crossings.toml,%,$(filter-out crossings/fujclamp_crossings.toml,$(wildcard crossings/fujclamp_*_crossings.toml)))
+UNITS := $(patsubst crossings/%_crossings.toml,%,$(filter-out crossings/fujclamp_crossings.toml crossings/fujclamp_lv_crossings.toml,$(wildcard crossings/fujclamp_*_crossings.toml)))
 
 crossings: gds
 	@failed=""; for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
@@ -112,6 +113,15 @@ crossings: gds
 	      || failed="$$failed $$bench/$$corner"; done; done; \
 	if [ -n "$$failed" ]; then echo "crossings: non-zero exit from$$failed"; exit 1; fi; \
 	echo "crossings: every run returned zero"
+
+# The 1.2 V clamp's benches at its own crossed corners (crossings/corners_lv.toml),
+# outside CI. No cell of it is drawn yet, so this needs no build.
+crossings-lv:
+	@failed=""; for corner in $(CROSSINGS); do for bench in $(LV_BENCHES); do \
+	  signoff sim crossings/fujclamp_lv_crossings.toml $$bench --corner $$corner --samples 0 \
+	    || failed="$$failed $$bench/$$corner"; done; done; \
+	if [ -n "$$failed" ]; then echo "crossings-lv: non-zero exit from$$failed"; exit 1; fi; \
+	echo "crossings-lv: every run returned zero"
 
 # Two sweeps on the extracted cells, outside CI: supply current from -20 to
 # 70 C at the fast corner, and the fastest supply ramp that leaves the clamp
