@@ -4,11 +4,14 @@
 .subckt fujclamp_lv_detector VDD VSS HB BD X
 
 * rail to sense node
-* The 3.3 V detector's 750 kOhm and 1.33 pF, so tau stays 1.0 us.
+* 750 kOhm on 0.80 pF, tau 0.6 us. A supply ramp leaves the node behind
+* the rail by tau times the slope, and below 0.3 V of rail the trigger's
+* inverters trip on that lag. With tau 1.0 us a 20 us ramp at ff, 70 C
+* and wcs passives drove 33 uA through the switch at 0.26 V of rail.
 xr  VDD X VSS  rhigh     w=0.5u l=231.5u b=0
 
 * sense node to ground
-xc  X   VSS    cap_cmim  w=29.8u l=29.8u
+xc  X   VSS    cap_cmim  w=23.1u l=23.1u
 
 * reset while held
 * The bypass holds X on the rail while the hold is set, so the held

@@ -501,3 +501,51 @@ their fifth digit, and the in-cell swapped-detector fault is still caught
 at every corner (`signoff sim` of the turnon bench on the clean clamp and
 on patched copies, extracted). At tt and slow the faulty clamp fires twice
 and then stays off, so only the fast corner catches this fault.
+
+## 43 LV clamp half on during a 20 us ramp at ff, 70 C and wcs passives
+
+Run once at the crossed corners (`make crossings-lv`, schematic), the
+1.2 V clamp drew 33.4 uA through its switch on the 20 us ramp to 1.32 V at
+the ff corner with wcs passives and 70 C, against the 10 uA of ramp_20us.
+The peak came at 0.26 V of rail, long before the standby leakage of
+2.70 uA sets in. The detector node lags the rail by tau times the slope,
+about 70 mV with tau 1.0 us and wcs passives, and at that rail the
+trigger's inverters work in weak inversion and read a node at 0.64 of the
+rail as low. The switch gate then followed the rail to 0.22 V. This is
+entry 8 again on sg13_lv. The detector's capacitor was cut from 1.33 pF to
+0.80 pF (tau 0.6 us). The table gives the ramp's switch peak at each
+detector capacitor (`signoff sim` of the ramp_fast bench, schematic;
+the rows with one figure come from the same deck run by hand with the
+capacitor changed).
+
+| Detector capacitor | tt (uA) | slow (uA) | fast (uA) | ff, 70 C, wcs (uA) | Kept |
+|--------------------|---------|-----------|-----------|--------------------|------|
+| 29.8 um square, 1.33 pF | 0.165 | 0.736 | 4.71 | 33.4 | |
+| 26.6 um square, 1.06 pF | | | | 14.9 | |
+| 23.1 um square, 0.80 pF | 0.147 | 0.399 | 2.70 | 5.88 | yes |
+| 21.1 um square, 0.67 pF | | | | 4.00 | |
+
+The 5.88 uA that remains still comes at 0.21 V of rail with the gate at
+0.12 V. Every other row figure at tt, slow, fast and the crossed corners
+moved by 2% or less. After a turn-on release the detector node now falls
+to 0.65 of the rail at worst, against 0.62 before.
+
+## 44 LV hold asserted again on release into a long overshoot
+
+The overshoot bench's second copy, whose 3.0 V overshoot outlasts the
+hold, lets go twice at every corner (schematic). As the gate falls the
+rail jumps from 1.0 V toward 3.0 V within a nanosecond. The hold sense
+node HB has only its weak PMOS to follow it, so the inverter after it
+sees a low input against the new rail and drives HL up again for about
+2 ns. The rail falls back to 1.1 V, and then the clamp lets go for good.
+The 400 ns overshoot, released into the 1.2 V supply, lets go once at
+every corner. Two fixes cured the second release and were not kept,
+because each slowed the hold's set in its race against the fire pulse,
+which the collapsing rail cuts to about 0.3 ns. With 24 fF from the rail
+to HB, the second stage rose back to 0.56 of the rail at the firing
+(0.32 without it) at ff, -20 C and wcs passives, and the overshoot's switch
+peak fell from 545 to 447 mA with ff, 70 C and wcs passives. Widening
+the NMOS of the inverter after HB from 1 to 4 um gave 0.42 of the rail
+there (ngspice runs of the signoff decks with the cells changed,
+schematic). The second release stays. A fix must keep HL low on a rail
+jump without delaying its rise at the set.
