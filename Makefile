@@ -115,7 +115,9 @@ crossings: gds
 	echo "crossings: every run returned zero"
 
 # The 1.2 V clamp's benches at its own crossed corners (crossings/corners_lv.toml),
-# outside CI. No cell of it is drawn yet, so this needs no build.
+# outside CI. No cell of it is drawn yet, so this needs no build. Its idle
+# runs at the two hot ff crossings return non-zero on the typical-only
+# quiescent row, as above.
 crossings-lv:
 	@failed=""; for corner in $(CROSSINGS); do for bench in $(LV_BENCHES); do \
 	  signoff sim crossings/fujclamp_lv_crossings.toml $$bench --corner $$corner --samples 0 \
