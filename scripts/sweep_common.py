@@ -67,8 +67,9 @@ def spec_row(config, name):
 # runs
 # ------------------------------------------------------------------
 def simulate(config, bench, corners, out, at=None, jobs=1):
-    """signoff sim of one bench, its output echoed; returns the output and the exit status."""
-    command = ["signoff", "sim", str(config), bench, "--corner", ",".join(corners),
+    """signoff sim of one bench or a list of them, its output echoed; returns the output and the exit status."""
+    benches = [bench] if isinstance(bench, str) else list(bench)
+    command = ["signoff", "sim", str(config), *benches, "--corner", ",".join(corners),
                "--samples", "0", "-j", str(jobs), "--out", shown(out)]
     if at:
         command += ["--at", ",".join(f"{name}={value}" for name, value in at.items())]
@@ -79,13 +80,19 @@ def simulate(config, bench, corners, out, at=None, jobs=1):
     return done.stdout, done.returncode
 
 
-def figures_of(text):
-    """The name=value pairs of a result line, or None where the line reports a failure."""
+def figures_of(text, optional=()):
+    """The name=value pairs of a result line, or None where the line reports a failure.
+
+    A figure named in optional (a bench's may_fail) may read none, and is
+    then left out.
+    """
     figures = {}
     for item in text.split(", "):
         match = ITEM.match(item)
         if not match:
             return None
+        if match[1] in optional and match[2] == "none":
+            continue
         try:
             value = float(match[2])
         except ValueError:
@@ -96,7 +103,7 @@ def figures_of(text):
     return figures
 
 
-def result_lines(text, bench):
+def result_lines(text, bench, optional=()):
     """{(corner, at text): figures or the failure message} of one bench's lines."""
     found = {}
     for line in text.splitlines():
@@ -106,7 +113,7 @@ def result_lines(text, bench):
         key = (match["corner"], match["at"].strip())
         if key in found:
             raise SweepError(f"two result lines for {bench} {' '.join(key).strip()}")
-        figures = figures_of(match["rest"])
+        figures = figures_of(match["rest"], optional)
         found[key] = match["rest"].strip() if figures is None else figures
     return found
 
@@ -123,23 +130,23 @@ def netlist_of(folder, cells):
     return "mixed" if extracted else "schematic"
 
 
-def outcome(results, status, out, bench, corner, cells, at=None, needed=()):
-    """The outcome of one run, a failure wherever a figure or the extraction is missing."""
+def outcome(results, status, out, bench, corner, cells, at=None, needed=(), netlist="extracted"):
+    """The outcome of one run, a failure wherever a figure is missing or the cells are not the netlist asked for."""
     at = at or {}
     at_text = " ".join(f"{name}={value}" for name, value in at.items())
     folder = out / "spec" / bench / "".join([corner] + [f"_{name}_{value}" for name, value in at.items()])
-    netlist = netlist_of(folder, cells)
+    simulated = netlist_of(folder, cells)
     found = results.get((corner, at_text))
     if found is None:
-        return Outcome({}, f"no result line from signoff sim (exit {status})", netlist, folder)
+        return Outcome({}, f"no result line from signoff sim (exit {status})", simulated, folder)
     if isinstance(found, str):
-        return Outcome({}, found, netlist, folder)
+        return Outcome({}, found, simulated, folder)
     missing = [name for name in needed if name not in found]
     if missing:
-        return Outcome({}, f"no {', '.join(missing)} in the result line", netlist, folder)
-    if netlist != "extracted":
-        return Outcome({}, f"figures from {netlist} cells, not the extracted ones", netlist, folder)
-    return Outcome(found, "", netlist, folder)
+        return Outcome({}, f"no {', '.join(missing)} in the result line", simulated, folder)
+    if simulated != netlist:
+        return Outcome({}, f"figures from {simulated} cells, not the {netlist} ones", simulated, folder)
+    return Outcome(found, "", simulated, folder)
 
 
 def shown(path):
