@@ -7,7 +7,7 @@ BENCHES := idle hbm hbm_negative ramp_fast ramp_slow overshoot turnon model
 CROSSINGS := slow_cold_bcs slow_hot_bcs fast_hot_wcs fast_cold_wcs fast_hot_low
 CORNER  ?= tt
 
-.PHONY: all setup build gds model rules pytest signoff pending test sim crossings leakage-temperature ramp-time kit-clamp plots well-network pnp-scaling clean
+.PHONY: all setup build gds model rules pytest signoff pending test sim crossings leakage-temperature ramp-time lv-switch-size kit-clamp plots well-network pnp-scaling clean
 
 all: build
 
@@ -125,6 +125,13 @@ leakage-temperature: gds
 
 ramp-time: gds
 	$(PYTHON) scripts/ramp_time.py sweeps/ramp_time.toml doc/ramp_time.md
+
+# The LV clamp with 14 to 20 switch units on the schematic, outside CI:
+# variant tops and benches are written to build/lv_switch_size at run time.
+# The table is written even where a run gave no figure, and the target
+# then fails.
+lv-switch-size:
+	$(PYTHON) scripts/lv_switch_size.py sweeps/lv_switch_size.toml doc/lv_switch_size.md
 
 # The kit's own 3.3 V rail clamp on the clamp's benches, beside fujclamp in
 # the same signoff sim, outside CI. The copy of the kit's netlist and the
