@@ -501,3 +501,19 @@ their fifth digit, and the in-cell swapped-detector fault is still caught
 at every corner (`signoff sim` of the turnon bench on the clean clamp and
 on patched copies, extracted). At tt and slow the faulty clamp fires twice
 and then stays off, so only the fast corner catches this fault.
+
+## 43 LV gate rise timed against the pad
+
+With 20 switch units the LV clamp's hbm bench gave a gate_t90 of 168 ns
+at the fast corner, against the gate_rise row's 20 ns, although the gate
+stayed within 10 mV of the rail that drives it from 5 ns on. The measure
+times the gate against the pad, which the 0.3 ohm rail bus estimate
+holds 0.29 V above that rail at 0.97 A. The gate therefore passes 90% of
+the pad only briefly, about 2 ns in, before the current peaks: the early
+largest ratio is 0.897 with 20 units and 0.901 with 18 units at the fast
+corner, so the top's own figure of 1.88 ns rests on a margin of 0.001.
+Timed against the rail behind the bus, the gate rises in 0.83 to 1.16 ns
+at every count and corner (`make lv-switch-size`, schematic). The top
+keeps 18 units. Timing the LV gate against the rail behind the bus is
+still open, and until then any extra drop on the rail bus, as an
+extraction will add, can fail gate_rise at the fast corner.
