@@ -575,3 +575,19 @@ the NMOS of the inverter after HB from 1 to 4 um gave 0.42 of the rail
 there (ngspice runs of the signoff decks with the cells changed,
 schematic). The second release stays. A fix must keep HL low on a rail
 jump without delaying its rise at the set.
+
+## 47 The 1.2 V gate rise rested on a margin of 0.001
+
+With 20 switch units the LV clamp's hbm bench gave a gate_t90 of 168 ns
+at the fast corner, against the gate_rise row's 20 ns, although the gate
+stayed within 10 mV of the rail that drives it from 5 ns on. The measure
+times the gate against the pad, which the 0.3 ohm rail bus estimate
+holds 0.29 V above that rail at 0.97 A. The gate therefore passes 90% of
+the pad only briefly, about 2 ns in, before the current peaks: the early
+largest ratio is 0.897 with 20 units and 0.901 with 18 units at the fast
+corner, so the top's own figure of 1.88 ns rests on a margin of 0.001.
+Timed against the rail behind the bus, the gate rises in 0.83 to 1.16 ns
+at every count and corner (`make lv-switch-size`, schematic). The top
+keeps 18 units. Timing the LV gate against the rail behind the bus is
+still open, and until then any extra drop on the rail bus, as an
+extraction will add, can fail gate_rise at the fast corner.
