@@ -608,16 +608,21 @@ drains of 50 um at L 0.13 um a unit), because a second diode would add
 about 1 V at 1 A to a window of 2.5 V. The switch is 18 units of 100 um of
 sg13_lv_nmos at L 0.13 um. Its gate is driven to the rail behind the bus,
 while its source sits up on the source bus, so its gate-source voltage
-during a discharge is the diode's drop plus its own drain voltage, about
-1.5 V. The reverse units are the 3.3 V clamp's. The detector and hold use
-the 3.3 V clamp's rhigh resistors, the detector its 1.33 pF, and the hold
-0.41 pF in place of 0.68 pF (section 11.3). No cell is drawn yet, so every
-figure in this section is from the schematic. The runs are listed below.
+during a discharge is the diode's drop plus its own drain voltage, 1.41 to
+1.50 V at 0.97 A (section 11.6). The reverse units are the 3.3 V clamp's.
+The detector and hold use the 3.3 V clamp's rhigh resistors, the detector
+on 0.80 pF (tau 0.6 us, section 11.5) and the hold on 0.41 pF (section
+11.3). No cell is drawn yet, so every figure in this section is from the
+schematic. The runs are listed below.
 
 | Run | Command | Netlist |
 |-----|---------|---------|
 | LV sign-off | `signoff run signoff/fujclamp_lv.toml`, 2026-12-24 | schematic cells |
 | LV bench runs | `signoff sim signoff/fujclamp_lv.toml BENCH --corner tt,slow,fast`, 2026-12-24 | schematic cells |
+| LV crossings | `signoff sim crossings/fujclamp_lv_crossings.toml BENCH` at the five crossed corners, as `make crossings-lv` runs them, 2026-12-24 | schematic cells |
+| LV switch size | `make lv-switch-size`, 2026-12-24 (doc/lv_switch_size.md) | schematic cells |
+| LV comparison | `make lv-compare`, 2026-12-24 (doc/lv_compare.md) | schematic cells; the kit's clamp from its schematic netlist |
+| LV leakage check | `make lv-leakage-check`, 2026-12-24 (doc/lv_leakage_check.md) | the kit's sg13g2_inv_1 |
 
 ### 11.1 Pins and operating conditions
 
@@ -635,11 +640,12 @@ breakdown at L 0.13 um is 2.0 V minimum and 2.7 V target for the NMOS
 (SG13G2 Process Specification, section 2.1), and the kit gives no pulsed
 oxide breakdown. The 2.5 V limit is the 3.3 V clamp's ratio of limit to
 breakdown applied to the LV NMOS. The simulated devices have no breakdown.
-Note that the plateau of a 1.5 kV discharge, 1.91 to 1.97 V, sits at the
-LV NMOS's minimum drain breakdown. The trigger's sg13_lv gates see up to
+Note that the plateau of a 1.5 kV discharge, 1.90 to 1.97 V at the
+sign-off corners and 2.14 V at ss, 70 C with bcs passives, sits at the LV
+NMOS's minimum drain breakdown. The trigger's sg13_lv gates see up to
 2.0 V during that discharge and up to 2.5 V on the leading edge of a
 powered overshoot to 3.0 V before the clamp fires, above their 1.65 V
-rating.
+rating, and the switch sees up to 2.19 V from drain to source there.
 
 ### 11.2 Results
 
@@ -649,37 +655,42 @@ each. gate_hold_mismatch takes eight mismatch samples at tt.
 
 | Row | Figure | tt | slow | fast | Limit |
 |-----|--------|----|------|------|-------|
-| clamp_typical, peak_rail | peak rail, 1.5 kV HBM (V) | 1.93 | 1.91 | 1.97 | 2.5 |
-| gate_rise | gate above 90% of the rail (ns) | 1.36 | 1.10 | 1.88 | 20 |
+| clamp_typical, peak_rail | peak rail, 1.5 kV HBM (V) | 1.93 | 1.90 | 1.97 | 2.5 |
+| gate_rise | gate above 90% of the pad (ns) | 0.71 | 0.61 | 0.82 | 20 |
 | gate_hold | gate over rail at 300 ns | 0.956 | 0.965 | 0.946 | 0.5 or more |
-| gate_hold_mismatch | the same, worst of 8 samples | 0.9558 | | | 0.5 or more |
-| leakage | supply current at 1.32 V, 70 C (nA) | | | 2768 | 8000 |
-| quiescent | supply current at 1.2 V, 27 C (nA) | 74.8 | | | 200 |
-| ramp_20us | switch current, 20 us ramp to 1.32 V (uA) | 0.165 | 0.736 | 4.71 | 10 |
-| ramp_1ms | switch current, 1 ms ramp to 1.32 V (uA) | 0.077 | 0.0025 | 2.70 | 10 |
+| gate_hold_mismatch | the same, worst of 8 samples | 0.9556 | | | 0.5 or more |
+| leakage | supply current at 1.32 V, 70 C (nA) | | | 2786 | 8000 |
+| quiescent | supply current at 1.2 V, 27 C (nA) | 75.5 | | | 200 |
+| ramp_20us | switch current, 20 us ramp to 1.32 V (uA) | 0.144 | 0.795 | 2.70 | 10 |
+| ramp_1ms | switch current, 1 ms ramp to 1.32 V (uA) | 0.077 | 0.0058 | 2.70 | 10 |
 | overshoot_stable | falling gate crossings, 1.2 to 3.0 V overshoot | 0 | 0 | 0 | 1 |
-| overshoot_fires | switch current during the overshoot (mA) | 573 | 637 | 590 | 100 or more |
+| overshoot_fires | switch current during the overshoot (mA) | 673 | 774 | 599 | 100 or more |
 | overshoot_release | switch current 2 to 4 us after it (uA) | 0.070 | 0.0001 | 2.51 | 10 |
 | turnon_release | switch current 9 to 19 us after a 100 ns step through 20 ohm (uA) | 0.071 | 0.0001 | 2.70 | 10 |
 | negative_peak | most negative rail, -1.5 kV HBM (V) | -1.22 | -1.21 | -1.23 | -2.5 or above |
 | model_agreement | model against transistors at 1 A | | | | open, no model yet |
 
 At the fast corner the ramp, release and turn-on rows read the switch's
-own standby current (2.70 uA), not a firing. The 20 us ramp's 4.71 uA at
-the fast corner comes 3.1 us into the ramp, with the rail at 0.2 V, while
-the trigger wakes. The idle bench's ramp of the same rate shows the gate
-rising to 0.11 V there. The release and ramp rows
-hold 10 uA for that reason, while a held clamp draws about 190 mA from the
-overshoot's 10 ohm source.
+own standby current (2.70 uA), not a firing. The release and ramp rows
+hold 10 uA for that reason, while a held clamp draws about 190 mA from
+the overshoot's 10 ohm source.
 
 The waveforms of every bench were read at each corner. A 1.5 kV discharge
-reaches a first peak of 1.37 to 1.74 V in 0.3 to 0.4 ns, the gate follows
-within 2 ns, and the rail's plateau at 10 ns is the figure above. The gate stays
-above 0.82 of the rail up to 300 ns. The overshoot fires the clamp once.
-The clamp holds the rail at 0.99 to 1.08 V through the overshoot, then at
-0.68 to 0.79 V on the 1.2 V source, lets go once, 0.36 us (fast) to
-1.86 us (slow) after the overshoot, and stays off. The turn-on fires once
-and lets go 0.84 to 2.43 us after the step. Neither ramp fires the clamp.
+reaches a first peak of 1.41 to 1.79 V within 0.3 ns, the gate follows
+within 1 ns, and the rail's plateau at 10 ns is the figure above. The gate
+stays above 0.82 of the rail from 5 to 300 ns. The overshoot fires the
+clamp once, with the rail at 2.51 to 2.54 V. The clamp holds the rail at
+0.99 to 1.08 V through the overshoot and then at 0.68 to 0.79 V on the
+1.2 V source, lets go once, 0.36 us (fast) to 1.85 us (slow) after the
+overshoot, and stays off. The turn-on fires once and lets go 0.83 to
+2.40 us after the step. Neither ramp fires the clamp.
+
+Note that gate_rise times the gate against the pad, which the rail bus
+holds 0.29 V above the gate's own rail at 0.97 A. The gate therefore
+passes 90% of the pad in the first 2 ns, while the current is still
+small, reaching 0.921 of it at the fast corner, and sits at 0.82 to 0.87
+of the pad on the plateau. Extra drop on the rail bus, as an extracted
+layout may add, narrows this row first.
 
 ### 11.3 Hold
 
@@ -689,31 +700,38 @@ constant is 2.4 us with wcs passives at -20 C. The hold therefore lasts
 about three times as long at the slow corner as at the fast one. The hold
 capacitor of 0.41 pF balances the two ends: a sustained overshoot is held
 for 0.56 us at the fast corner (the 2 us copy of the overshoot bench), and
-the clamp lets go 1.86 us after a 400 ns overshoot at the slow corner,
-0.14 us inside the release row's window. With the 3.3 V clamp's 0.68 pF it
-let go only after 2.97 us and drew 40.9 mA in that window; that capacitor
-is the planted fault lv_hold_capacitor, caught by the LV sign-off run. The
-hold sets H straight from the rail, without the 3.3 V hold's threshold
-drop, which would leave H at 0.6 V on a 1.08 V rail.
+the clamp lets go 1.85 us after a 400 ns overshoot at the slow corner,
+0.15 us inside the release row's window. With the 3.3 V clamp's 0.68 pF
+it let go only after 2.97 us and drew 40.9 mA in that window; that
+capacitor is the planted fault lv_hold_capacitor, caught by the LV
+sign-off run. The hold sets H straight from the rail, without the 3.3 V
+hold's threshold drop, which would leave H at 0.6 V on a 1.08 V rail.
+
+An overshoot that outlasts the hold is let go twice, 2 ns apart, at
+every corner. As the rail jumps toward the overshoot's 3.0 V on release,
+the hold sense node follows it only through its weak P device, so the
+hold output is asserted again for about 2 ns and the rail falls back to
+1.1 V before the final release. Two remedies were tried and not kept,
+because each slowed the hold's set (failures entry 46).
 
 ### 11.4 Standby
 
 The supply current by part at the fast corner is listed below (schematic,
-LV sign-off, idle bench, 1.32 V, 70 C). The slow corner draws 0.455 nA
+LV sign-off, idle bench, 1.32 V, 70 C). The slow corner draws 0.48 nA
 (LV bench runs).
 
 | Part | Current (nA) |
 |------|--------------|
-| switch, 1800 um | 2703.6 |
-| trigger: buffer | 43.2 |
+| switch, 1800 um | 2703.5 |
+| trigger: buffer | 62.1 |
 | trigger: hold | 9.9 |
 | trigger: detector | 0.29 |
 | diode n-wells by the PNP estimate | 0.52 |
-| gmin | 0.004 |
+| gmin | 0.005 |
 | rest (diode channels and junctions, reverse units) | 9.9 |
-| total | 2767.5 |
+| total | 2786.3 |
 
-The switch is 98% of the standby current. An sg13_lv NMOS at L 0.13 um
+The switch is 97% of the standby current. An sg13_lv NMOS at L 0.13 um
 leaks about 1.5 nA per um at this corner, and a longer channel leaks more,
 because its threshold falls with length. Every P device of the trigger is
 at L 0.18 um, which leaks 0.7 nA per um off against 2.5 nA at L 0.13 um.
@@ -721,12 +739,11 @@ at L 0.18 um, which leaks 0.7 nA per um off against 2.5 nA at L 0.13 um.
 These figures rest on the kit's sg13_lv model alone. As a second source,
 the kit's sg13g2_inv_1 was simulated from the kit's own netlist against
 the leakage that the kit's standard-cell Liberty gives at its three
-corners (`make lv-leakage-check`, 2026-12-24, doc/lv_leakage_check.md).
-The off NMOS agrees within 7% at every corner. The off PMOS agrees within
-4% once the gates' tunnelling current from the high input is counted,
-which the Liberty includes. Note that the Liberty was characterised by
-the kit, most likely from the same models, so the check confirms the
-model as it runs here, not the silicon.
+corners (LV leakage check). The off NMOS agrees within 7% at every
+corner. The off PMOS agrees within 4% once the gates' tunnelling current
+from the high input is counted, which the Liberty includes. Note that the
+Liberty was characterised by the kit, most likely from the same models,
+so the check confirms the model as it runs here, not the silicon.
 
 The megohm nodes must stay near their standby levels against the
 sg13_lv leakage, or the detector would sag toward its trip and the hold
@@ -741,4 +758,28 @@ below (schematic, LV sign-off, idle bench).
 
 At the fast corner the detector node sits 0.15 mV below the rail, 0.2 nA
 through its resistor, and the reset gate 0.2 mV below it, so neither is
-near a trip.
+near a trip. At the five crossed corners both stay within 0.24 mV of the
+rail (LV crossings).
+
+### 11.5 Crossed corners
+
+The clamp's benches ran once at the five crossed corners (LV crossings).
+Every row held, the typical-only quiescent row aside. The worst figures
+are listed below.
+
+| Figure | Worst | Crossing |
+|--------|-------|----------|
+| peak rail, 1.5 kV HBM | 2.14 V | ss, 70 C, bcs |
+| gate_rise | 0.83 ns | ff, 70 C, wcs |
+| switch current, 20 us ramp | 5.03 uA | ff, 70 C, wcs |
+| overshoot_fires | 499 mA | ff, 70 C, wcs |
+| overshoot_release | 2.51 uA | ff, 70 C, wcs |
+| supply current | 2786 nA | ff, 70 C, wcs |
+
+A supply ramp wakes the trigger below 0.3 V of rail, where every stage
+sits half way, and a detector node that lags the rail by tau times the
+ramp's slope reads as low. With tau 1.0 us the 20 us ramp drove 33.4 uA
+through the switch at ff, 70 C and wcs passives, so the detector's
+capacitor went from 1.33 to 0.80 pF (tau 0.6 us), and the buffer's NOR
+and output stages were sized to hold the gate down there (failures
+entries 45 and 47).

@@ -588,6 +588,13 @@ largest ratio is 0.897 with 20 units and 0.901 with 18 units at the fast
 corner, so the top's own figure of 1.88 ns rests on a margin of 0.001.
 Timed against the rail behind the bus, the gate rises in 0.83 to 1.16 ns
 at every count and corner (`make lv-switch-size`, schematic). The top
-keeps 18 units. Timing the LV gate against the rail behind the bus is
-still open, and until then any extra drop on the rail bus, as an
-extraction will add, can fail gate_rise at the fast corner.
+keeps 18 units, and the buffer's output P went from 40 to 80 um, which
+charges the gate while the drop is still small. The gate now reaches
+0.921 of the pad at the fast corner and gate_rise reads 0.82 ns there.
+The wider P raised the slow-ramp current at ff, 70 C and wcs passives
+from 5.9 to 9.8 uA, because every stage sits half way below 0.3 V of
+rail. A tenth of the P's width in the output N and a 1 um N on the NOR's
+hold input brought it to 5.0 uA (`signoff sim` of the hbm and ramp_fast
+benches, schematic). The gate still sits at 0.82 to 0.87 of the pad on
+the discharge's plateau, so extra drop on the rail bus from an extraction
+narrows this row at the fast corner.
