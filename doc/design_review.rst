@@ -463,9 +463,13 @@ single-device figures.
        drain voltage, so 1000 um leaves the plateau at 2.3 to 2.5 V.
      - The 1.2 V plan's switch of 1600 to 2000 um. The clamp is built
        with 1800 um (18 units of 100 um at L 0.13 um) and a buffer whose
-       last stage is a 40 um P at L 0.18 um.
+       last stage is an 80 um P at L 0.18 um.
      - The rows clamp_typical and peak_rail of
        ``signoff run signoff/fujclamp_lv.toml`` on the schematic: 1.93 V
-       at tt and 1.91 to 1.97 V over the three corners, against 2.5 V.
+       at tt and 1.90 to 1.97 V over the three corners, against 2.5 V.
+       ``make lv-switch-size``: at 0.97 A the switch's gate drive is 1.41
+       to 1.50 V and its drain voltage 0.48 to 0.51 V with 18 units, the
+       peak 1.92 to 2.10 V worst from 20 to 14 units, and each 100 um costs
+       0.148 uA at the fast corner, below the plan's 2.2 nA per um.
        peak_rail on an extracted layout stays open in signoff/pending
        until the 1.2 V cells are drawn.

@@ -783,3 +783,23 @@ through the switch at ff, 70 C and wcs passives, so the detector's
 capacitor went from 1.33 to 0.80 pF (tau 0.6 us), and the buffer's NOR
 and output stages were sized to hold the gate down there (failures
 entries 45 and 47).
+
+### 11.6 Switch size
+
+The switch's width was swept from 14 to 20 units of 100 um with the rest
+of the clamp unchanged (LV switch size). The figures are listed below.
+
+| Units | Width (um) | Peak rail tt / slow / fast (V) | gate_rise, worst (ns) | Supply at fast (uA) |
+|-------|------------|--------------------------------|-----------------------|---------------------|
+| 14 | 1400 | 2.07 / 2.06 / 2.10 | 0.60 | 2.19 |
+| 16 | 1600 | 1.99 / 1.97 / 2.03 | 0.71 | 2.49 |
+| 18 | 1800 | 1.93 / 1.90 / 1.97 | 0.83 | 2.79 |
+| 20 | 2000 | 1.88 / 1.85 / 1.92 | 0.94 | 3.08 |
+
+Each 100 um unit costs 0.148 uA at the fast corner (1.48 nA per um). At
+the current peak of 0.97 A the 18-unit switch has 1.41 to 1.50 V of gate
+drive and 0.48 to 0.51 V from drain to source, and one unit at 0.5 V
+with its source lifted to the source bus carries 53.5 to 54.6 mA, so
+1000 um would carry about 0.54 A. With 18 units the peak stays below the
+LV NMOS's 2.0 V minimum drain breakdown at every sign-off corner, and 16
+units would save 0.30 uA but reach 2.03 V at the fast corner.
