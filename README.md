@@ -21,7 +21,7 @@ fujclamp_lv is its 1.2 V version for the chip's power-gated 1.2 V rails
 units over an 1800 um sg13_lv NMOS switch, the same detector, buffer and
 hold structure in sg13_lv devices, and the 3.3 V clamp's reverse units. It
 holds a 1.5 kV discharge to 1.97 V at worst against its 2.5 V limit and
-leaks 2.77 uA at 1.32 V and 70 C, almost all of it the thin-oxide switch's
+leaks 2.79 uA at 1.32 V and 70 C, almost all of it the thin-oxide switch's
 own standby current. Its cells are not drawn yet, so its figures are from
 the schematic.
 
@@ -137,15 +137,15 @@ figures at each corner.
 | peak_rail | peak rail, 1.5 kV HBM | 1.97 V (fast) | 2.5 V | met on the schematic; open until the cells are drawn and extracted |
 | overshoot_stable | falling gate crossings during a 1.2 to 3.0 V overshoot | 0 | 1 | met, schematic |
 | model_agreement | model against transistors, peak rail at 1 A | none | 10% | open, no 1.2 V model yet |
-| leakage | supply current at 1.32 V, 70 C, ff (own row) | 2768 nA | 8000 nA | met, schematic |
-| quiescent | supply current at 1.2 V, 27 C, tt (own row) | 74.8 nA | 200 nA | met, schematic |
-| gate_rise | gate above 90% of the rail (own row) | 1.88 ns (fast) | 20 ns | met, schematic |
+| leakage | supply current at 1.32 V, 70 C, ff (own row) | 2786 nA | 8000 nA | met, schematic |
+| quiescent | supply current at 1.2 V, 27 C, tt (own row) | 75.5 nA | 200 nA | met, schematic |
+| gate_rise | gate above 90% of the pad (own row) | 0.82 ns (fast) | 20 ns | met, schematic |
 | gate_hold | gate over rail at 300 ns (own row) | 0.946 (fast) | 0.5 or more | met, schematic |
-| gate_hold_mismatch | the same, 8 mismatch samples at tt (own row) | 0.9558 | 0.5 or more | met, schematic |
-| ramp_20us | switch current, 20 us ramp to 1.32 V (own row) | 4.71 uA (fast) | 10 uA | met, schematic |
+| gate_hold_mismatch | the same, 8 mismatch samples at tt (own row) | 0.9556 | 0.5 or more | met, schematic |
+| ramp_20us | switch current, 20 us ramp to 1.32 V (own row) | 2.70 uA (fast) | 10 uA | met, schematic |
 | ramp_1ms | switch current, 1 ms ramp to 1.32 V (own row) | 2.70 uA (fast) | 10 uA | met, schematic |
 | overshoot_release | switch current 2 to 4 us after the overshoot (own row) | 2.51 uA (fast) | 10 uA | met, schematic |
-| overshoot_fires | switch current during the overshoot (own row) | 573 mA (tt) | 100 mA or more | met, schematic |
+| overshoot_fires | switch current during the overshoot (own row) | 599 mA (fast) | 100 mA or more | met, schematic |
 | turnon_release | switch current 9 to 19 us after a 100 ns step through 20 ohm (own row) | 2.70 uA (fast) | 10 uA | met, schematic |
 | negative_peak | most negative rail, -1.5 kV HBM (own row) | -1.23 V (fast) | -2.5 V or above | met, schematic |
 
@@ -176,7 +176,14 @@ network, `make pnp-scaling` runs the one-device checks of the PNP
 estimate against the kit's pnpMPA and n-well diodes, and `make kit-clamp`
 runs the kit's own rail clamp (read from the kit's IO netlist at run time)
 beside fujclamp on the idle, hbm, overshoot and turnon benches into
-doc/kit_clamp.md, all outside CI.
+doc/kit_clamp.md, all outside CI. For the 1.2 V clamp, `make crossings-lv`
+runs its benches at the crossed corners, `make lv-switch-size` sweeps its
+switch from 14 to 20 units into doc/lv_switch_size.md, `make lv-compare`
+runs it beside a thick-oxide switch of the same window and the kit's
+core-supply clamp into doc/lv_compare.md, and `make lv-leakage-check`
+compares the kit's sg13_lv inverter in ngspice with the kit's Liberty
+leakage into doc/lv_leakage_check.md, all outside CI and on the
+schematic.
 
 The project needs these tools, which the machine image provides:
 
