@@ -90,41 +90,59 @@ def toml_value(value):
     return json.dumps(str(value))
 
 
+def bench_entries(config, names, prefix, write_deck):
+    """[[bench]] lines for the named benches of a configuration, renamed with the prefix, on the decks written."""
+    benches = {bench["name"]: bench for bench in entries(config, "bench")}
+    lines = []
+    for name in names:
+        bench = benches.get(name)
+        if bench is None or "deck" not in bench:
+            raise RunError(f"{config}: no deck bench {name}")
+        deck = write_deck(name, ROOT / bench["deck"])
+        lines += ["", "[[bench]]", f'name = "{prefix}{name}"', f"deck = {toml_value(shown(deck))}"]
+        for key, value in bench.items():
+            if key not in ("name", "deck"):
+                lines.append(f"{key} = {toml_value(value)}")
+    return lines
+
+
+def stretch_rows(config, names, prefix):
+    """The configuration's rows on the named benches, renamed with the prefix, as stretch rows.
+
+    They gate nothing, but signoff needs their reasons where a deck ignores {vdd}."""
+    lines = []
+    for row in entries(config, "spec"):
+        bench, _, figure = row["figure"].partition(".")
+        if bench not in names:
+            continue
+        lines += ["", "[[spec]]", f'name = "{prefix}{row["name"]}"',
+                  f'figure = "{prefix}{bench}.{figure}"', "stretch = true"]
+        for key, value in row.items():
+            if key not in ("name", "figure", "stretch"):
+                lines.append(f"{key} = {toml_value(value)}")
+    return lines
+
+
 def write_inputs():
     """The kit clamp's netlist, the variant decks and the configuration that runs both clamps."""
     OUT.mkdir(parents=True, exist_ok=True)
     kit = kit_clamp(expanded(KIT_NETLIST), KIT_NETLIST)
     (OUT / "kit_clamp.sp").write_text(kit.text)
 
-    benches = {bench["name"]: bench for bench in entries(CONFIG, "bench")}
+    def write_deck(name, source):
+        deck = OUT / f"{name}.sp"
+        deck.write_text(variant_deck(source.read_text(), name, "kit_clamp.sp"))
+        return deck
+
     lines = [
         "# ------------------------------------------------------------------",
         "# kit_clamp.toml   the clamp's benches with the kit's clamp, generated",
         "# ------------------------------------------------------------------",
         f'include = "{CONFIG}"',
+        *bench_entries(CONFIG, BENCHES, KIT_PREFIX, write_deck),
     ]
-    for name in BENCHES:
-        bench = benches.get(name)
-        if bench is None or "deck" not in bench:
-            raise RunError(f"{CONFIG}: no deck bench {name}")
-        deck = OUT / f"{name}.sp"
-        deck.write_text(variant_deck((ROOT / bench["deck"]).read_text(), name, "kit_clamp.sp"))
-        lines += ["", "[[bench]]", f'name = "{KIT_PREFIX}{name}"', f"deck = {toml_value(shown(deck))}"]
-        for key, value in bench.items():
-            if key not in ("name", "deck"):
-                lines.append(f"{key} = {toml_value(value)}")
 
-    # The project's rows on the kit clamp's figures, as stretch rows that
-    # gate nothing. signoff needs their reasons where a deck ignores {vdd}.
-    for row in entries(CONFIG, "spec"):
-        bench, _, figure = row["figure"].partition(".")
-        if bench not in BENCHES:
-            continue
-        lines += ["", "[[spec]]", f'name = "{KIT_PREFIX}{row["name"]}"',
-                  f'figure = "{KIT_PREFIX}{bench}.{figure}"', "stretch = true"]
-        for key, value in row.items():
-            if key not in ("name", "figure", "stretch"):
-                lines.append(f"{key} = {toml_value(value)}")
+    lines += stretch_rows(CONFIG, BENCHES, KIT_PREFIX)
     config = OUT / "kit_clamp.toml"
     config.write_text("\n".join(lines) + "\n")
     return kit, config
@@ -194,18 +212,18 @@ def box_um(layout, name):
     return box.width(), box.height()
 
 
-def kit_areas(parts):
+def kit_areas(parts, pad_cell=PAD_CELL):
     """(name, width, height, count) of the pad cell's clamp parts and of the pad cell."""
     layout = klayout.db.Layout()
     layout.read(str(expanded(KIT_GDS)))
     rows = [(name, *box_um(layout, name), 1) for name in parts]
-    return rows, (PAD_CELL, *box_um(layout, PAD_CELL), 1)
+    return rows, (pad_cell, *box_um(layout, pad_cell), 1)
 
 
-def top_counts(cells):
+def top_counts(cells, top=TOP):
     """Instances of each listed cell in the top's netlist."""
     counts = {cell: 0 for cell in cells}
-    for line in TOP.read_text().splitlines():
+    for line in Path(top).read_text().splitlines():
         words = [word for word in line.split() if "=" not in word]
         if words and words[0].lower().startswith("x") and words[-1] in counts:
             counts[words[-1]] += 1

@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 PAD_CELL = "sg13g2_IOPadIOVdd"
+CORE_PAD_CELL = "sg13g2_IOPadVdd"
 WRAPPER = "kit_clamp"
 SWITCH_PREFIX = "sg13g2_Clamp_"
 ANTENNAS = {"dantenna", "dpantenna"}
@@ -18,13 +19,19 @@ COPY_PREFIX = ("sg13g2_", "kit_")
 # pad-cell nets on the wrapper's nodes
 NETS = {"iovdd": "VDD", "iovss": "VSS", "ngate": "g", "res_cap": "x"}
 
+# The core-supply pad clamps vdd to iovss. Its iovdd reaches only the
+# switch's guard ring, which is empty in the kit's netlist, so it is tied
+# to the rail to keep the copy's port from floating.
+CORE_NETS = {"vdd": "VDD", "iovdd": "VDD", "iovss": "VSS", "ngate": "g", "res_cap": "x"}
+
 # Inner nodes of fujclamp that the benches probe, as the kit clamp has them.
 # It has no bus, string, buffer or hold, so the rail and the string nodes
 # are the clamp's VDD node, the source bus is its VSSC node, and the
-# buffer and hold nodes are its inverter's output. Only figures that
-# depend on g, x and the rail are compared.
+# buffer and hold nodes are its inverter's output. The detector's reset
+# node sits on the rail in standby. Only figures that depend on g, x and
+# the rail are compared.
 PROBES = {"g": "g", "x": "x", "rail": "VDD", "n1": "VDD", "n2": "VDD", "src": "VSSC",
-          "a": "g", "b": "g", "h": "g"}
+          "a": "g", "b": "g", "h": "g", "bd": "VDD"}
 PORTS = ("VDD", "VSS", "VSSC")
 
 
@@ -48,6 +55,7 @@ class KitClamp:
     switch_length_um: float
     antennas: list
     parts: list
+    pad_cell: str
 
 
 # ------------------------------------------------------------------
@@ -96,7 +104,7 @@ def size_um(parameters, key):
     for word in parameters:
         name, _, value = word.partition("=")
         if name.lower() == key:
-            match = re.fullmatch(r"([0-9.eE+-]+)um", value)
+            match = re.fullmatch(r"([0-9.eE+-]+)um?", value)
             if not match:
                 raise KitError(f"{key}={value}: not in um")
             return float(match[1])
@@ -140,17 +148,18 @@ def copy_name(name):
     return COPY_PREFIX[1] + name[len(COPY_PREFIX[0]):]
 
 
-def kit_clamp(library, source_name):
+def kit_clamp(library, source_name, pad_cell=PAD_CELL, nets=None, writer="scripts/kit_clamp.py"):
     """The pad cell's clamp parts, without antennas, under a wrapper with fujclamp's ports."""
+    nets = NETS if nets is None else nets
     subckts = read_subckts(library)
-    if PAD_CELL not in subckts:
-        raise KitError(f"{library}: no {PAD_CELL}")
+    if pad_cell not in subckts:
+        raise KitError(f"{library}: no {pad_cell}")
     body, wrapper, antennas, parts = [], [], [], []
     switch_sizes = []
-    for words in subckts[PAD_CELL].lines:
+    for words in subckts[pad_cell].lines:
         name, nodes, model, parameters = split_instance(words)
         if model not in subckts:
-            raise KitError(f"{PAD_CELL}.{name}: no subcircuit {model}")
+            raise KitError(f"{pad_cell}.{name}: no subcircuit {model}")
         if not subckts[model].lines:
             continue
         switch = model.startswith(SWITCH_PREFIX)
@@ -160,28 +169,28 @@ def kit_clamp(library, source_name):
         parts.append(model)
         if switch:
             switch_sizes += sizes
-        unknown = [node for node in nodes if node not in NETS]
+        unknown = [node for node in nodes if node not in nets]
         if unknown:
-            raise KitError(f"{PAD_CELL}.{name}: net {', '.join(unknown)} has no place in the wrapper")
+            raise KitError(f"{pad_cell}.{name}: net {', '.join(unknown)} has no place in the wrapper")
         ends = {"sub": "VSS", "source": "VSSC"}
-        wrapper.append(" ".join([name, *[NETS[node] for node in nodes], *[ends[port] for port in extra],
+        wrapper.append(" ".join([name, *[nets[node] for node in nodes], *[ends[port] for port in extra],
                                  copy_name(model), *parameters]))
     switches = [model for model in parts if model.startswith(SWITCH_PREFIX)]
     if len(switches) != 1:
-        raise KitError(f"{PAD_CELL}: {len(switches)} switch cells, not one")
+        raise KitError(f"{pad_cell}: {len(switches)} switch cells, not one")
     if not switch_sizes:
         raise KitError(f"{switches[0]}: no sg13_hv_nmos")
     if not antennas:
-        raise KitError(f"{PAD_CELL}: no antenna diode found, so the note on the discharge no longer holds")
+        raise KitError(f"{pad_cell}: no antenna diode found, so the note on the discharge no longer holds")
     lengths = {length for _, length in switch_sizes}
     if len(lengths) != 1:
         raise KitError(f"{switches[0]}: switch devices of several lengths")
 
     text = "\n".join([
         "* ------------------------------------------------------------------",
-        f"* kit_clamp.sp   generated copy of the kit's {PAD_CELL} clamp",
+        f"* kit_clamp.sp   generated copy of the kit's {pad_cell} clamp",
         "* ------------------------------------------------------------------",
-        f"* Written by scripts/kit_clamp.py from {source_name}; never edited or committed.",
+        f"* Written by {writer} from {source_name}; never edited or committed.",
         "* The antenna diodes are left out because the kit's dantenna makes a",
         "* discharge transient crawl. sub! is a port on VSS, and the switch's",
         "* sources are a port of their own on VSSC so that the benches measure",
@@ -195,51 +204,57 @@ def kit_clamp(library, source_name):
         "",
     ])
     return KitClamp(text, len(switch_sizes), sum(width for width, _ in switch_sizes), lengths.pop(),
-                    antennas, parts)
+                    antennas, parts, pad_cell)
 
 
 # ------------------------------------------------------------------
 # variant benches
 # ------------------------------------------------------------------
-INCLUDE = re.compile(r"^\.include\s+(\S*circuits/fujclamp\.sp)\s*$", re.IGNORECASE)
 PROBE = re.compile(r"\bv\((x\w+)\.(\w+)\)", re.IGNORECASE)
 
 
-def variant_deck(text, bench, netlist):
-    """A bench deck with the kit clamp where it instances fujclamp; its stimulus is kept as it is."""
+def variant_deck(text, bench, netlist, top="fujclamp", wrapper=WRAPPER, probes=PROBES,
+                 title="the kit's rail clamp", writer="scripts/kit_clamp.py", source=None):
+    """A bench deck with another clamp where it instances the top; its stimulus is kept as it is.
+
+    With probes None the other clamp has every inner node of the top, and the probes stay."""
+    include = re.compile(rf"^\.include\s+(\S*circuits/{re.escape(top)}\.sp)\s*$", re.IGNORECASE)
+    source = source or f"benches/{bench}.sp"
     lines = text.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise KitError(f"{bench}: no title line")
-    out = [f"* {bench} bench with the kit's rail clamp, generated by scripts/kit_clamp.py from benches/{bench}.sp"]
+    out = [f"* {bench} bench with {title}, generated by {writer} from {source}"]
     instances, includes = {}, 0
     for line in lines[1:]:
-        if INCLUDE.match(line.strip()):
+        if include.match(line.strip()):
             out.append(f".include {netlist}")
             includes += 1
             continue
         words = line.split()
-        if words and words[0].lower().startswith("x") and "fujclamp" in words:
+        if words and words[0].lower().startswith("x") and top in words:
             name, nodes, model, parameters = split_instance(words)
-            if model != "fujclamp" or len(nodes) != len(PORTS):
-                raise KitError(f"{bench}: cannot place the kit clamp at {line.strip()}")
+            if model != top or len(nodes) != len(PORTS):
+                raise KitError(f"{bench}: cannot place {title} at {line.strip()}")
             if any(not word.startswith("pnp=") for word in parameters):
-                raise KitError(f"{bench}: parameter of {name} has no meaning for the kit clamp")
+                raise KitError(f"{bench}: parameter of {name} has no meaning for {title}")
             instances[name.lower()] = dict(zip(PORTS, nodes))
-            out.append(" ".join([name, *nodes, WRAPPER]))
+            out.append(" ".join([name, *nodes, wrapper, *(parameters if probes is None else [])]))
             continue
         out.append(line)
     if includes != 1:
-        raise KitError(f"{bench}: {includes} includes of circuits/fujclamp.sp, not one")
+        raise KitError(f"{bench}: {includes} includes of circuits/{top}.sp, not one")
     if not instances:
-        raise KitError(f"{bench}: no fujclamp instance")
+        raise KitError(f"{bench}: no {top} instance")
 
     def probe(match):
         instance, node = match[1].lower(), match[2]
         if instance not in instances:
             raise KitError(f"{bench}: probe {match[0]} of an instance that is not the clamp")
-        if node not in PROBES:
-            raise KitError(f"{bench}: probe {match[0]} has no counterpart in the kit clamp")
-        target = PROBES[node]
+        if probes is None:
+            return match[0]
+        if node not in probes:
+            raise KitError(f"{bench}: probe {match[0]} has no counterpart in {title}")
+        target = probes[node]
         if target in PORTS:
             return f"v({instances[instance][target]})"
         return f"v({match[1]}.{target})"

@@ -67,8 +67,9 @@ def spec_row(config, name):
 # runs
 # ------------------------------------------------------------------
 def simulate(config, bench, corners, out, at=None, jobs=1):
-    """signoff sim of one bench, its output echoed; returns the output and the exit status."""
-    command = ["signoff", "sim", str(config), bench, "--corner", ",".join(corners),
+    """signoff sim of one bench or a list of them, its output echoed; returns the output and the exit status."""
+    benches = [bench] if isinstance(bench, str) else list(bench)
+    command = ["signoff", "sim", str(config), *benches, "--corner", ",".join(corners),
                "--samples", "0", "-j", str(jobs), "--out", shown(out)]
     if at:
         command += ["--at", ",".join(f"{name}={value}" for name, value in at.items())]
@@ -123,8 +124,8 @@ def netlist_of(folder, cells):
     return "mixed" if extracted else "schematic"
 
 
-def outcome(results, status, out, bench, corner, cells, at=None, needed=()):
-    """The outcome of one run, a failure wherever a figure or the extraction is missing."""
+def outcome(results, status, out, bench, corner, cells, at=None, needed=(), netlist_needed="extracted"):
+    """The outcome of one run, a failure wherever a figure is missing or the cells are not the ones needed."""
     at = at or {}
     at_text = " ".join(f"{name}={value}" for name, value in at.items())
     folder = out / "spec" / bench / "".join([corner] + [f"_{name}_{value}" for name, value in at.items()])
@@ -137,8 +138,8 @@ def outcome(results, status, out, bench, corner, cells, at=None, needed=()):
     missing = [name for name in needed if name not in found]
     if missing:
         return Outcome({}, f"no {', '.join(missing)} in the result line", netlist, folder)
-    if netlist != "extracted":
-        return Outcome({}, f"figures from {netlist} cells, not the extracted ones", netlist, folder)
+    if netlist != netlist_needed:
+        return Outcome({}, f"figures from {netlist} cells, not the {netlist_needed} ones", netlist, folder)
     return Outcome(found, "", netlist, folder)
 
 

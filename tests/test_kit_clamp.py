@@ -91,6 +91,13 @@ def test_variant_of_the_hbm_bench_keeps_its_stimulus():
     assert "let gate_c = v(xdec.g)" in deck.splitlines()
 
 
+@pytest.mark.parametrize("bench", kit_clamp.BENCHES)
+def test_every_compared_bench_has_a_variant(bench):
+    deck = variant_deck((ROOT / "benches" / f"{bench}.sp").read_text(), bench, "kit_clamp.sp")
+    assert ".include kit_clamp.sp" in deck.splitlines()
+    assert "v(xdut.bd)" not in deck
+
+
 def test_variant_maps_inner_probes():
     bench = "\n".join(["* probe bench", ".include ../circuits/fujclamp.sp",
                        "xdut pin vss sw fujclamp pnp=0",

@@ -28,3 +28,10 @@ Xrcres iovdd res_cap sg13g2_RCClampResistor
 Xrcinv iovdd iovss res_cap ngate sg13g2_RCClampInverter
 Xpad_guard iovss sg13g2_GuardRing_Ring
 .ends sg13g2_IOPadIOVdd
+
+.subckt sg13g2_IOPadVdd vss vdd iovss iovdd
+Xnclamp iovss iovdd vdd ngate sg13g2_Clamp_Pair
+Xrcres vdd res_cap sg13g2_RCClampResistor
+Xrcinv vdd iovss res_cap ngate sg13g2_RCClampInverter
+Xpad_guard iovss sg13g2_GuardRing_Ring
+.ends sg13g2_IOPadVdd

@@ -501,3 +501,12 @@ their fifth digit, and the in-cell swapped-detector fault is still caught
 at every corner (`signoff sim` of the turnon bench on the clean clamp and
 on patched copies, extracted). At tt and slow the faulty clamp fires twice
 and then stays off, so only the fast corner catches this fault.
+
+## 43 Kit clamp comparison refused the idle bench's reset probe
+
+The idle bench gained a probe of the detector's reset node (bd) with the
+1.2 V clamp, and the kit clamp's copy of the bench had no counterpart for
+it, so `make kit-clamp` stopped while writing its decks, before any run.
+The kit clamp has no reset, and in standby the node sits on the rail, so
+the copy now reads the rail there. A test writes the copy of every
+compared bench.
