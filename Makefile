@@ -7,7 +7,7 @@ BENCHES := idle hbm hbm_negative ramp_fast ramp_slow overshoot turnon model
 CROSSINGS := slow_cold_bcs slow_hot_bcs fast_hot_wcs fast_cold_wcs fast_hot_low
 CORNER  ?= tt
 
-.PHONY: all setup build gds model rules pytest signoff pending test sim crossings leakage-temperature ramp-time kit-clamp plots well-network pnp-scaling clean
+.PHONY: all setup build gds model rules pytest signoff pending test sim crossings leakage-temperature ramp-time kit-clamp lv-compare plots well-network pnp-scaling clean
 
 all: build
 
@@ -132,6 +132,11 @@ ramp-time: gds
 # written even where a run gave no figure, and the target then fails.
 kit-clamp: gds
 	$(PYTHON) scripts/kit_clamp.py doc/kit_clamp.md
+
+# The 1.2 V clamp's LV switch against a thick-oxide switch of the same window
+# and the kit's core-supply clamp, on the schematic, outside CI.
+lv-compare:
+	$(PYTHON) scripts/lv_compare.py doc/lv_compare.md
 
 plots:
 	$(PYTHON) scripts/plot_hbm.py build/signoff/fujclamp/spec/hbm doc/hbm.png
