@@ -598,3 +598,12 @@ hold input brought it to 5.0 uA (`signoff sim` of the hbm and ramp_fast
 benches, schematic). The gate still sits at 0.82 to 0.87 of the pad on
 the discharge's plateau, so extra drop on the rail bus from an extraction
 narrows this row at the fast corner.
+
+## 48 Kit clamp comparison refused the idle bench's reset probe
+
+The idle bench gained a probe of the detector's reset node (bd) with the
+1.2 V clamp, and the kit clamp's copy of the bench had no counterpart for
+it, so `make kit-clamp` stopped while writing its decks, before any run.
+The kit clamp has no reset, and in standby the node sits on the rail, so
+the copy now reads the rail there. A test writes the copy of every
+compared bench.
