@@ -45,7 +45,7 @@ xpl  HL HB VDD VDD sg13_lv_pmos  w=2u   l=0.18u ng=1
 * clamp holds a 1.08 V rail near 0.8 V at the slow corner, where the sense
 * trip falls to about 0.27 V, so the hold there lasts three times the fast
 * corner's. 0.41 pF holds a sustained overshoot for 0.56 us at the fast
-* corner and lets go 1.86 us after a 400 ns one at the slow corner.
+* corner and lets go 1.85 us after a 400 ns one at the slow corner.
 xr  H VSS VSS      rhigh     w=0.5u l=694.5u b=0
 xc  H VSS          cap_cmim  w=16.4u l=16.4u
 
