@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from . import figures
-from .waves import MeasureError, load
+from .waves import MeasureError, load, supply
 
 
 def seconds(text):
@@ -16,19 +16,6 @@ def seconds(text):
     if text and text[-1] in scale:
         return float(text[:-1]) * scale[text[-1]]
     return float(text)
-
-
-def supply(text):
-    """The corner's supply, which sets the rail levels that the figures are judged from."""
-    if text is None:
-        raise MeasureError("no supply: give --vdd or set SIGNOFF_VDD")
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"the supply {text!r} is not a number") from None
-    if not value > 0:
-        raise MeasureError(f"the supply {text!r} is not a positive voltage")
-    return value
 
 
 def main(argv=None):

@@ -61,6 +61,19 @@ def load_sweep(path, names):
     return sweep
 
 
+def supply(text):
+    """The corner's supply, which sets the rail levels that the figures are judged from."""
+    if text is None:
+        raise MeasureError("no supply: give --vdd or set SIGNOFF_VDD")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"the supply {text!r} is not a number") from None
+    if not value > 0:
+        raise MeasureError(f"the supply {text!r} is not a positive voltage")
+    return value
+
+
 # ------------------------------------------------------------------
 # single values
 # ------------------------------------------------------------------

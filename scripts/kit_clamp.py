@@ -2,7 +2,6 @@
 # ------------------------------------------------------------------
 # kit_clamp.py   the kit's rail clamp beside fujclamp
 # ------------------------------------------------------------------
-import json
 import os
 import subprocess
 import sys
@@ -14,7 +13,8 @@ from pathlib import Path
 import klayout.db
 
 from kit_netlist import PAD_CELL, KitError, kit_clamp, variant_deck
-from sweep_common import ROOT, SweepError, configurations, drawn_cells, entries, netlist_of, result_lines, shown
+from sweep_common import ROOT, SweepError, configurations, drawn_cells, entries, netlist_of, result_lines, shown, toml_value
+from sweep_common import stretch_rows as common_stretch_rows
 
 CONFIG = "signoff/fujclamp.toml"
 TOP = ROOT / "circuits" / "fujclamp.sp"
@@ -78,18 +78,6 @@ def expanded(path):
     return Path(os.path.expandvars(path))
 
 
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(value)
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    if isinstance(value, dict):
-        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
-    return json.dumps(str(value))
-
-
 def bench_entries(config, names, prefix, write_deck):
     """[[bench]] lines for the named benches of a configuration, renamed with the prefix, on the decks written."""
     benches = {bench["name"]: bench for bench in entries(config, "bench")}
@@ -107,20 +95,9 @@ def bench_entries(config, names, prefix, write_deck):
 
 
 def stretch_rows(config, names, prefix):
-    """The configuration's rows on the named benches, renamed with the prefix, as stretch rows.
-
-    They gate nothing, but signoff needs their reasons where a deck ignores {vdd}."""
-    lines = []
-    for row in entries(config, "spec"):
-        bench, _, figure = row["figure"].partition(".")
-        if bench not in names:
-            continue
-        lines += ["", "[[spec]]", f'name = "{prefix}{row["name"]}"',
-                  f'figure = "{prefix}{bench}.{figure}"', "stretch = true"]
-        for key, value in row.items():
-            if key not in ("name", "figure", "stretch"):
-                lines.append(f"{key} = {toml_value(value)}")
-    return lines
+    """The configuration's rows on the named benches, renamed with the prefix, as stretch rows."""
+    return common_stretch_rows(config, {name: (prefix + name, lambda row, prefix=prefix: prefix + row)
+                                        for name in names})
 
 
 def write_inputs():

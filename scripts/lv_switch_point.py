@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.figures import armed_level, gate_timing
-from measure.waves import MeasureError, finite, load, maximum
+from measure.waves import MeasureError, finite, load, maximum, supply
 
 # copy of the clamp in the hbm bench: its column suffix
 COPIES = {"pnp": "", "nopnp": "_b"}
@@ -66,13 +66,7 @@ def main(argv=None):
     parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"), help="the corner's supply in V")
     args = parser.parse_args(argv)
     try:
-        if args.vdd is None:
-            raise MeasureError("no supply: give --vdd or set SIGNOFF_VDD")
-        try:
-            supply = float(args.vdd)
-        except ValueError:
-            raise MeasureError(f"the supply {args.vdd!r} is not a number") from None
-        found = figures(load(Path(args.dir) / args.file, COLUMNS), supply)
+        found = figures(load(Path(args.dir) / args.file, COLUMNS), supply(args.vdd))
     except MeasureError as error:
         print(f"lv_switch_point: {error}", file=sys.stderr)
         return 1

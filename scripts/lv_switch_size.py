@@ -13,7 +13,8 @@ from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
-from sweep_common import ROOT, SweepError, configurations, entries, outcome, result_lines, shown, simulate
+from sweep_common import ROOT, SweepError, configurations, entries, outcome, result_lines, shown, simulate, toml_value
+from sweep_common import stretch_rows as common_stretch_rows
 
 OUT = ROOT / "build" / "lv_switch_size"
 SETTINGS = ("config", "top", "cell", "units", "discharge_corners", "leakage_corners", "drain_stop", "drain_step")
@@ -185,26 +186,12 @@ def unit_deck(cell, circuits, folder, corner, drive, currents, stop, step):
     return "\n".join(lines) + "\n"
 
 
-def toml_text(value):
-    return '"' + str(value).replace("\\", "\\\\").replace('"', '\\"') + '"'
-
-
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(value)
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    return toml_text(value)
-
-
 def bench_entry(name, deck, post=None, may_fail=()):
-    lines = ["", "[[bench]]", f"name = {toml_text(name)}", f"deck = {toml_text(shown(deck))}"]
+    lines = ["", "[[bench]]", f"name = {toml_value(name)}", f"deck = {toml_value(shown(deck))}"]
     if post:
-        lines.append(f"post = {toml_text(post)}")
+        lines.append(f"post = {toml_value(post)}")
     if may_fail:
-        lines.append("may_fail = [" + ", ".join(toml_text(item) for item in may_fail) + "]")
+        lines.append("may_fail = [" + ", ".join(toml_value(item) for item in may_fail) + "]")
     return lines
 
 
@@ -431,22 +418,8 @@ def read_settings(path):
 
 
 def stretch_rows(config, bench, variant):
-    """The bench's rows on the variant, as stretch rows that gate nothing.
-
-    signoff needs a row's reason where a deck ignores {vdd}, as the hbm
-    bench does, so the rows are copied with their reasons.
-    """
-    lines = []
-    for row in entries(config, "spec"):
-        name, _, figure = row["figure"].partition(".")
-        if name != bench or "samples" in row:
-            continue
-        lines += ["", "[[spec]]", f"name = {toml_text(row['name'] + '_' + variant)}",
-                  f"figure = {toml_text(variant + '.' + figure)}", "stretch = true"]
-        for key, value in row.items():
-            if key not in ("name", "figure", "stretch"):
-                lines.append(f"{key} = {toml_value(value)}")
-    return lines
+    """The bench's rows on the variant, as stretch rows that gate nothing."""
+    return common_stretch_rows(config, {bench: (variant, lambda row: f"{row}_{variant}")}, with_samples=False)
 
 
 def write_variants(settings, config_path):
@@ -457,7 +430,7 @@ def write_variants(settings, config_path):
     lines = ["# ------------------------------------------------------------------",
              "# lv_switch_size.toml   the LV benches on variant switch counts, generated",
              "# ------------------------------------------------------------------",
-             f"include = {toml_text(settings['config'])}"]
+             f"include = {toml_value(settings['config'])}"]
     product = None
     for count in settings["units"]:
         folder = OUT / f"u{count:02d}"
@@ -491,7 +464,7 @@ def write_unit_config(settings, config_path, corners):
     lines = ["# ------------------------------------------------------------------",
              "# lv_switch_unit.toml   one LV switch unit at the clamp's drive, generated",
              "# ------------------------------------------------------------------",
-             f"include = {toml_text(settings['config'])}"]
+             f"include = {toml_value(settings['config'])}"]
     for corner in corners:
         lines += bench_entry(f"{UNIT}_{corner}", OUT / f"{UNIT}_{corner}.sp", may_fail=fixed_gate(settings["units"]))
     config_path.write_text("\n".join(lines) + "\n")

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # sweep_common.py   signoff sim runs and figures for the sweeps
 # ------------------------------------------------------------------
+import json
 import math
 import re
 import subprocess
@@ -152,3 +153,40 @@ def outcome(results, status, out, bench, corner, cells, at=None, needed=(), netl
 def shown(path):
     path = Path(path)
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+# ------------------------------------------------------------------
+# generated configurations
+# ------------------------------------------------------------------
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
+    return json.dumps(str(value))
+
+
+def stretch_rows(config, renamed, with_samples=True):
+    """The configuration's rows on the benches of renamed, as stretch rows on their new names.
+
+    renamed maps a bench to (its new name, the new name of a row given the
+    row's own). The rows gate nothing, but signoff needs their reasons where
+    a deck ignores {vdd}.
+    """
+    lines = []
+    for row in entries(config, "spec"):
+        bench, _, figure = row["figure"].partition(".")
+        if bench not in renamed or ("samples" in row and not with_samples):
+            continue
+        new_bench, row_name = renamed[bench]
+        lines += ["", "[[spec]]", f"name = {toml_value(row_name(row['name']))}",
+                  f"figure = {toml_value(new_bench + '.' + figure)}", "stretch = true"]
+        for key, value in row.items():
+            if key not in ("name", "figure", "stretch"):
+                lines.append(f"{key} = {toml_value(value)}")
+    return lines
+
