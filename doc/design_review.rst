@@ -456,7 +456,9 @@ single-device figures.
        and 32).
      - signoff/fujclamp_reverse_unit.toml (DRC 0, LVS matched, forward
        voltage at 1/4 A). Timed on the extracted unit at tt: hbm 64 s,
-       hbm_negative 19 s.
+       hbm_negative 19 s. The 1.2 V clamp reuses the unit: its
+       negative_peak row in ``signoff run signoff/fujclamp_lv.toml`` gives
+       -1.21 to -1.23 V over the three corners (schematic).
    * - L1
      - serious
      - 1.2 V version: the switch's gate drive is the diode's drop plus its
