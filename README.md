@@ -215,9 +215,9 @@ The project is laid out as follows.
 | model/ | the Verilog-A model |
 | measure/ | the figures of each bench from its waveforms, the model's fits, and the reader of the sweep tables |
 | signoff/ | each clamp's configuration, the locked limits, one configuration a drawn cell, and the open list |
-| crossings/ | the crossed corners and the configurations that run them, outside CI |
-| sweeps/ | the temperature corners of the leakage sweep and the search settings of the ramp-time sweep, outside CI |
+| crossings/ | the crossed corners of each clamp and the configurations that run them, outside CI |
+| sweeps/ | the temperature corners of the leakage sweep, the search settings of the ramp-time sweep and the unit counts of the 1.2 V switch sweep, outside CI |
 | tests/ | pytest tests and planted faults (tests/faults/) |
-| tests/cases/ | netlists for the folding tests and a small IO netlist for the kit-clamp copy's tests; the rule tests write their small GDS here at run time |
-| doc/ | datasheet, design review, design failures, sweep results, the kit clamp comparison and plots |
-| scripts/ | set-up, the GDS build, the resistor layers, the extraction of the ESD cell, the folding and rule scripts, the sweeps, plots, the bulk-network comparison, the PNP scaling runs and the kit clamp comparison |
+| tests/cases/ | netlists for the folding tests, a small IO netlist for the kit-clamp copy's tests and a small Liberty for the leakage check's tests; the rule tests write their small GDS here at run time |
+| doc/ | datasheet, design review, design failures, sweep results, the kit clamp comparison, the 1.2 V switch sweep, comparison and leakage check, and plots |
+| scripts/ | set-up, the GDS build, the resistor layers, the extraction of the ESD cell, the folding and rule scripts, the sweeps, plots, the bulk-network comparison, the PNP scaling runs, the kit clamp comparison, and the 1.2 V switch sweep, comparison and leakage check |
