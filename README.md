@@ -152,6 +152,14 @@ figures at each corner.
 At the fast corner the ramp, release and turn-on rows read the switch's
 own standby current of 2.70 uA, not a firing.
 
+The switch was chosen by measurement (`make lv-compare`, 2026-12-24,
+schematic, datasheet section 11.7). The LV switch peaks at 1.97 V worst
+and draws 2.79 uA at 1.32 V and 70 C. The same clamp with a thick-oxide
+switch needs 5200 um of sg13_hv_nmos at L 0.45 um, four times the area,
+to reach 2.49 V, with no margin left, and draws 91 nA. The kit's
+core-supply clamp (sg13g2_IOPadVdd, without its gate antenna diode)
+draws 1.5 nA but peaks at 6.86 V.
+
 ## Set-up and tests
 
 On a fresh machine of this kind, from the project's root:

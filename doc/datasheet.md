@@ -803,3 +803,35 @@ with its source lifted to the source bus carries 53.5 to 54.6 mA, so
 1000 um would carry about 0.54 A. With 18 units the peak stays below the
 LV NMOS's 2.0 V minimum drain breakdown at every sign-off corner, and 16
 units would save 0.30 uA but reach 2.03 V at the fast corner.
+
+### 11.7 Switch choice
+
+The switch was chosen by measuring three clamps on the LV idle and hbm
+benches (LV comparison). The thick-oxide column is the same clamp with
+its switch in sg13_hv_nmos at L 0.45 um, the kit's shortest thick gate,
+widened until its worst peak came within 2.5 V. No width reached the LV
+switch's 1.97 V: above about 70 units the first peak, which comes while
+the buffer is still turning a larger gate on, sets the worst figure. The
+kit's column is the RC, inverter and switch of sg13g2_IOPadVdd from the
+kit's IO netlist, without the antenna diode on its switch gate, because
+the kit's dantenna model makes the discharge transient crawl. The figures
+are listed below.
+
+| Clamp | Switch | Switch area (um2) | Peak rail tt / slow / fast (V) | Supply at fast (nA) | Supply at tt (nA) |
+|-------|--------|-------------------|--------------------------------|---------------------|-------------------|
+| fujclamp_lv | 1800 um sg13_lv_nmos, L 0.13 um | 4,441, estimated | 1.93 / 1.90 / 1.97 | 2,790 | 75.5 |
+| thick-oxide switch | 5200 um sg13_hv_nmos, L 0.45 um | 17,689, estimated | 2.45 / 2.41 / 2.49 | 91.3 | 3.24 |
+| kit's sg13g2_IOPadVdd | 757 um sg13_hv_nmos, L 0.6 um | 2,085, drawn | 6.84 / 6.86 / 6.71 | 1.53 | 0.018 |
+
+Each choice has its cost. The LV switch holds the lowest peak, with
+0.53 V of the window left, on the smallest estimated area of the two
+project switches, and pays for it with 2.7 uA of hot standby current
+through the switch. The thick-oxide switch cuts the hot supply current
+30 times, to 91 nA, most of it then in the LV trigger, but it needs
+2.9 times the width, four times the area and ten times the gate area on
+the same buffer, and it meets the 2.5 V limit with no margin for the
+extraction and the slower extracted turn-on still to come. The kit's
+clamp leaks least, but with no diode in series and 757 um of switch it
+peaks 4.4 V above the limit. fujclamp_lv therefore keeps the LV switch,
+and a rail whose standby budget is below a few microamperes when hot must
+take the thick-oxide switch with its area and the risk to its peak.
