@@ -3,7 +3,6 @@
 # lv_compare.py   the 1.2 V clamp's switch, thick oxide and the kit's
 # ------------------------------------------------------------------
 import math
-import os
 import sys
 import time
 from dataclasses import dataclass
@@ -15,8 +14,8 @@ import klayout.db
 from kit_clamp import KIT_GDS, KIT_NETLIST, RunError, bench_entries, box_um, expanded, number, stretch_rows, top_counts
 from kit_netlist import (CORE_NETS, CORE_PAD_CELL, PROBES, SWITCH_PREFIX, KitError, kit_clamp, read_subckts,
                          size_um, split_instance, variant_deck)
-from sweep_common import (ROOT, Outcome, SweepError, configurations, entries, outcome, result_lines, shown, simulate,
-                          spec_row)
+from sweep_common import (ROOT, Outcome, SweepError, configurations, entries, instance_model, outcome, result_lines,
+                          shown, simulate, spec_row, top_with_units)
 
 CONFIG = "signoff/fujclamp_lv.toml"
 TOP_NAME = "fujclamp_lv"
@@ -211,34 +210,21 @@ def search(worst_of, start, target, limit, most=MOST_UNITS, resolution=RESOLUTIO
 # netlists and decks
 # ------------------------------------------------------------------
 def thick_clamp(top_text, units, include_from):
-    """The top with its LV switch units replaced by thick-oxide units; statements only."""
-    statements, switch_nodes, placed = [], set(), False
-    circuits = os.path.relpath(ROOT / "circuits", include_from)
-    for raw in top_text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
+    """The top with its LV switch units replaced by thick-oxide units."""
+    try:
+        text, _ = top_with_units(top_text, SWITCH_UNIT, units, include_from, ROOT / "circuits", WRITER)
+    except SweepError as error:
+        raise RunError(f"{shown(TOP)}: {error}") from None
+    statements = []
+    for line in text.splitlines():
         words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".include":
-            if words[1] != f"{SWITCH_UNIT}.sp":
-                statements.append(f".include {circuits}/{words[1]}")
+        if words[:1] == [".include"] and Path(words[1]).name == f"{SWITCH_UNIT}.sp":
             continue
-        if keyword in (".subckt", ".ends") and len(words) > 1 and words[1] == TOP_NAME:
-            statements.append(" ".join([words[0], THICK_CLAMP, *words[2:]]))
-            continue
-        if keyword.startswith("x") and SWITCH_UNIT in words:
-            name, nodes, model, parameters = split_instance(words)
-            if model != SWITCH_UNIT or parameters:
-                raise RunError(f"{shown(TOP)}: cannot replace {line}")
-            switch_nodes.add(" ".join(nodes))
-            if not placed:
-                statements += [f"xt{index:03d} {' '.join(nodes)} {THICK_UNIT}" for index in range(1, units + 1)]
-                placed = True
-            continue
+        if words[:1] in ([".subckt"], [".ends"]) and words[1:2] == [TOP_NAME]:
+            line = " ".join([words[0], THICK_CLAMP, *words[2:]])
+        elif instance_model(line) == SWITCH_UNIT:
+            line = line.rsplit(SWITCH_UNIT, 1)[0] + THICK_UNIT
         statements.append(line)
-    if len(switch_nodes) != 1:
-        raise RunError(f"{shown(TOP)}: {len(switch_nodes)} kinds of switch instance, not one")
     if not any(line.split()[:2] == [".subckt", THICK_CLAMP] for line in statements):
         raise RunError(f"{shown(TOP)}: no subcircuit {TOP_NAME}")
 
