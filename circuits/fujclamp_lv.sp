@@ -79,6 +79,8 @@ xcbd     bd   VSS               cparasitic  c=10f
 xchb     hb   VSS               cparasitic  c=10f
 xchl     hl   VSS               cparasitic  c=10f
 * gate bus across the switch array
+* Estimated at less than half the rail's 0.5 pF, since it spans the switch
+* array alone and not the pads.
 xcg      g    VSS               cparasitic  c=0.2p
 xcn1     n1   VSS               cparasitic  c=0.3p
 

@@ -641,7 +641,8 @@ breakdown at L 0.13 um is 2.0 V minimum and 2.7 V target for the NMOS
 oxide breakdown. The 2.5 V limit is the 3.3 V clamp's ratio of limit to
 breakdown applied to the LV NMOS. The simulated devices have no breakdown.
 Note that the plateau of a 1.5 kV discharge, 1.90 to 1.97 V at the
-sign-off corners and 2.14 V at ss, 70 C with bcs passives, sits at the LV
+sign-off corners and 2.14 V at ss, 70 C with bcs passives (LV
+crossings), sits at the LV
 NMOS's minimum drain breakdown. The trigger's sg13_lv gates see up to
 2.0 V during that discharge and up to 2.5 V on the leading edge of a
 powered overshoot to 3.0 V before the clamp fires, above their 1.65 V
