@@ -3,11 +3,18 @@
 * ------------------------------------------------------------------
 .subckt fujclamp_buffer VDD VSS IN HOLD A B OUT
 
-* first stage
-* P four times N sets the trip near 0.55 of the rail. Every gate here
-* holds the rail, so N stays at L 0.6 um and P at 0.5 um.
-xn1  A IN VSS VSS   sg13_hv_nmos  w=2u   l=0.6u ng=1
-xp1  A IN VDD VDD   sg13_hv_pmos  w=8u   l=0.5u ng=1
+* first stage, absolute trip
+* The P is about 800 times the N, so A rises once the rail stands one
+* PMOS threshold and a little above IN, whatever the rail. A powered
+* rail then fires near its supply plus 0.8 to 1 V, where a plain
+* inverter waited for about twice the supply. The long N still holds A
+* low against the off P in standby and on slow ramps. The P's width
+* sets how fast A lifts the NOR: 24 um put the powered peak at 5.4 V
+* at the fast corner, against 5.9 V at 8 um, for 0.1 nA more standby
+* current. Every gate here holds the rail, so N stays at L 0.6 um or
+* more and P at 0.5 um.
+xn1  A IN VSS VSS   sg13_hv_nmos  w=0.5u l=8u   ng=1
+xp1  A IN VDD VDD   sg13_hv_pmos  w=24u  l=0.5u ng=3
 
 * second stage, NOR of fire and hold
 * Either input pulls B low. HOLD is a full logic level from the hold

@@ -130,8 +130,8 @@ set x_in $x
 set x [expr {$x + 0.4 + $riser_gap}]
 
 # inv1
-device xn1 nmos 2 0.6 1 $x 0
-device xp1 pmos 8 0.5 1 $x [expr {$p_top - [p_height 8]}]
+device xn1 nmos 0.5 8 1 $x 0
+device xp1 pmos 8 0.5 3 $x [expr {$p_top - [p_height 8]}]
 set x [expr {max([dev xn1 urx], [dev xp1 urx]) + $column_gap}]
 
 # NOR, A half

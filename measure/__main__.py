@@ -20,7 +20,7 @@ def seconds(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure")
-    parser.add_argument("bench", choices=["hbm", "hbm_negative", "idle", "ramp", "overshoot", "turnon"])
+    parser.add_argument("bench", choices=["hbm", "hbm_negative", "idle", "ramp", "overshoot", "turnon", "powered", "step"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--file")
     parser.add_argument("--ramp-end", type=seconds)
@@ -43,6 +43,10 @@ def main(argv=None):
             if args.ramp_end is None:
                 raise MeasureError("ramp needs --ramp-end")
             found = figures.ramp(load(path, figures.RAMP_COLUMNS), args.ramp_end)
+        elif args.bench == "powered":
+            found = figures.powered(load(path, figures.POWERED_COLUMNS))
+        elif args.bench == "step":
+            found = figures.step(load(path, figures.STEP_COLUMNS))
         elif args.bench == "turnon":
             if args.step_start is None:
                 raise MeasureError("turnon needs --step-start")

@@ -12,6 +12,11 @@ HOLD_TIME_S = 300e-9
 SETTLE_S = 20e-9         # swings are counted from this long after the overshoot starts
 IDLE_WINDOW_S = 1e-3
 TURNON_LATE_S = (9e-6, 19e-6)   # after the supply step starts, which also ends the event
+PULSE_START_SHARE = 1e-3   # of the discharge source's swing: where a pulse starts
+CONDUCTS_A = 0.1         # switch current that counts as the clamp conducting
+AFTER_RELEASE_S = 2e-6   # a powered run must reach this far past the last release
+STEP_AFTER_S = 2e-6      # the step window runs this long past the step's edge
+SECOND_WINDOW_S = 400e-9   # a second discharge's peak is sought this long after its start
 
 
 # ------------------------------------------------------------------
@@ -241,6 +246,87 @@ def turnon_cost(waves, step_start):
 
 
 TURNON_COLUMNS = ["isw", "rail", "gate", "x", "isup", "iclamp", "vs"]
+
+
+# ------------------------------------------------------------------
+# discharge into the powered rail
+# ------------------------------------------------------------------
+def pulse_start(time, source, after=None):
+    """Where a discharge source leaves its resting level, at or after `after`."""
+    start = time[0] if after is None else after
+    rest = value_at(time, source, start)
+    swing = maximum(time, source, start, time[-1])[0] - rest
+    if not swing > 0:
+        raise MeasureError("the discharge source never rises")
+    found = first_rise(time, source - rest, PULSE_START_SHARE * swing, after=start)
+    if found is None or found <= start:
+        raise MeasureError("the discharge source starts high")
+    return found
+
+
+def gate_events(time, rail, gate, start, stop=None):
+    """Firings and releases: rising and falling crossings of the gate through half the rail."""
+    stop = time[-1] if stop is None else stop
+    margin = gate - 0.5 * rail
+    if value_at(time, margin, start) >= 0:
+        raise MeasureError("the switch gate is already above half the rail when the event starts")
+    rises = falling_crossings(time, -margin, 0.0, start, stop)
+    falls = falling_crossings(time, margin, 0.0, start, stop)
+    return rises, falls
+
+
+def powered(waves):
+    """Peak, first conduction and the firings of one discharge into the powered rail."""
+    time = waves["time"]
+    start = pulse_start(time, waves["src"])
+    end = time[-1]
+    rises, falls = gate_events(time, waves["rail"], waves["gate"], start)
+    if not rises:
+        raise MeasureError("the clamp never fires")
+    if not falls:
+        raise MeasureError("the clamp never lets go")
+    if end - falls[-1] < AFTER_RELEASE_S:
+        raise MeasureError(f"the run ends {(end - falls[-1]) * 1e6:.3g} us after the last release, "
+                           f"short of {AFTER_RELEASE_S * 1e6:g} us")
+    conducts = first_rise(time, np.abs(waves["isw"]), CONDUCTS_A, after=start)
+    if conducts is None:
+        raise MeasureError(f"the switch never carries {CONDUCTS_A:g} A")
+    held = maximum(time, -(waves["hb"] - 0.5 * waves["rail"]), start, end)[0] > 0
+    single = len(rises) == 1 and len(falls) == 1 and held
+    return {"peak_v": maximum(time, waves["rail"], start, end)[0],
+            "conduct_ns": (conducts - start) * 1e9,
+            "firings": len(rises),
+            "releases": len(falls),
+            "hold_set": int(held),
+            "single_event": int(single),
+            "release_us": (falls[-1] - start) * 1e6,
+            "rail_end_v": value_at(time, waves["rail"], end)}
+
+
+POWERED_COLUMNS = ["isw", "rail", "gate", "hb", "src"]
+
+
+def step(waves):
+    """Largest switch current from a supply step's start to 2 us past its edge."""
+    time = waves["time"]
+    source = waves["vs"]
+    start = pulse_start(time, source)
+    base = value_at(time, source, time[0])
+    top = maximum(time, source, start, time[-1])[0]
+    edge_end = first_rise(time, source, top - PULSE_START_SHARE * (top - base), after=start)
+    stop = edge_end + STEP_AFTER_S
+    if stop > time[-1]:
+        raise MeasureError(f"the run ends before {STEP_AFTER_S * 1e6:g} us past the step")
+    rises, _ = gate_events(time, waves["rail"], waves["gate"], start, stop)
+    largest = maximum(time, np.abs(waves["isw"]), start, stop)
+    return {"switch_peak_ua": largest[0] * 1e6,
+            "switch_peak_us": (largest[1] - start) * 1e6,
+            "firings": len(rises),
+            "step_v": top - base,
+            "rail_peak_v": maximum(time, waves["rail"], start, stop)[0]}
+
+
+STEP_COLUMNS = ["isw", "rail", "gate", "vs"]
 
 
 def checked(figures):

@@ -607,3 +607,30 @@ it, so `make kit-clamp` stopped while writing its decks, before any run.
 The kit clamp has no reset, and in standby the node sits on the rail, so
 the copy now reads the rail there. A test writes the copy of every
 compared bench.
+
+## 49 A discharge into the powered rail peaked above both windows
+
+The powered bench puts the hbm bench's 1.5 kV discharge into the rail
+held at the corner supply through 10 Ohm with 50 pF on it. Before the
+change below, it gave the figures in the table (3.3 V clamp extracted,
+1.2 V clamp schematic; `signoff sim` of the powered bench at each corner,
+the 3.3 V runs with a 50 ps step over 5 us, the 1.2 V runs as the bench
+now stands).
+
+| Clamp | Corner | Peak rail (V) | First 0.1 A in the switch (ns) | Firings, releases |
+|-------|--------|---------------|--------------------------------|-------------------|
+| 3.3 V | tt   | 6.82 | 4.37 | 1, 1 |
+| 3.3 V | slow | 6.52 | 4.38 | 1, 1 |
+| 3.3 V | fast | 7.10 | 4.40 | 1, 1 |
+| 1.2 V | tt   | 2.77 | 2.18 | 1, 1 |
+| 1.2 V | slow | 2.54 | 2.05 | 1, 1 |
+| 1.2 V | fast | 2.96 | 2.26 | 2, 2 |
+
+The detector's first stage was a CMOS inverter on the rail. With the
+detector node at the supply it tripped only when the rail reached about
+twice the supply, and the switch then took the current 4.4 ns into the
+pulse, against the 3.4 ns that 6.5 V from 3.6 V allows (2.3 ns against
+1.7 ns for the 1.2 V clamp). In the 3.3 V buffer the first stage's N is now
+0.5 um by 8 um against a P of 24 um by 0.5 um, so it trips once the rail
+stands about one PMOS threshold above the detector node. The fix is
+described in datasheet section 3.
