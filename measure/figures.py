@@ -167,6 +167,7 @@ def overshoot(waves, supply, pulse_start, pulse_end, long_end=None):
     held = (pulse_start + SETTLE_S, pulse_end)
     margin = waves["gate"] - 0.5 * waves["rail"]
     figures["gate_swings"] = len(falling_crossings(time, margin, 0.0, *held))
+    figures["firings"] = len(falling_crossings(time, -margin, 0.0, pulse_start, time[-1]))
     released = last_above(time, margin, pulse_start)
     figures["gate_after_pulse_us"] = max(0.0, released - pulse_end) * 1e6
     after = window(time, waves["x"] / np.maximum(waves["rail"], armed_v), max(released, pulse_end), time[-1])[1]
@@ -186,6 +187,7 @@ def overshoot(waves, supply, pulse_start, pulse_end, long_end=None):
         long_released = long_falls[0] if long_falls else last_above(time, long_margin, pulse_start, long_end)
         figures["long_hold_us"] = (long_released - pulse_start) * 1e6
         figures["long_swings"] = len(falling_crossings(time, long_margin, 0.0, pulse_start + SETTLE_S, long_end))
+        figures["long_firings"] = len(falling_crossings(time, -long_margin, 0.0, pulse_start, time[-1]))
         figures["long_rail_max_v"] = maximum(time, waves["rail_l"], long_released, long_end)[0]
     return figures
 

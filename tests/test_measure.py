@@ -394,6 +394,8 @@ def test_overshoot_late_switch_current(tmp_path, capsys):
     assert found["switch_pulse_end_ma"] == pytest.approx(1.5)
     assert found["switch_vds_max_v"] == pytest.approx(9.5)
     assert found["gate_swings"] == 3
+    # the first firing and four more after each fall
+    assert found["firings"] == 5
     assert found["rail_min_v"] == pytest.approx(6.5)
     assert found["gate_after_pulse_us"] == pytest.approx(0.05)
     # x over the rail is lowest on the rail spike at 8.1 us
@@ -408,6 +410,7 @@ def test_overshoot_long_pulse(tmp_path, capsys):
     assert code == 0
     assert found["long_hold_us"] == pytest.approx(0.80)
     assert found["long_swings"] == 2
+    assert found["long_firings"] == 2
     assert found["long_rail_max_v"] == pytest.approx(8.5)
     assert found["gate_swings"] == 3
 
@@ -618,6 +621,8 @@ def test_overshoot_gate_that_stays(tmp_path, capsys, gate, after, long_hold):
     code, found = cli(argv, capsys)
     assert code == 0
     assert found["gate_swings"] == 0
+    # a gate already on the rail at the pulse start makes no rising crossing
+    assert found["firings"] == 0
     assert found["gate_after_pulse_us"] == pytest.approx(after)
     assert found["long_hold_us"] == pytest.approx(long_hold)
     assert found["long_swings"] == 0

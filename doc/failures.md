@@ -612,16 +612,15 @@ compared bench.
 
 The powered bench puts the hbm bench's 1.5 kV discharge into the rail
 held at the corner supply through 10 Ohm with 50 pF on it. Before the
-change below, it gave the figures in the table (3.3 V clamp extracted,
-1.2 V clamp schematic; `signoff sim` of the powered bench at each corner,
-the 3.3 V runs with a 50 ps step over 5 us, the 1.2 V runs as the bench
-now stands).
+change below, it gave the figures in the table (`signoff sim` of the
+powered bench at each corner, 3.3 V clamp on its extracted cells, 1.2 V
+clamp on its schematic).
 
 | Clamp | Corner | Peak rail (V) | First 0.1 A in the switch (ns) | Firings, releases |
 |-------|--------|---------------|--------------------------------|-------------------|
-| 3.3 V | tt   | 6.82 | 4.37 | 1, 1 |
-| 3.3 V | slow | 6.52 | 4.38 | 1, 1 |
-| 3.3 V | fast | 7.10 | 4.40 | 1, 1 |
+| 3.3 V | tt   | 6.81 | 4.34 | 1, 1 |
+| 3.3 V | slow | 6.52 | 4.34 | 1, 1 |
+| 3.3 V | fast | 7.09 | 4.40 | 1, 1 |
 | 1.2 V | tt   | 2.77 | 2.18 | 1, 1 |
 | 1.2 V | slow | 2.54 | 2.05 | 1, 1 |
 | 1.2 V | fast | 2.96 | 2.26 | 2, 2 |
