@@ -175,7 +175,7 @@ def blocks(run, includes, temp, vdd, top):
     table = load(folder / "buffer_lag.dat", ["rail", "gate"])
     params["t_buf"] = fit.buffer_lag(table["time"], table["rail"], table["gate"], vdd)
     table = load_sweep(folder / "buffer_trip.dat", ["output"])
-    params["trip"] = fit.trip_ratio(table["sweep"], table["output"], vdd)
+    params["lag_trip"] = fit.trip_lag(table["sweep"], table["output"], vdd)
 
     return params, diode, switch
 
@@ -263,7 +263,7 @@ def main():
         "model_diode_rs_ohm": params["rs_d"],
         "model_diode_fit_mv": diode["worst_mv"],
         "model_tau_us": params["tau_det"] * 1e6,
-        "model_trip": params["trip"],
+        "model_trip_lag_v": params["lag_trip"],
         "model_buffer_lag_ns": params["t_buf"] * 1e9,
     }
     for name, value in printed.items():

@@ -1,6 +1,6 @@
 * model_buffer: buffer trip, and its lag into the switch gates on a rail step
 * ------------------------------------------------------------------
-* model_buffer.sp   buffer trip ratio and lag for the model
+* model_buffer.sp   buffer trip and lag for the model
 * ------------------------------------------------------------------
 .include header.spice
 .include cells.spice

@@ -176,8 +176,8 @@ def time_constant(time, node, final, start=0.0, low=0.2, high=0.8):
     return -1.0 / slope
 
 
-def trip_ratio(vin, vout, vdd):
-    """Input over supply at which the output first falls through half the supply."""
+def trip_lag(vin, vout, vdd):
+    """How far the input stands below the supply where the output first falls through half the supply."""
     vin, vout = np.asarray(vin, float), np.asarray(vout, float)
     _finite("trip", vin, vout)
     order = np.argsort(vin)
@@ -188,7 +188,9 @@ def trip_ratio(vin, vout, vdd):
         raise FitError("trip: the output never falls through half the supply")
     k = below[0]
     crossing = vin[k] + (half - vout[k]) * (vin[k + 1] - vin[k]) / (vout[k + 1] - vout[k])
-    return float(crossing / vdd)
+    if not 0 < crossing < vdd:
+        raise FitError(f"trip: the output falls at {crossing:g} V, outside the supply")
+    return float(vdd - crossing)
 
 
 def _crossing(time, values, level, rising):

@@ -43,8 +43,8 @@ module fujclamp_model(vdd, vss, vssc, g);
     // trigger: detector, trip and buffer
     // ------------------------------------------------------------------
     parameter real tau_det = 1e-6   from (0:inf);
-    parameter real trip    = 0.5    from (0:1);
-    parameter real w_trip  = 0.02   from (0:inf);   // width of the trip, share of the rail
+    parameter real lag_trip = 0.8   from (0:inf);   // rail above X at the trip, V
+    parameter real w_trip  = 0.05   from (0:inf);   // width of the trip, V
     parameter real t_buf   = 1e-9   from (0:inf);
 
     // The detector's state node carries this capacitance, so that its
@@ -95,8 +95,8 @@ module fujclamp_model(vdd, vss, vssc, g);
         // detector: first-order lag of the rail
         I(x, vss) <+ c_state * ddt(V(x, vss)) + c_state * (V(x, vss) - V(rail, vss)) / tau_det;
 
-        // gate: charged from the rail while the detector is below the trip
-        fired = 1 / (1 + limexp((V(x, vss) - trip * V(rail, vss)) / (w_trip * max(V(rail, vss), 0.1))));
+        // gate: charged from the rail while the rail stands above X by the trip
+        fired = 1 / (1 + limexp((lag_trip - V(rail, x)) / w_trip));
         I(g, vss)   <+ c_gate * ddt(V(g, vss));
         I(rail, g)  <+ fired * c_gate / t_buf * V(rail, g);
         I(g, vss)   <+ (1 - fired) * c_gate / t_buf * V(g, vss);

@@ -113,19 +113,27 @@ def test_time_constant_falling_node_fails():
         fit.time_constant(time, 3.3 * np.exp(-time / 1e-6), 3.3)
 
 
-def test_trip_ratio_known_in_both_orders():
+def test_trip_lag_known_in_both_orders():
     vin = np.linspace(0, 4, 801)
-    vout = 3.3 / (1 + np.exp((vin - 0.55 * 3.3) / 0.05))
-    assert fit.trip_ratio(vin, vout, 3.3) == pytest.approx(0.55, abs=1e-3)
-    assert fit.trip_ratio(vin[::-1], vout[::-1], 3.3) == pytest.approx(0.55, abs=1e-3)
-    later = 3.3 / (1 + np.exp((vin - 0.40 * 3.3) / 0.05))
-    assert fit.trip_ratio(vin, later, 3.3) == pytest.approx(0.40, abs=1e-3)
+    vout = 3.3 / (1 + np.exp((vin - 2.5) / 0.05))
+    assert fit.trip_lag(vin, vout, 3.3) == pytest.approx(0.8, abs=1e-3)
+    assert fit.trip_lag(vin[::-1], vout[::-1], 3.3) == pytest.approx(0.8, abs=1e-3)
+    earlier = 3.3 / (1 + np.exp((vin - 1.65) / 0.05))
+    assert fit.trip_lag(vin, earlier, 3.3) == pytest.approx(1.65, abs=1e-3)
+    # the lag follows the supply, not a share of it
+    assert fit.trip_lag(vin, 3.6 / (1 + np.exp((vin - 2.8) / 0.05)), 3.6) == pytest.approx(0.8, abs=1e-3)
 
 
-def test_trip_ratio_rising_output_fails():
+def test_trip_lag_rising_output_fails():
     vin = np.linspace(0, 4, 801)
     with pytest.raises(fit.FitError):
-        fit.trip_ratio(vin, 3.3 / (1 + np.exp(-(vin - 1.8) / 0.05)), 3.3)
+        fit.trip_lag(vin, 3.3 / (1 + np.exp(-(vin - 1.8) / 0.05)), 3.3)
+
+
+def test_trip_lag_outside_the_supply_fails():
+    vin = np.linspace(0, 4, 801)
+    with pytest.raises(fit.FitError):
+        fit.trip_lag(vin, 3.3 / (1 + np.exp((vin - 3.5) / 0.05)), 3.3)
 
 
 def test_buffer_lag_known():
