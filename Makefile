@@ -8,7 +8,7 @@ CROSSINGS := slow_cold_bcs slow_hot_bcs fast_hot_wcs fast_cold_wcs fast_hot_low
 LV_BENCHES := idle hbm hbm_negative ramp_fast ramp_slow overshoot turnon powered step
 CORNER  ?= tt
 
-.PHONY: all setup build gds model rules pytest signoff pending test sim crossings crossings-lv leakage-temperature ramp-time lv-switch-size kit-clamp lv-compare plots well-network pnp-scaling lv-leakage-check clean
+.PHONY: all setup build gds model rules pytest signoff pending test sim crossings crossings-lv leakage-temperature ramp-time step-fire lv-switch-size kit-clamp lv-compare plots well-network pnp-scaling lv-leakage-check clean
 
 all: build
 
@@ -125,18 +125,32 @@ crossings-lv:
 	if [ -n "$$failed" ]; then echo "crossings-lv: non-zero exit from$$failed"; exit 1; fi; \
 	echo "crossings-lv: every run returned zero"
 
-# Two sweeps on the extracted cells, outside CI: supply current from -20 to
-# 70 C at the fast corner, and the fastest supply ramp that leaves the clamp
-# off at each corner. The leakage table and plot are written even where a
-# run gave no figure, and the target then fails.
+# Supply current from -20 to 70 C at the fast corner on the extracted cells,
+# outside CI. The table and plot are written even where a run gave no
+# figure, and the target then fails.
 leakage-temperature: gds
 	@status=0; \
 	$(PYTHON) scripts/leakage_temperature.py sweeps/leakage_temperature.toml doc/leakage_temperature.csv || status=1; \
 	$(PYTHON) scripts/plot_leakage.py doc/leakage_temperature.csv doc/leakage_temperature.png || status=1; \
 	exit $$status
 
+# The fastest supply ramp that leaves each clamp off at each corner, outside
+# CI: the 3.3 V clamp on its extracted cells, the 1.2 V one on its
+# schematic. Both tables are written before the target fails on either.
 ramp-time: gds
-	$(PYTHON) scripts/ramp_time.py sweeps/ramp_time.toml doc/ramp_time.md
+	@status=0; \
+	$(PYTHON) scripts/ramp_time.py sweeps/ramp_time.toml doc/ramp_time.md || status=1; \
+	$(PYTHON) scripts/ramp_time.py sweeps/ramp_time_lv.toml doc/ramp_time_lv.md || status=1; \
+	exit $$status
+
+# The smallest supply step from the top of the range that fires each clamp,
+# at each corner, outside CI. The tables are written even where a run gave
+# no figure, and the target then fails.
+step-fire: gds
+	@status=0; \
+	$(PYTHON) scripts/step_fire.py sweeps/step_fire.toml doc/step_fire.md || status=1; \
+	$(PYTHON) scripts/step_fire.py sweeps/step_fire_lv.toml doc/step_fire_lv.md || status=1; \
+	exit $$status
 
 # The LV clamp with 14 to 20 switch units on the schematic, outside CI:
 # variant tops and benches are written to build/lv_switch_size at run time.

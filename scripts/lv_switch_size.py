@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
-from sweep_common import (INCLUDE, ROOT, SweepError, configurations, entries, outcome, result_lines, shown, simulate,
+from sweep_common import (INCLUDE, ROOT, SweepError, entries, library_cells, outcome, result_lines, shown, simulate,
                           toml_value, top_with_units)
 from sweep_common import stretch_rows as common_stretch_rows
 
@@ -166,13 +166,6 @@ def bench_entry(name, deck, post=None, may_fail=()):
 # ------------------------------------------------------------------
 # runs
 # ------------------------------------------------------------------
-def library_cells(config):
-    cells = [cell for data in configurations(config) for cell in data.get("library", {}).get("cells", [])]
-    if not cells:
-        raise SizeError(f"{config}: no library cells")
-    return cells
-
-
 def collect(text, status, out, bench, corners, cells, needed, optional=()):
     """{corner: Run} of one bench in one signoff sim, on the schematic cells."""
     try:

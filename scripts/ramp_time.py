@@ -4,124 +4,49 @@
 # ------------------------------------------------------------------
 import math
 import sys
-import tomllib
-from dataclasses import dataclass, field
 from pathlib import Path
 
-from sweep_common import ROOT, SweepError, drawn_cells, outcome, result_lines, shown, simulate, spec_row
+from sweep_common import (ROOT, Method, bisect, bracket_status, netlist_words, points_table, run_sweep, shown,
+                          source_levels)
 
-OUT = ROOT / "build" / "sweeps" / "ramp_time"
-SETTINGS = ("config", "row", "parameter", "corners", "fastest_ns", "slowest_ns", "steps")
-
-
-@dataclass
-class Search:
-    """Fastest passing and slowest failing ramp (ns) among those tried; failed when a run gave no figure."""
-    fastest_pass: int | None = None
-    slowest_fail: int | None = None
-    failed: bool = False
+OUT = ROOT / "build" / "sweeps"
+SETTINGS = ("fastest_ns", "slowest_ns")
 
 
-@dataclass
-class Point:
-    corner: str
-    step: int
-    ramp_ns: int
-    figures: dict = field(default_factory=dict)
-    verdict: str = ""
-    folder: Path | None = None
+def geometric_middle(passing, failing):
+    return round(math.sqrt(passing * failing))
 
 
-# ------------------------------------------------------------------
-# search
-# ------------------------------------------------------------------
 def search(judge, fastest_ns, slowest_ns, steps):
-    """Geometric bisection of the ramp time, in a fixed number of steps.
-
-    judge(ramp_ns) is True for a pass, False for a fail and None for a
-    run with no figure, which ends the search. The slowest ramp is tried
-    first, then the fastest, then at most `steps` ramps between them.
-    """
+    """Geometric bisection of the ramp time: the slowest ramp is tried first, then the fastest."""
     fast, slow = sorted((int(fastest_ns), int(slowest_ns)))
-    found = Search()
-    verdict = judge(slow)
-    if verdict is None:
-        found.failed = True
-        return found
-    if not verdict:
-        found.slowest_fail = slow
-        return found
-    found.fastest_pass = slow
-    verdict = judge(fast)
-    if verdict is None:
-        found.failed = True
-        return found
-    if verdict:
-        found.fastest_pass = fast
-        return found
-    found.slowest_fail = fast
-
-    for _ in range(steps):
-        middle = round(math.sqrt(found.slowest_fail * found.fastest_pass))
-        if not found.slowest_fail < middle < found.fastest_pass:
-            break
-        verdict = judge(middle)
-        if verdict is None:
-            found.failed = True
-            break
-        if verdict:
-            found.fastest_pass = middle
-        else:
-            found.slowest_fail = middle
-    return found
+    return bisect(judge, slow, fast, steps, geometric_middle)
 
 
-# ------------------------------------------------------------------
-# runs
-# ------------------------------------------------------------------
-def corner_search(settings, corner, cells, bench, figure, limit):
-    points = []
-
-    def judge(ramp_ns):
-        point = Point(corner, len(points) + 1, ramp_ns)
-        points.append(point)
-        at = {settings["parameter"]: f"{ramp_ns}n"}
-        out = OUT / corner / f"{point.step:02d}"
-        text, status = simulate(settings["config"], bench, [corner], out, at=at)
-        try:
-            results = result_lines(text, bench)
-        except SweepError as error:
-            point.verdict = f"no figure: {error}"
-            return None
-        found = outcome(results, status, out, bench, corner, cells, at=at, needed=[figure])
-        point.folder = found.folder
-        if found.failure:
-            point.verdict = f"no figure: {found.failure}"
-            return None
-        point.figures = found.figures
-        passed = float(found.figures[figure]) <= limit
-        point.verdict = "pass" if passed else "fail"
-        return passed
-
-    found = search(judge, settings["fastest_ns"], settings["slowest_ns"], settings["steps"])
-    return found, points
+def ramp_text(ramp_ns):
+    return f"{ramp_ns}n"
 
 
 def microseconds(ramp_ns):
     return "" if ramp_ns is None else f"{ramp_ns / 1000:g}"
 
 
-def write_table(path, settings, row, results):
-    bench, figure = row["figure"].split(".", 1)
+# ------------------------------------------------------------------
+# table
+# ------------------------------------------------------------------
+def write_table(path, settings_path, sweep, levels, results):
+    settings, figure = sweep.settings, sweep.figure
+    design = Path(settings["config"]).stem
     lines = [
-        "# Minimum supply ramp time",
+        f"# Minimum supply ramp time of {design}",
         "",
-        f"The {bench} bench ramps the supply from 0 to 3.6 V. A ramp passes when {figure} is at most "
-        f"{row['max']:g} {row.get('unit', '')}, the limit of row {row['name']}. The ramp time is set through "
-        f"`--at {settings['parameter']}` of `signoff sim {settings['config']} {bench}` on the extracted cells, and "
-        f"searched by geometric bisection between {microseconds(settings['fastest_ns'])} and "
-        f"{microseconds(settings['slowest_ns'])} us, with {settings['steps']} steps after the two ends. "
-        f"The runs of `make ramp-time` are in {shown(OUT)}.",
+        f"The {sweep.bench} bench ramps the supply from {levels[0]} to {levels[-1]} V. A ramp passes when {figure} "
+        f"is at most {sweep.limit:g} {sweep.row.get('unit', '')}, the limit of row {sweep.row['name']}. The ramp "
+        f"time is set through `--at {settings['parameter']}` of `signoff sim {settings['config']} {sweep.bench}` on "
+        f"{netlist_words(settings['netlist'])}, and searched by geometric bisection between "
+        f"{microseconds(settings['fastest_ns'])} and {microseconds(settings['slowest_ns'])} us, with "
+        f"{settings['steps']} steps after the two ends. This page is written by scripts/ramp_time.py from "
+        f"{shown(Path(settings_path).resolve())}, and the runs of `make ramp-time` are in {shown(sweep.out)}.",
         "",
         "The fastest passing ramp at each corner is listed below.",
         "",
@@ -129,59 +54,26 @@ def write_table(path, settings, row, results):
         "|--------|---------------------------|---------------------------|--------|",
     ]
     for corner, (found, _) in results.items():
-        if found.failed:
-            status = "search stopped: a run gave no figure"
-        elif found.fastest_pass is None:
-            status = f"unmet: no passing ramp up to {microseconds(settings['slowest_ns'])} us"
-        elif found.slowest_fail is None:
-            status = "every ramp tried passes"
-        else:
-            status = "found"
-        lines.append(f"| {corner} | {microseconds(found.fastest_pass)} | {microseconds(found.slowest_fail)} | {status} |")
-    lines += [
-        "",
-        "Every ramp tried is listed below, in the order tried.",
-        "",
-        f"| Corner | Step | Ramp (us) | {figure} | Result | Run |",
-        "|--------|------|-----------|" + "-" * (len(figure) + 2) + "|--------|-----|",
-    ]
-    for corner, (_, points) in results.items():
-        for point in points:
-            run = shown(point.folder) if point.folder else ""
-            lines.append(f"| {corner} | {point.step} | {microseconds(point.ramp_ns)} | "
-                         f"{point.figures.get(figure, '')} | {point.verdict} | {run} |")
+        status = bracket_status(found, f"unmet: no passing ramp up to {microseconds(settings['slowest_ns'])} us",
+                                "every ramp tried passes")
+        lines.append(f"| {corner} | {microseconds(found.passing)} | {microseconds(found.failing)} | {status} |")
+    lines += ["", "Every ramp tried is listed below, in the order tried.", ""]
+    lines += points_table(results, "Ramp (us)", microseconds, [figure])
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def summary(found):
+    return (f"fastest passing {microseconds(found.passing) or 'none'} us, "
+            f"slowest failing {microseconds(found.failing) or 'none'} us")
+
+
+METHOD = Method("ramp_time", SETTINGS,
+                lambda judge, settings: search(judge, settings["fastest_ns"], settings["slowest_ns"], settings["steps"]),
+                ramp_text, lambda deck: source_levels(deck, "vsup"), write_table, summary)
+
+
 def main(settings_path, table):
-    try:
-        with Path(settings_path).open("rb") as handle:
-            settings = tomllib.load(handle)
-        missing = [key for key in SETTINGS if key not in settings]
-        if missing:
-            raise KeyError(", ".join(missing))
-        row = spec_row(settings["config"], settings["row"])
-        bench, figure = row["figure"].split(".", 1)
-        limit = float(row["max"])
-        cells = drawn_cells(settings["config"])
-    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError, SweepError) as error:
-        print(f"ramp_time: {settings_path}: {error!r}", file=sys.stderr)
-        return 2
-
-    results = {}
-    for corner in settings["corners"]:
-        results[corner] = corner_search(settings, corner, cells, bench, figure, limit)
-    write_table(table, settings, row, results)
-
-    for corner, (found, _) in results.items():
-        print(f"ramp_time {corner}: fastest passing {microseconds(found.fastest_pass) or 'none'} us, "
-              f"slowest failing {microseconds(found.slowest_fail) or 'none'} us")
-    failed = [corner for corner, (found, _) in results.items() if found.failed]
-    if failed:
-        print(f"ramp_time: a run gave no figure at {', '.join(failed)}; see {table}", file=sys.stderr)
-        return 1
-    return 0
-
+    return run_sweep(METHOD, OUT, settings_path, table)
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:

@@ -8,12 +8,16 @@ import re
 import subprocess
 import sys
 import tomllib
-from dataclasses import dataclass
+from collections.abc import Callable
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>[\w.-]+)(?P<at>(?: [\w.]+=\S+)*): (?P<rest>.*)$")
 ITEM = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
+PARAM = re.compile(r"(\w+)\s*=\s*(\S+)")
+PWL = re.compile(r"pwl\s*\(([^)]*)\)", re.IGNORECASE)
+NETLISTS = ("extracted", "schematic")
 
 
 class SweepError(Exception):
@@ -58,11 +62,56 @@ def drawn_cells(config):
     return cells
 
 
+def library_cells(config):
+    cells = [cell for data in configurations(config) for cell in data.get("library", {}).get("cells", [])]
+    if not cells:
+        raise SweepError(f"{config}: no library cells")
+    return cells
+
+
+def netlist_cells(config, netlist):
+    """The cells whose netlist a run must show: the drawn ones when extracted, every library cell otherwise."""
+    if netlist not in NETLISTS:
+        raise SweepError(f"netlist {netlist!r} is not one of {', '.join(NETLISTS)}")
+    return drawn_cells(config) if netlist == "extracted" else library_cells(config)
+
+
 def spec_row(config, name):
     rows = [row for row in entries(config, "spec") if row["name"] == name]
     if len(rows) != 1:
         raise SweepError(f"{config}: {len(rows)} rows named {name}")
     return rows[0]
+
+
+def bench_deck(config, name):
+    decks = [ROOT / bench["deck"] for bench in entries(config, "bench") if bench["name"] == name and "deck" in bench]
+    if len(decks) != 1:
+        raise SweepError(f"{config}: {len(decks)} deck benches named {name}")
+    return decks[0]
+
+
+# ------------------------------------------------------------------
+# decks
+# ------------------------------------------------------------------
+def deck_parameters(path):
+    """{name: value text} of a deck's .param lines."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        if line.strip().lower().startswith(".param"):
+            found.update(PARAM.findall(line.strip()[len(".param"):]))
+    return found
+
+
+def source_levels(path, source):
+    """The levels of a source's PWL, as written in the deck."""
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == source.lower():
+            match = PWL.search(line)
+            if not match:
+                break
+            return match[1].split()[1::2]
+    raise SweepError(f"{shown(path)}: no PWL source {source}")
 
 
 # ------------------------------------------------------------------
@@ -149,6 +198,191 @@ def outcome(results, status, out, bench, corner, cells, at=None, needed=(), netl
     if simulated != netlist:
         return Outcome({}, f"figures from {simulated} cells, not the {netlist} ones", simulated, folder)
     return Outcome(found, "", simulated, folder)
+
+
+# ------------------------------------------------------------------
+# threshold searches
+# ------------------------------------------------------------------
+@dataclass
+class Sweep:
+    """A threshold sweep's settings and the row that judges each run."""
+    settings: dict
+    row: dict
+    bench: str
+    figure: str
+    limit: float
+    cells: list
+    out: Path
+
+
+@dataclass
+class Bracket:
+    """The passing and failing values nearest the threshold among those tried; failed when a run gave no figure."""
+    passing: int | None = None
+    failing: int | None = None
+    failed: bool = False
+
+
+@dataclass
+class Point:
+    corner: str
+    step: int
+    value: int
+    figures: dict = field(default_factory=dict)
+    verdict: str = ""
+    folder: Path | None = None
+
+
+def read_sweep(path, keys, out):
+    """The settings of a threshold sweep with the keys it needs, its row and its cells."""
+    try:
+        with Path(path).open("rb") as handle:
+            settings = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SweepError(f"{path}: {error}") from None
+    missing = [key for key in (*keys, "config", "row", "parameter", "netlist", "corners", "steps") if key not in settings]
+    if missing:
+        raise SweepError(f"{path}: no {', '.join(dict.fromkeys(missing))}")
+    wrong = [key for key in (*keys, "steps") if not isinstance(settings[key], int) or settings[key] < 0]
+    if wrong:
+        raise SweepError(f"{path}: {', '.join(wrong)} must be whole numbers")
+    if not settings["corners"]:
+        raise SweepError(f"{path}: no corners")
+    row = spec_row(settings["config"], settings["row"])
+    if "max" not in row:
+        raise SweepError(f"row {settings['row']} has no max to judge a run by")
+    bench, figure = row["figure"].split(".", 1)
+    cells = netlist_cells(settings["config"], settings["netlist"])
+    return Sweep(settings, row, bench, figure, float(row["max"]), cells, Path(out) / Path(path).stem)
+
+
+def bisect(judge, passing, failing, steps, middle):
+    """Bisection between a value that should pass and one that should fail, in a fixed number of steps.
+
+    judge(value) is True for a pass, False for a fail and None for a run
+    with no figure, which ends the search. The passing end is tried first,
+    then the failing end, then at most `steps` values middle(passing,
+    failing) of the nearest pair.
+    """
+    found = Bracket()
+    for end, expected in ((passing, True), (failing, False)):
+        verdict = judge(end)
+        if verdict is None:
+            found.failed = True
+            return found
+        if verdict:
+            found.passing = end
+        else:
+            found.failing = end
+        if verdict != expected:
+            return found
+
+    for _ in range(steps):
+        value = middle(found.passing, found.failing)
+        if not min(found.passing, found.failing) < value < max(found.passing, found.failing):
+            break
+        verdict = judge(value)
+        if verdict is None:
+            found.failed = True
+            break
+        if verdict:
+            found.passing = value
+        else:
+            found.failing = value
+    return found
+
+
+def corner_search(sweep, corner, search, value_text):
+    """One corner's search(judge) on the sweep's parameter: the bracket found and every point tried."""
+    points = []
+
+    def judge(value):
+        point = Point(corner, len(points) + 1, value)
+        points.append(point)
+        at = {sweep.settings["parameter"]: value_text(value)}
+        out = sweep.out / corner / f"{point.step:02d}"
+        text, status = simulate(sweep.settings["config"], sweep.bench, [corner], out, at=at)
+        try:
+            results = result_lines(text, sweep.bench)
+        except SweepError as error:
+            point.verdict = f"no figure: {error}"
+            return None
+        found = outcome(results, status, out, sweep.bench, corner, sweep.cells, at=at, needed=[sweep.figure],
+                        netlist=sweep.settings["netlist"])
+        point.folder = found.folder
+        if found.failure:
+            point.verdict = "no figure: " + found.failure.replace("|", "/")
+            return None
+        point.figures = found.figures
+        passed = float(found.figures[sweep.figure]) <= sweep.limit
+        point.verdict = "pass" if passed else "fail"
+        return passed
+
+    return search(judge), points
+
+
+@dataclass
+class Method:
+    """What sets one threshold sweep apart: its settings, its search and the words of its table."""
+    name: str
+    keys: tuple
+    search: Callable        # search(judge, settings) -> Bracket
+    value_text: Callable    # a value as sent with --at and printed back
+    facts: Callable         # facts(deck) -> what the table takes from the bench's deck
+    write: Callable         # write(table, settings path, sweep, facts, results)
+    summary: Callable       # summary(bracket) -> a line of the log
+
+
+def run_sweep(method, out, settings_path, table):
+    """The sweep at every corner and its table; 2 for bad settings, 1 where a run gave no figure, 0 otherwise."""
+    try:
+        sweep = read_sweep(settings_path, method.keys, out)
+        facts = method.facts(bench_deck(sweep.settings["config"], sweep.bench))
+    except (KeyError, ValueError, SweepError) as error:
+        print(f"{method.name}: {settings_path}: {error}", file=sys.stderr)
+        return 2
+
+    results = {}
+    for corner in sweep.settings["corners"]:
+        results[corner] = corner_search(sweep, corner, lambda judge: method.search(judge, sweep.settings),
+                                        method.value_text)
+    method.write(table, settings_path, sweep, facts, results)
+
+    for corner, (found, _) in results.items():
+        print(f"{method.name} {corner}: {method.summary(found)}")
+    failed = [corner for corner, (found, _) in results.items() if found.failed]
+    if failed:
+        print(f"{method.name}: a run gave no figure at {', '.join(failed)}; see {table}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def netlist_words(netlist):
+    return "the extracted cells" if netlist == "extracted" else "the schematic"
+
+
+def bracket_status(found, unmet, every):
+    """The summary word of one corner's bracket, given the texts for a failing and for a passing far end."""
+    if found.failed:
+        return "search stopped: a run gave no figure"
+    if found.passing is None:
+        return unmet
+    if found.failing is None:
+        return every
+    return "found"
+
+
+def points_table(results, heading, value_text, figures):
+    """The Markdown table of every point tried, in the order tried, with the figures named."""
+    lines = [f"| Corner | Step | {heading} | " + " | ".join(figures) + " | Result | Run |",
+             f"|--------|------|{'-' * (len(heading) + 2)}|" + "|".join("-" * (len(name) + 2) for name in figures)
+             + "|--------|-----|"]
+    for corner, (_, points) in results.items():
+        for point in points:
+            run = shown(point.folder) if point.folder else ""
+            values = " | ".join(point.figures.get(name, "") for name in figures)
+            lines.append(f"| {corner} | {point.step} | {value_text(point.value)} | {values} | {point.verdict} | {run} |")
+    return lines
 
 
 def shown(path):
