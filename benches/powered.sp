@@ -33,10 +33,12 @@ let gate  = v(xdut.g)
 let x     = v(xdut.x)
 let hb    = v(xdut.hb)
 let src   = v(h)
+let drain = v(xdut.n2)
+let source = v(xdut.src)
 
 set wr_singlescale
 set wr_vecnames
-wrdata powered.dat isw rail gate x hb src
+wrdata powered.dat isw rail gate x hb src drain source
 .endc
 
 .end

@@ -302,10 +302,11 @@ def powered(waves):
             "hold_set": int(held),
             "single_event": int(single),
             "release_us": (falls[-1] - start) * 1e6,
-            "rail_end_v": value_at(time, waves["rail"], end)}
+            "rail_end_v": value_at(time, waves["rail"], end),
+            "switch_vds_max_v": maximum(time, waves["drain"] - waves["source"], start, end)[0]}
 
 
-POWERED_COLUMNS = ["isw", "rail", "gate", "hb", "src"]
+POWERED_COLUMNS = ["isw", "rail", "gate", "hb", "src", "drain", "source"]
 
 
 def step(waves):

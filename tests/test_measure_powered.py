@@ -31,9 +31,13 @@ def powered_columns(release_us=2.0, refire_us=None):
         gate = [point for point in gate if point[0] < refire_us] + [(refire_us, 0), (refire_us + 0.01, 3.3),
                                                                      (refire_us + 0.1, 3.3), (refire_us + 0.11, 0),
                                                                      (6, 0)]
+    # the switch's drain 1.5 V below the rail, its source 0.2 V up while it conducts
+    drain = [(time, level - 1.5) for time, level in rail]
+    source = [(0, 0), (1.001, 0), (1.005, 0.2), (release_us, 0.2), (release_us + 0.01, 0), (6, 0)]
     columns = {"isw": pwl(POWERED_TIME, isw, US), "rail": pwl(POWERED_TIME, rail, US),
                "gate": pwl(POWERED_TIME, gate, US), "hb": pwl(POWERED_TIME, hb, US),
-               "src": pwl(POWERED_TIME, src, US)}
+               "src": pwl(POWERED_TIME, src, US), "drain": pwl(POWERED_TIME, drain, US),
+               "source": pwl(POWERED_TIME, source, US)}
     return columns
 
 
@@ -51,6 +55,8 @@ def test_powered_peak_conduction_and_one_event(tmp_path, capsys):
     assert found["single_event"] == 1
     assert found["release_us"] == pytest.approx(1.0, abs=0.01)
     assert found["rail_end_v"] == pytest.approx(3.3)
+    # drain 4.0 V at the rail's peak, the source 0.15 V up by then
+    assert found["switch_vds_max_v"] == pytest.approx(3.85, abs=1e-3)
 
 
 def test_powered_second_firing_is_not_single(tmp_path, capsys):
