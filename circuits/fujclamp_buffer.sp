@@ -7,13 +7,15 @@
 * The P is about 800 times the N, so A rises once the rail stands one
 * PMOS threshold and a little above IN, whatever the rail. A powered
 * rail then fires near its supply plus 0.8 to 1 V, where a plain
-* inverter waited for about twice the supply. The long N still holds A
-* low against the off P in standby and on slow ramps. The P's width
-* sets how fast A lifts the NOR: 24 um put the powered peak at 5.4 V
-* at the fast corner, against 5.9 V at 8 um, for 0.1 nA more standby
-* current. Every gate here holds the rail, so N stays at L 0.6 um or
-* more and P at 0.5 um.
-xn1  A IN VSS VSS   sg13_hv_nmos  w=0.5u l=8u   ng=1
+* inverter waited for about twice the supply. The P's width sets how
+* fast A lifts the NOR: 24 um put the powered peak at 5.4 V at the fast
+* corner, against 5.9 V at 8 um, for 0.1 nA more standby current.
+* The N's gate holds the rail, not IN. On a slow supply ramp IN lags the
+* rail by a few tenths of a volt, and below about 1 V of rail a long N
+* driven from IN lost to the P, which fired the clamp on a 20 us ramp at
+* ff, 70 C and wcs passives. Every gate here holds the rail, so N stays
+* at L 0.6 um or more and P at 0.5 um.
+xn1  A VDD VSS VSS  sg13_hv_nmos  w=0.5u l=8u   ng=1
 xp1  A IN VDD VDD   sg13_hv_pmos  w=24u  l=0.5u ng=3
 
 * second stage, NOR of fire and hold

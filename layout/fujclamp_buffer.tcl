@@ -224,11 +224,17 @@ strip_to xp1 0 $a_lo
 rect m2 [expr {[strip_x xn1 0] - 0.15}] $a_lo $x_a $a_hi
 bus_to_riser $x_a $a_lo $a_hi
 
-set y1 [gate_to xn1 n $x_in]
 set y2 [gate_to xp1 s $x_in]
-set in_lo [expr {$y1 - 0.08}]
+set in_lo [expr {[dev xn1 top] + 0.14}]
 set in_hi [expr {$y2 + 0.08}]
 riser $x_in $in_lo $in_hi
+
+# The N's gate holds the rail: its gate row runs right to a riser that
+# meets the well tie's Metal1 under the VDD bus.
+set x_on [expr {max([dev xn1 urx], [dev xp1 urx]) + 0.3}]
+set y1 [expr {[dev xn1 top] + 0.22}]
+rect m1 [expr {[dev xn1 first] + [dev xn1 pitch] / 2.0}] [expr {$y1 - 0.08}] [expr {$x_on + 0.4}] [expr {$y1 + 0.08}]
+riser $x_on [expr {$y1 - 0.08}] [expr {$vdd_hi - 0.2}]
 
 # ------------------------------------------------------------------
 # NOR: A and HOLD to B, through c

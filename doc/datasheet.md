@@ -10,7 +10,9 @@ instead of oscillating, and a detector reset keeps the rail's recovery on
 release from firing the clamp again. Four reverse units of kit ESD diodes
 carry a discharge of the other polarity from VSS to the rail. The clamp
 holds a 1.5 kV human-body discharge to 4.69 V at worst, a -1.5 kV one to
--1.23 V, and leaks 4.25 nA at 3.6 V and 70 C.
+-1.23 V, and leaks 4.34 nA at 3.6 V and 70 C. The detector's first stage
+trips at a fixed lag of the rail above the detector node, so a discharge
+into the powered rail is held to 5.41 V at worst.
 
 All six cells (detector, buffer, hold, diode unit, switch unit and reverse
 unit) are drawn in Magic and simulated from their extracted netlists, with Magic's
@@ -25,7 +27,8 @@ sign-off run without its planted faults.
 |-----|---------|---------|
 | sign-off | `signoff run signoff/fujclamp.toml`, 2026-12-24 | extracted cells |
 | unit sign-off | `signoff run signoff/CELL.toml` for each drawn cell, 2026-12-24 | extracted cell |
-| spec run | `signoff run signoff/fujclamp.toml --only spec`, 2026-12-24, the rows alone without the faults | extracted cells |
+| spec run | `signoff run signoff/fujclamp.toml --only spec`, 2026-12-25, the rows alone without the faults, on the clamp with the absolute trip | extracted cells |
+| spec run before the trip | the same run of 2026-12-24, on the clamp before the absolute trip | extracted cells |
 | idle at slow | `signoff sim signoff/fujclamp.toml idle --corner slow`, 2026-12-24 | extracted cells |
 | unit runs | `signoff sim signoff/CELL.toml BENCH` of each drawn cell at tt, slow and fast, 2026-12-24 | extracted cell |
 | model bench | the bench `model` within the sign-off run | model, and extracted cells for the transistors |
@@ -43,7 +46,7 @@ the benches named in sections 5 to 7.
 
 | Pin  | Function | In operation | Limits |
 |------|----------|--------------|--------|
-| VDD  | protected rail | 0 V while gated off, 3.0 to 3.6 V while powered | a powered overshoot fires the clamp near 6.5 to 6.6 V (section 6); a 1.5 kV discharge is held to 4.69 V and a -1.5 kV one to -1.23 V (section 5) |
+| VDD  | protected rail | 0 V while gated off, 3.0 to 3.6 V while powered | a powered overshoot fires the clamp near 4.8 to 4.9 V and a supply step of 0.73 V or more in 10 ns fires it (section 6); a 1.5 kV discharge is held to 4.69 V, or 5.41 V on the powered rail, and a -1.5 kV one to -1.23 V (sections 5 and 6.4) |
 | VSS  | ground and substrate ties of every cell; the reverse units' anodes over their own bus | 0 V | reference |
 | VSSC | source bus of the switch | joined to VSS at the ground pad in use | rises 0.2 V above VSS at 1 A through the estimated bus |
 
@@ -83,7 +86,7 @@ The devices of the trigger are listed below (W/L in um).
 | Block | Devices | Function |
 |-------|---------|----------|
 | detector | rhigh 750 kOhm, cap_cmim 1.34 pF (tau 1.0 us); reset P 40/0.5 whose gate follows HB through 750 kOhm and 0.13 pF to the rail | node X lags the rail on a fast edge; X is held on the rail while the hold is set and for 120 to 280 ns after |
-| buffer | inv1 N 2/0.6, P 8/0.5; NOR N 10/0.6 on each input, P 40/0.5 + 40/0.5 in series; inv3 N 8/0.6, P 120/0.5 | A is high when X falls below about 0.52 of the rail (0.50 to 0.54 at the corners, model bench); B is low while A or HL is high; the gate follows B inverted |
+| buffer | inv1 N 0.5/8, P 24/0.5; NOR N 10/0.6 on each input, P 40/0.5 + 40/0.5 in series; inv3 N 8/0.6, P 120/0.5 | A is high when the rail stands more than about one PMOS threshold above X (0.62 to 0.78 V in a DC sweep at the supply, model bench); B is low while A or HL is high; the gate follows B inverted |
 | hold | set inverter N 4/0.6, P 8/0.5; set P 20/0.5 and diode-connected P 20/0.5; one-shot set P 10/0.5 + 10/0.5; start clamp of two diode-connected N 2/0.6; release N 1/2; hold sense N 4/0.6, P 1/2, then N 2/0.6, P 4/0.5; rhigh 2.25 MOhm, cap_cmim 0.68 pF | H is set when the clamp fires, starts near 1.8 V and decays to ground; HB and HL report it above about 0.6 V |
 | diode unit | 20 sg13_hv_pmos of 50/0.4, gate, source and well on the cathode | one quarter of a string diode |
 | switch unit | sg13_hv_nmos 115/0.7 in 20 fingers | one twentieth of the switch |
@@ -102,7 +105,13 @@ cell draws: 10 fF on each trigger net between cells, and 0.3 to 0.5 pF on
 the rail and string buses.
 
 On a fast edge of an unpowered rail, X stays low and A follows the rail, so
-B stays low and the gate follows the rail from below 1 V. When the clamp
+B stays low and the gate follows the rail from below 1 V. On a powered rail
+X sits at the supply. inv1's P is about 800 times its N in W/L, so A rises
+as soon as the rail stands about one PMOS threshold above X, whatever the
+supply, and a discharge into the powered rail fires the clamp near the
+supply plus 0.8 to 1 V. A CMOS inverter in its place tripped only when X
+fell below half the rail, that is when the rail reached about twice the
+supply (section 6.4). When the clamp
 fires, the hold's set lifts H within a nanosecond, and a second set path,
 open while B is low and the reset has not yet turned on, completes the set
 even when the firing pulse on A is short. Two diode-connected N devices
@@ -129,14 +138,14 @@ breakdown. In that copy each cell has its own supply probe and sources
 hold the buffer's stage outputs at their standby levels, so each holding
 source carries exactly the off device of its stage. The table gives the
 figures at each corner (extracted; tt and fast from the spec run, slow
-from the idle run at slow).
+from `signoff sim signoff/fujclamp.toml idle --corner slow` of 2026-12-25).
 
 | Figure | tt | slow | fast | Limit |
 |--------|----|------|------|-------|
-| supply current (nA) | 0.194 | 0.173 | 4.25 | 20 at tt, 300 at fast (stretch 100) |
+| supply current (nA) | 0.195 | 0.174 | 4.34 | 20 at tt, 300 at fast (stretch 100) |
 | switch current (nA) | 0.021 | 0.0010 | 1.89 | |
-| current to VSS (nA) | 0.147 | 0.150 | 2.33 | |
-| supply current without the PNP estimates (nA) | 0.118 | 0.089 | 3.19 | |
+| current to VSS (nA) | 0.148 | 0.150 | 2.43 | |
+| supply current without the PNP estimates (nA) | 0.119 | 0.089 | 3.29 | |
 | n1, n2 below the rail (mV) | 12, 20 | 129, 251 | 5, 9 | |
 
 At tt and slow the supply current still falls slowly over the averaged
@@ -144,22 +153,26 @@ millisecond as the string's nodes charge, so those two figures are upper
 bounds. The fast corner is settled.
 
 The supply current at the fast corner breaks down as follows (extracted).
-The column before gives the clamp as it stood before the reverse units and
+The first column gives the clamp as it stood before the reverse units and
 the leakage changes, with 160 PNP estimates of the kit's device at 17 um2
-each (the earlier sign-off run of the same day).
+each (a sign-off run of 2026-12-24). The second gives it before the
+absolute trip (spec run before the trip), the third now (spec run).
 
-| Part | Before (nA) | Now (nA) | How it is found |
-|------|-------------|----------|-----------------|
-| switch | 2.51 | 1.89 | the bench's own source in series with the switch |
-| n-well junctions of the eight diode units | 17.5 | 1.03 | the PNP estimates' collector current |
-| gmin across the PNP estimates | 0.57 | 0.029 | ngspice's gmin at each estimate's implicit substrate node |
-| buffer output stage, off PMOS | 1.24 | 0.75 | the trigger copy's holding source on the gate |
-| buffer first stage and NOR, off devices | 0.076 | 0.075 | the trigger copy's holding sources on A and B |
-| hold | 0.16 | 0.16 | the trigger copy's probe on the hold |
-| detector | 0.00001 | 0.00001 | the trigger copy's probe on the detector |
-| reverse units | | 0.24 | one extracted unit at 3.6 V reverse (58.8 pA), four units |
-| the rest, mostly the switch's drain junction | 0.11 | 0.08 | supply current less the parts above |
-| supply current | 22.2 | 4.25 | |
+| Part | First (nA) | Before the trip (nA) | Now (nA) | How it is found |
+|------|------------|----------------------|----------|-----------------|
+| switch | 2.51 | 1.89 | 1.89 | the bench's own source in series with the switch |
+| n-well junctions of the eight diode units | 17.5 | 1.03 | 1.03 | the PNP estimates' collector current |
+| gmin across the PNP estimates | 0.57 | 0.029 | 0.029 | ngspice's gmin at each estimate's implicit substrate node |
+| buffer output stage, off PMOS | 1.24 | 0.75 | 0.75 | the trigger copy's holding source on the gate |
+| buffer first stage and NOR, off devices | 0.076 | 0.075 | 0.173 | the trigger copy's holding sources on A and B |
+| hold | 0.16 | 0.16 | 0.16 | the trigger copy's probe on the hold |
+| detector | 0.00001 | 0.00001 | 0.00001 | the trigger copy's probe on the detector |
+| reverse units | | 0.24 | 0.24 | one extracted unit at 3.6 V reverse (58.8 pA), four units |
+| the rest, mostly the switch's drain junction | 0.11 | 0.08 | 0.08 | supply current less the parts above |
+| supply current | 22.2 | 4.25 | 4.34 | |
+
+The absolute trip added 0.10 nA, all of it inv1's off P, which grew from
+8 to 24 um, within the change's standby budget of 0.5 nA.
 
 Three changes brought the current down. The PNP estimate is now one
 device a unit whose leakage grows with the drawn area (section 3), where
@@ -174,7 +187,7 @@ card. The kit's two n-well diode models on the same drawn wells of the
 eight units give 0.68 nA (dsub_2kv_mod) and 0.033 nA (ddnwpsub) at 3.58 V
 reverse, 70 C and bcs (`make pnp-scaling`). The estimate is therefore the
 top of the range that the kit's models give, and the clamp's supply
-current lies between 3.2 and 4.25 nA at the fast corner.
+current lies between 3.3 and 4.34 nA at the fast corner.
 
 The kit's own 3.3 V rail clamp draws 5.24 nA on the same bench at the fast
 corner (section 10).
