@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := idle hbm hbm_negative ramp_fast ramp_slow overshoot turnon powered step model
+BENCHES := idle hbm hbm_negative ramp_fast ramp_slow overshoot turnon powered step second model
 CROSSINGS := slow_cold_bcs slow_hot_bcs fast_hot_wcs fast_cold_wcs fast_hot_low
-LV_BENCHES := idle hbm hbm_negative ramp_fast ramp_slow overshoot turnon powered step
+LV_BENCHES := idle hbm hbm_negative ramp_fast ramp_slow overshoot turnon powered step second
 CORNER  ?= tt
 
 .PHONY: all setup build gds model rules pytest signoff pending test sim crossings crossings-lv leakage-temperature ramp-time lv-switch-size kit-clamp lv-compare plots well-network pnp-scaling lv-leakage-check clean

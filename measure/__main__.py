@@ -20,7 +20,7 @@ def seconds(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure")
-    parser.add_argument("bench", choices=["hbm", "hbm_negative", "idle", "ramp", "overshoot", "turnon", "powered", "step"])
+    parser.add_argument("bench", choices=["hbm", "hbm_negative", "idle", "ramp", "overshoot", "turnon", "powered", "step", "second"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--file")
     parser.add_argument("--ramp-end", type=seconds)
@@ -45,6 +45,9 @@ def main(argv=None):
             found = figures.ramp(load(path, figures.RAMP_COLUMNS), args.ramp_end)
         elif args.bench == "powered":
             found = figures.powered(load(path, figures.POWERED_COLUMNS))
+        elif args.bench == "second":
+            first = load(Path(args.dir) / "second_first.dat", figures.SECOND_FIRST_COLUMNS)
+            found = figures.second(first, load(path, figures.SECOND_COLUMNS))
         elif args.bench == "step":
             found = figures.step(load(path, figures.STEP_COLUMNS))
         elif args.bench == "turnon":

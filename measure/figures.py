@@ -275,16 +275,23 @@ def gate_events(time, rail, gate, start, stop=None):
     return rises, falls
 
 
-def powered(waves):
-    """Peak, first conduction and the firings of one discharge into the powered rail."""
+def discharge_events(waves):
+    """Pulse start, firings and releases of one discharge, which must both fire and let go."""
     time = waves["time"]
     start = pulse_start(time, waves["src"])
-    end = time[-1]
     rises, falls = gate_events(time, waves["rail"], waves["gate"], start)
     if not rises:
         raise MeasureError("the clamp never fires")
     if not falls:
         raise MeasureError("the clamp never lets go")
+    return start, rises, falls
+
+
+def powered(waves):
+    """Peak, first conduction and the firings of one discharge into the powered rail."""
+    time = waves["time"]
+    end = time[-1]
+    start, rises, falls = discharge_events(waves)
     if end - falls[-1] < AFTER_RELEASE_S:
         raise MeasureError(f"the run ends {(end - falls[-1]) * 1e6:.3g} us after the last release, "
                            f"short of {AFTER_RELEASE_S * 1e6:g} us")
@@ -304,6 +311,33 @@ def powered(waves):
 
 
 POWERED_COLUMNS = ["isw", "rail", "gate", "hb", "src"]
+
+
+# ------------------------------------------------------------------
+# second discharge around the release
+# ------------------------------------------------------------------
+SECOND_COPIES = ["a", "b", "c"]
+SECOND_FIRST_COLUMNS = ["rail", "gate", "src"]
+SECOND_COLUMNS = [f"{name}_{copy}" for copy in SECOND_COPIES for name in ("rail", "src")]
+
+
+def second(first, waves):
+    """Peak rail under a second discharge in each copy, with its offset from the first release."""
+    start, _, falls = discharge_events(first)
+    release = falls[0]
+    time = waves["time"]
+    figures = {"release_us": (release - start) * 1e6}
+    peaks = {}
+    for copy in SECOND_COPIES:
+        begin = pulse_start(time, waves[f"src_{copy}"])
+        stop = begin + SECOND_WINDOW_S
+        if stop > time[-1]:
+            raise MeasureError(f"the run ends before {SECOND_WINDOW_S * 1e9:g} ns past copy {copy}'s second pulse")
+        peaks[copy] = maximum(time, waves[f"rail_{copy}"], begin, stop)[0]
+        figures[f"peak_v_{copy}"] = peaks[copy]
+        figures[f"offset_ns_{copy}"] = (begin - release) * 1e9
+    figures["second_peak_v"] = max(peaks.values())
+    return figures
 
 
 def step(waves):

@@ -157,6 +157,14 @@ def cli(argv, capsys):
     return code, printed
 
 
+def cli_fails(argv, capsys):
+    """The measure exits 1, prints nothing on stdout and names its bench on stderr."""
+    assert main(argv) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith(f"measure {argv[0]}: ")
+
+
 # ------------------------------------------------------------------
 # reading
 # ------------------------------------------------------------------
@@ -299,10 +307,7 @@ def test_hbm_negative_fault_fails_cli(tmp_path, capsys, case):
         lines[20] = " ".join(words)
     if case != "missing file":
         write(tmp_path / "hbm_negative.dat", lines)
-    assert main(["hbm_negative", "--dir", str(tmp_path)]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert captured.err.startswith("measure hbm_negative: ")
+    cli_fails(["hbm_negative", "--dir", str(tmp_path)], capsys)
 
 
 # ------------------------------------------------------------------
@@ -554,10 +559,7 @@ def test_turnon_fault_fails_cli(tmp_path, capsys, case):
         lines[1500] = " ".join(words)
     if case != "missing file":
         write(tmp_path / "turnon.dat", lines)
-    assert main(argv) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert captured.err.startswith("measure turnon: ")
+    cli_fails(argv, capsys)
 
 
 # ------------------------------------------------------------------
@@ -592,10 +594,7 @@ def test_hbm_fault_raises_and_fails_cli(tmp_path, capsys, case):
     path = bad_hbm(tmp_path, case)
     with pytest.raises(MeasureError):
         figures.hbm(load(path, figures.HBM_COLUMNS), 3.3)
-    assert main(["hbm", "--dir", str(tmp_path), "--vdd", "3.3"]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert captured.err.startswith("measure hbm: ")
+    cli_fails(["hbm", "--dir", str(tmp_path), "--vdd", "3.3"], capsys)
 
 
 def test_ramp_window_outside_run(tmp_path, capsys):
@@ -632,10 +631,7 @@ def test_overshoot_fault_fails_cli(tmp_path, capsys, case):
     else:
         end = "9.5u"
     write(tmp_path / "overshoot.dat", wrdata_lines(OVERSHOOT_TIME, columns))
-    assert main(["overshoot", "--dir", str(tmp_path), "--vdd", "3.3", "--pulse-start", "5u", "--pulse-end", end]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert captured.err.startswith("measure overshoot: ")
+    cli_fails(["overshoot", "--dir", str(tmp_path), "--vdd", "3.3", "--pulse-start", "5u", "--pulse-end", end], capsys)
 
 
 def test_cli_subprocess_exit_code(tmp_path):

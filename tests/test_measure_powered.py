@@ -5,9 +5,8 @@ import numpy as np
 import pytest
 
 from measure import figures
-from measure.__main__ import main
 from measure.waves import MeasureError, load
-from test_measure import NS, US, cli, pwl, wrdata_lines, write
+from test_measure import US, cli, cli_fails, pwl, wrdata_lines, write
 
 # ------------------------------------------------------------------
 # discharge into the powered rail
@@ -104,10 +103,7 @@ def test_powered_fault_fails_cli(tmp_path, capsys, case):
         lines[100] = lines[100].replace("e", "x", 1)
     if case != "missing file":
         write(tmp_path / "powered.dat", lines)
-    assert main(["powered", "--dir", str(tmp_path)]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert captured.err.startswith("measure powered: ")
+    cli_fails(["powered", "--dir", str(tmp_path)], capsys)
 
 
 # ------------------------------------------------------------------
@@ -165,10 +161,7 @@ def test_step_fault_fails_cli(tmp_path, capsys, case):
         columns["vs"] = 3.6 * np.ones_like(time)
     if case != "missing file":
         write(tmp_path / "step.dat", wrdata_lines(time, columns))
-    assert main(["step", "--dir", str(tmp_path)]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert captured.err.startswith("measure step: ")
+    cli_fails(["step", "--dir", str(tmp_path)], capsys)
 
 
 def test_powered_reads_its_columns(tmp_path):
