@@ -8,10 +8,17 @@
 * against 2.5 nA at 0.13 um, for 40% less drive. Every P here is off with
 * the full rail across it in standby.
 
-* first stage
-* P three times N puts the trip near half the rail.
-xn1  A IN VSS VSS   sg13_lv_nmos  w=1u   l=0.13u ng=1
-xp1  A IN VDD VDD   sg13_lv_pmos  w=3u   l=0.18u ng=1
+* first stage, absolute trip
+* The P is about a hundred times the N, so A rises once the rail stands
+* 0.5 to 0.65 V above IN, whatever the rail. A powered rail then fires
+* that far above its supply, where a plain inverter waited for about
+* twice the supply. The N's gate sits on the megohm detector node and
+* tunnels, so it keeps the smallest gate that is still weak: 0.3 um by
+* 4 um drew 6 nA from IN at the fast corner. The P's width sets how fast
+* A lifts the NOR. At 6 um the powered peak is 2.21 V at the fast corner,
+* against 2.36 V at 3 um, for about 1.5 nA more standby current there.
+xn1  A IN VSS VSS   sg13_lv_nmos  w=0.15u l=0.5u ng=1
+xp1  A IN VDD VDD   sg13_lv_pmos  w=6u   l=0.18u ng=1
 
 * second stage, NOR of fire and hold
 * The hold input only keeps B low once the fire input has pulled it down,
