@@ -475,3 +475,111 @@ single-device figures.
        0.148 uA at the fast corner, below the plan's 2.2 nA per um.
        peak_rail on an extracted layout stays open in signoff/pending
        until the 1.2 V cells are drawn.
+
+8 Review of the powered rail and the 1.2 V cells before they are drawn
+=====================================================================
+
+Both clamps were run with a discharge into the powered rail and read as
+netlists and waveforms, and the plans for the trigger change and the
+1.2 V cells were read against the specification and the circuits. The
+runs named below are ``signoff sim`` of the named bench at tt, slow and
+fast on 2026-12-25 (3.3 V clamp on its extracted cells, 1.2 V clamp on
+its schematic), and the rows are those of ``signoff run`` on each
+configuration, which CI runs whole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R24
+     - serious
+     - A 1.5 kV discharge into the rail held at its supply peaked at 6.81
+       to 7.09 V (3.3 V) and 2.54 to 2.96 V (1.2 V), because inv1 tripped
+       only near twice the supply.
+     - inv1 trips at a fixed lag of the rail above X: a P about 800
+       times its N in the 3.3 V buffer, with the N's gate on the rail
+       (entry 50), and a P-strong stage in the 1.2 V buffer.
+     - The powered bench and its rows powered_peak (6.5 V and 2.5 V) and
+       powered_single in both configurations: 4.92 to 5.40 V and 2.11 to
+       2.21 V, first 0.1 A in the switch 2.53 to 2.65 ns and 1.45 to
+       1.59 ns (datasheet sections 6.4 and 11.8).
+   * - R25
+     - serious
+     - A path that bypasses the detector fires on the clamp's own
+       release and then at every hold expiry.
+     - No bypass path. The trip acts on X, which the detector reset
+       still holds on the rail through the release. The 1.2 V first
+       stage is also held off while the reset is on, because its smaller
+       lag fired on the rail's jump into a 3.0 V overshoot (entry 51).
+     - The rows turnon_firings, overshoot_firings and
+       overshoot_long_firings (at most one firing from the event to the
+       run's end, 5 to 19 us) in both configurations, met at every corner
+       and at the crossed corners of both clamps.
+   * - R26
+     - serious
+     - A firing that does not set the hold lets the switch go with 0.9 A
+       still flowing.
+     - Every firing passes through the one detector path, which sets the
+       hold as before.
+     - powered_single: one firing, one release and HB below half the rail
+       at every corner in both configurations.
+   * - R27
+     - moderate
+     - The 1.2 V faults patch only circuits/ and stop reaching the
+       simulation once the 1.2 V cells carry layout keys.
+     - Open until the 1.2 V cells are drawn. The hold fault patch was
+       regenerated for the changed hold and is still caught
+       (overshoot_release, 40.9 mA at slow).
+     - The faults check of ``signoff run signoff/fujclamp_lv.toml``. The
+       drawn cells are not built yet, so the case itself is not run.
+   * - R28
+     - moderate
+     - A budget taken on 50 pF alone and 5 Ohm allowed 6 ns, and a clamp
+       passing it would still reach 7.6 to 8.1 V from 10 Ohm.
+     - The powered bench holds the rail through 10 Ohm with 50 pF.
+     - The powered bench prints conduct_ns, the time to the first 0.1 A
+       in the switch: 2.53 to 2.65 ns against the 3.4 ns budget (3.3 V)
+       and 1.45 to 1.59 ns against 1.7 ns (1.2 V).
+   * - R29
+     - moderate
+     - The 1.2 V 20 us ramp at ff, 70 C and wcs passives was tight, and
+       a weaker trigger could lose it.
+     - The crossed corners were run on the changed trigger in both
+       versions. The 3.3 V clamp lost this very case with the first
+       absolute trip (3.7 mA) and was mended (entry 50).
+     - ``make crossings`` and ``make crossings-lv`` (datasheet sections 7
+       and 11.5) and ``make ramp-time`` for both clamps (sections 6.1 and
+       11.8).
+   * - R30
+     - moderate
+     - The datasheet cites a process document for the 1.2 V ratings that
+       was not read in the project.
+     - Open until the 1.2 V cells are drawn, with the ratings' sources.
+     - Not yet answered: datasheet section 11.1 still takes those figures
+       from the plan.
+   * - R31
+     - serious
+     - An absolute trip set low fires on a fast supply step, and the hold
+       stretches it into a microsecond of short circuit.
+     - The trip stays near one threshold above X.
+     - The step bench and its row step_quiet (a 15% step in 10 ns from the
+       top of the supply range) in both configurations, and
+       ``make step-fire``: the smallest firing step is 0.73 to 0.93 V
+       (3.3 V) and 0.52 to 0.65 V (1.2 V) (datasheet sections 6.5 and
+       11.8).
+   * - L2
+     - moderate
+     - The 1.2 V clamp let go twice on an overshoot longer than its hold.
+     - HL's P sits in series with a P gated by B, so HL can rise only
+       while the NOR holds B low and a rail jump cannot lift it.
+     - overshoot_long_firings and the overshoot bench's long_swings: one
+       release at every corner and crossed corner (1.2 V schematic).
+
+A second discharge around the release (section 12.1 of the plan) is held
+by the row second_peak in both configurations, which stays open with
+its best figure after the attempts recorded in doc/failures.md, entry 52.

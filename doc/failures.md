@@ -633,3 +633,79 @@ pulse, against the 3.4 ns that 6.5 V from 3.6 V allows (2.3 ns against
 0.5 um by 8 um against a P of 24 um by 0.5 um, so it trips once the rail
 stands about one PMOS threshold above the detector node. The fix is
 described in datasheet section 3.
+
+## 50 The first absolute trip fired on a 20 us ramp at ff, 70 C and wcs passives
+
+With inv1's 0.5 um by 8 um N driven from X, as in the trial, every row
+held at tt, slow and fast, but the ramp_fast bench at the crossed corner
+ff, 70 C and wcs passives drew 3.7 mA through the switch (`signoff sim
+crossings/fujclamp_crossings.toml ramp_fast`, extracted). There tau is
+1.26 us, X lags a 20 us ramp by 0.23 V, and below about 1 V of rail the
+long N, whose gate sat on the lagging X, lost to the wide P. A went high,
+the gate followed and the hold set, 4.8 us into the ramp. The N's gate
+now holds the rail. In standby nothing changes, since X sits on the rail,
+and on a slow ramp the N gains the whole lag over the P. The same run
+gave 0.45 uA, the powered peak moved by less than 10 mV, and the leakage
+and the smallest firing step did not change (harness runs of the signoff
+decks with the folded buffer changed, then the redrawn cell).
+
+Even so the absolute trip lengthens the fastest supply ramp that leaves
+the clamp off, from 6.7 to 8.9 us to 12.4 to 14.1 us over the three
+corners (`make ramp-time`, before and after). A 10 us ramp fired the
+clamp at every corner with the N at any width or length tried, and with
+the P at 8 um as in the trial, so the cost belongs to the weak first
+stage and not to its sizes. The ramp rows, at 20 us and 1 ms, keep a
+margin of 30% and more.
+
+## 51 The 1.2 V absolute trip: tunnelling, a slow set and a release that fired
+
+The 1.2 V trigger change met four failures on its schematic (`signoff
+sim` runs of the LV benches and runs of copies of their decks).
+
+| Case | Figure | Cause | Fix |
+|------|--------|-------|-----|
+| inv1's N at 0.3 um by 4 um, as in the trial | trigger standby up 8.8% at fast and 35% at slow | the long thin-oxide gate on X draws 6.3 nA of tunnelling current from the megohm node | N of 0.15 um by 0.5 um, and the P widened from 3 to 6 um for speed (2.21 V against 2.36 V powered peak at fast) |
+| HL's P in series with a 4 um P on B | HL rose 0.233 ns after A, against 0.175 ns, and the overshoot switch peak fell from 599 to 489 mA at fast | the series part slowed the set | the P on B at 12 um, which gives 0.163 ns |
+| the absolute trip on the long overshoot copy | long_swings 2 at tt and 3 at fast | on the jump back to 3.0 V, BD couples up with the rail, the reset P is only about 0.8 V on, and X lags the rail by 0.5 to 0.6 V, past the lower trip | A is held low while BD is a threshold below the rail |
+| that blanking inverter with a 0.15 um by 1 um N | trigger standby up 7.2% at tt | gate tunnelling again | two stacked N of 0.15 um by 0.13 um |
+
+The trigger's standby current rose 1.9 to 3.7% in the end, against a
+budget of 5%.
+
+## 52 A second discharge around the release was not clamped
+
+The second bench puts a second 1.5 kV discharge into the powered rail
+200 ns before, at and 50 ns after the first one's release, in three
+copies of the clamp (`signoff sim` of the second bench at each corner).
+On the clamp with the absolute trip the rail reached 10.35 to 10.66 V
+(3.3 V, extracted, worst at +50 ns) and 3.22 to 4.38 V (1.2 V,
+schematic, worst at -200 ns). Three causes show in the waveforms. At
++50 ns the 3.3 V detector reset still holds X on the rail, 120 to 280 ns
+after the release, so the clamp never fires. At -200 ns the hold is
+within a few per cent of its trip when the discharge lifts the rail, and
+the hold sense's weak P, fed from the rail, lifts the trip past H. The
+hold then ends 6 to 27 ns into the discharge, and the clamp fires again
+only after the rail has jumped. At 0 the discharge meets the falling
+gate.
+
+Each attempt below was run on copies of the signoff decks with the cells
+changed (3.3 V on the folded extraction, 1.2 V on the schematic), on the
+second bench and on the overshoot, turn-on and powered benches.
+
+| Attempt | second_peak (V), tt / slow / fast | What else moved | Kept |
+|---------|-----------------------------------|-----------------|------|
+| 3.3 V, detector reset resistor 750 to 150 kOhm | 7.02 / 6.88 / 6.88 | the +50 ns and 0 cases now fire at once (4.4 to 5.4 V); the hold is 3 to 5% shorter; every other row held | yes |
+| 3.3 V, the hold re-set from the rail over a 20 to 40 ns lag while HB is low, with the shorter reset | 5.17 / 6.60 / 5.39 | the rail rises only about 1.2 V before the hold fails at slow, against a PMOS threshold of 0.9 V, so the re-set comes late; the slow hold grew by 0.4 us, into the overshoot_release window | no |
+| 3.3 V, the hold sense's P fed from the rail behind 50 kOhm and 0.76 pF, with the shorter reset | 5.70 / 5.67 / 5.65 | on the 2 us overshoot HB lags the rail's jump to 8 V on release, HL rises again, and the clamp fires two or three times (overshoot_long_firings) | no |
+| the same with HL's P also fed from that node | 5.91 / 7.51 / 6.50 | one firing on the long overshoot, but the slow case lost its margin | no |
+| 1.2 V, the hold sense's P fed from the rail behind 50 to 300 kOhm | 1.79 / 1.91 / 3.90 to 4.37 | at the fast corner the hold is 0.72 us and runs out during the discharge whatever the sense's lag | no |
+
+A discharge late in the hold ends the hold whatever the sense does,
+because the hold's timer does not know that current still flows, and the
+rail while held carries no signal of it that the standby budget can
+detect: held by the clamp, the rail rises by about a volt from its held
+level, and the level of a held rail spans 1.7 to 2.7 V over the corners.
+A hold that restarts on a second discharge needs a sense of the rail
+against the level before the event, which the reset itself removes. The
+row second_peak stays open in both versions with its best figure, 7.02 V
+(3.3 V, extracted) and 4.38 V (1.2 V, schematic).
