@@ -21,7 +21,7 @@ xpd  H H m VDD     sg13_hv_pmos  w=20u  l=0.5u ng=2
 
 * set while fired, one shot
 * The fired clamp pulls the rail below X within a nanosecond or two, so A
-* can fall before H is up. B low with BD still high marks the 35 to 70 ns
+* can fall before H is up. B low with BD still high marks the 6 to 13 ns
 * from firing until the detector reset turns on, and this pair finishes
 * the set then. BD falls once H is up, so the pair cannot hold H up by
 * itself. Half the first set's width is enough over tens of nanoseconds,
