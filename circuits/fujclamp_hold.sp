@@ -24,8 +24,9 @@ xpd  H H m VDD     sg13_hv_pmos  w=20u  l=0.5u ng=2
 * can fall before H is up. B low with BD still high marks the 6 to 13 ns
 * from firing until the detector reset turns on, and this pair finishes
 * the set then. BD falls once H is up, so the pair cannot hold H up by
-* itself. Half the first set's width is enough over tens of nanoseconds,
-* and the inverter on BD drives only its gate.
+* itself. Half the first set's width completes the set within that window
+* at every corner, the slow overshoot included, where A stays below half
+* the rail. The inverter on BD drives only its gate.
 xnn  bn BD VSS VSS sg13_hv_nmos  w=1u   l=0.6u ng=1
 xpn  bn BD VDD VDD sg13_hv_pmos  w=2u   l=0.5u ng=1
 xpf  f B VDD VDD   sg13_hv_pmos  w=10u  l=0.5u ng=2
