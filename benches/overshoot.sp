@@ -36,6 +36,12 @@ vsw_l    swl    0    0
 * and the five crossed ones, and the planted hold fault at the three.
 .option reltol=1e-3
 
+* The operating point of the powered clamp took gmin stepping at tt, and
+* with the 150 kOhm detector reset it failed outright. The standby levels
+* as hints let it converge at once.
+.nodeset v(xdut.x)=3.3 v(xdut.bd)=3.3 v(xdut.hb)=3.3 v(xdut.h)=0 v(xdut.hl)=0 v(xdut.a)=0 v(xdut.b)=3.3 v(xdut.g)=0
+.nodeset v(xlong.x)=3.3 v(xlong.bd)=3.3 v(xlong.hb)=3.3 v(xlong.h)=0 v(xlong.hl)=0 v(xlong.a)=0 v(xlong.b)=3.3 v(xlong.g)=0
+
 .control
 tran 1n 10u 0 2n
 
