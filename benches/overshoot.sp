@@ -32,8 +32,10 @@ vsw_l    swl    0    0
 * With the drawn cells, trtol 3 stopped the 2 us copy at the fast corner
 * and the planted hold fault at the slow one, and the default controls
 * stopped the 2 us copy at ff with wcs passives at -20 C. A step of at
-* most 2 ns with the default controls runs the bench at the three corners
-* and the five crossed ones, and the planted hold fault at the three.
+* most 2 ns with the default controls ran the bench at the three corners
+* and the five crossed ones, and the planted hold fault at the three. With
+* the absolute trip it stopped the 2 us copy's release into 8 V at ss,
+* -20 C and bcs passives, which a step of at most 1 ns runs through.
 .option reltol=1e-3
 
 * The operating point of the powered clamp took gmin stepping at tt, and
@@ -43,7 +45,7 @@ vsw_l    swl    0    0
 .nodeset v(xlong.x)=3.3 v(xlong.bd)=3.3 v(xlong.hb)=3.3 v(xlong.h)=0 v(xlong.hl)=0 v(xlong.a)=0 v(xlong.b)=3.3 v(xlong.g)=0
 
 .control
-tran 1n 10u 0 2n
+tran 1n 10u 0 1n
 
 let isw   = i(vsw)
 let rail  = v(pin)

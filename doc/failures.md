@@ -649,13 +649,13 @@ gave 0.45 uA, the powered peak moved by less than 10 mV, and the leakage
 and the smallest firing step did not change (harness runs of the signoff
 decks with the folded buffer changed, then the redrawn cell).
 
-Even so the absolute trip lengthens the fastest supply ramp that leaves
-the clamp off, from 6.7 to 8.9 us to 12.4 to 14.1 us over the three
-corners (`make ramp-time`, before and after). A 10 us ramp fired the
-clamp at every corner with the N at any width or length tried, and with
-the P at 8 um as in the trial, so the cost belongs to the weak first
-stage and not to its sizes. The ramp rows, at 20 us and 1 ms, keep a
-margin of 30% and more.
+The first absolute trip also lengthened the fastest supply ramp that
+leaves the clamp off, from 6.7 to 8.9 us to 12.4 to 14.1 us over the three
+corners (`make ramp-time` before the change and on the first absolute
+trip). A 10 us ramp fired that clamp at every corner with the N driven from
+X at any width or length tried, and with the P at 8 um as in the trial.
+With the N's gate on the rail the fastest passing ramp is 5.4 to 6.7 us
+(`make ramp-time` on the final cells), shorter than before the change.
 
 ## 51 The 1.2 V absolute trip: tunnelling, a slow set and a release that fired
 
