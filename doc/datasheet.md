@@ -29,10 +29,10 @@ sign-off run without its planted faults.
 | unit sign-off | `signoff run signoff/CELL.toml` for each drawn cell, 2026-12-24, and for the redrawn detector and buffer, 2026-12-25 | extracted cell |
 | spec run | `signoff run signoff/fujclamp.toml --only spec`, 2026-12-25, the rows alone without the faults, on the clamp with the absolute trip | extracted cells |
 | spec run before the trip | the same run of 2026-12-24, on the clamp before the absolute trip | extracted cells |
-| idle at slow | `signoff sim signoff/fujclamp.toml idle --corner slow`, 2026-12-24 | extracted cells |
+| idle at slow | `signoff sim signoff/fujclamp.toml idle --corner slow`, 2026-12-25 | extracted cells |
 | unit runs | `signoff sim signoff/CELL.toml BENCH` of each drawn cell at tt, slow and fast, 2026-12-24, the detector and buffer rows from their unit sign-off of 2026-12-25 | extracted cell |
 | model bench | the bench `model` within the sign-off run | model, and extracted cells for the transistors |
-| leakage sweep | `make leakage-temperature`, 2026-12-24 | extracted cells |
+| leakage sweep | `make leakage-temperature`, 2026-12-25 | extracted cells |
 | ramp-time sweep | `make ramp-time`, 2026-12-25 | extracted cells |
 | step sweep | `make step-fire`, 2026-12-25 | extracted cells |
 | crossings | the benches of `make crossings`, 2026-12-25 (section 7) | extracted cells |
@@ -91,7 +91,7 @@ The devices of the trigger are listed below (W/L in um).
 | Block | Devices | Function |
 |-------|---------|----------|
 | detector | rhigh 750 kOhm, cap_cmim 1.34 pF (tau 1.0 us); reset P 40/0.5 whose gate follows HB through 150 kOhm and 0.13 pF to the rail | node X lags the rail on a fast edge; X is held on the rail from 6 to 13 ns after firing until 7 to 16 ns after the release |
-| buffer | inv1 N 0.5/8, P 24/0.5; NOR N 10/0.6 on each input, P 40/0.5 + 40/0.5 in series; inv3 N 8/0.6, P 120/0.5 | A is high when the rail stands more than about one PMOS threshold above X (0.62 to 0.78 V in a DC sweep at the supply, model bench); B is low while A or HL is high; the gate follows B inverted |
+| buffer | inv1 N 0.5/8, P 24/0.5; NOR N 10/0.6 on each input, P 40/0.5 + 40/0.5 in series; inv3 N 8/0.6, P 120/0.5 | A is high when the rail stands more than about one PMOS threshold above X (0.65 to 0.84 V in a DC sweep at the supply, model bench); B is low while A or HL is high; the gate follows B inverted |
 | hold | set inverter N 4/0.6, P 8/0.5; set P 20/0.5 and diode-connected P 20/0.5; one-shot set P 10/0.5 + 10/0.5; start clamp of two diode-connected N 2/0.6; release N 1/2; hold sense N 4/0.6, P 1/2, then N 2/0.6, P 4/0.5; rhigh 2.25 MOhm, cap_cmim 0.68 pF | H is set when the clamp fires, starts near 1.8 V and decays to ground; HB and HL report it above about 0.6 V |
 | diode unit | 20 sg13_hv_pmos of 50/0.4, gate, source and well on the cathode | one quarter of a string diode |
 | switch unit | sg13_hv_nmos 115/0.7 in 20 fingers | one twentieth of the switch |
@@ -211,14 +211,14 @@ doc/leakage_temperature.csv.
 
 | Temperature (C) | Supply (nA) | Switch (nA) | To VSS (nA) | Without PNP estimates (nA) |
 |-----------------|-------------|-------------|-------------|----------------------------|
-| -20 | 0.287 | 0.0019 | 0.257 | 0.200 |
-| 0 | 0.317 | 0.0086 | 0.280 | 0.234 |
-| 27 | 0.465 | 0.086 | 0.350 | 0.404 |
-| 50 | 1.19 | 0.488 | 0.674 | 1.05 |
-| 70 | 4.25 | 1.89 | 2.33 | 3.19 |
+| -20 | 0.298 | 0.0019 | 0.268 | 0.211 |
+| 0 | 0.333 | 0.0086 | 0.295 | 0.250 |
+| 27 | 0.491 | 0.086 | 0.375 | 0.429 |
+| 50 | 1.24 | 0.488 | 0.720 | 1.09 |
+| 70 | 4.34 | 1.89 | 2.43 | 3.29 |
 
-Below 50 C the current stays under 1.2 nA. From 50 to 70 C it rises
-3.6 times as the switch and the n-well junctions take over.
+Below 50 C the current stays under 1.3 nA. From 50 to 70 C it rises
+3.5 times as the switch and the n-well junctions take over.
 
 ![Leakage against temperature](leakage_temperature.png)
 
@@ -638,7 +638,7 @@ It is continuous-time and holds the following parts.
 | each string diode | I = Is (exp(Vj / n Vt) - 1), then the series part Rs; C_d across and C_well to ground | n, Is and Rs from the diode unit's I-V, a DC sweep from nanoamps to a quarter amp, fitted from 10 to 250 mA; C from AC at zero bias; scaled to the units a diode |
 | switch | channel current kp (Vov - Vde/2) Vde / ((1 + theta Vov)(1 + Vde/Vc)) (1 + lambda Vds), with Vov a smooth overdrive above vth and Vde the drain voltage limited at saturation; half of Rs_sw on each side | kp, vth, theta, Vc, lambda and Rs_sw from the switch unit's current at Vgs 1 to 6 V and Vds 0 to 4 V, a Levenberg-Marquardt fit of 200 steps; C_drain and C_gate from AC; scaled to the units |
 | detector | X follows the rail with time constant tau | tau from the detector's node after a rail step |
-| gate | charged from the rail through a conductance C_gate / t_buf while X is below trip times the rail, discharged otherwise | trip from a DC sweep of the buffer's input; t_buf from the buffer's lag into the 20 switch gates after an unpowered rail step |
+| gate | charged from the rail through a conductance C_gate / t_buf while the rail stands more than lag_trip above X, discharged otherwise | lag_trip, the supply less the input at which the buffer's output falls through half the supply in a DC sweep of its input; t_buf from the buffer's lag into the 20 switch gates after an unpowered rail step |
 
 The model bench (the bench `model` of signoff/fujclamp.toml) does all of
 this at every corner in every run, with nothing kept between runs. It
@@ -658,10 +658,10 @@ run).
 
 | Figure | tt | slow | fast | Limit |
 |--------|----|------|------|-------|
-| model's error at 1.5 kV (%) | 1.42 | 3.79 | 0.46 | 10 |
-| peak rail at 1.5 kV, model (V) | 4.71 | 4.73 | 4.67 | 6.5 (model_peak) |
-| peak rail at 1.5 kV, extracted (V) | 4.64 | 4.56 | 4.69 | 6.5 (peak_rail) |
-| peak rail at 2 kV, model (V) | 5.67 | 5.71 | 5.62 | |
+| model's error at 1.5 kV (%) | 1.40 | 3.74 | 0.46 | 10 |
+| peak rail at 1.5 kV, model (V) | 4.70 | 4.73 | 4.67 | 6.5 (model_peak) |
+| peak rail at 1.5 kV, extracted (V) | 4.64 | 4.55 | 4.69 | 6.5 (peak_rail) |
+| peak rail at 2 kV, model (V) | 5.66 | 5.71 | 5.61 | |
 | peak rail at 2 kV, extracted (V) | 5.65 | 5.59 | 5.69 | |
 | switch conductance at a 5 V gate, fitted (S) | 1.20 | 1.26 | 1.17 | |
 
@@ -674,8 +674,8 @@ The fitted parameters are listed below (model, spec run).
 | worst diode error, 10 to 250 mA (mV) | 22.9 | 26.4 | 21.0 |
 | switch fit error (% rms) | 3.72 | 5.02 | 2.85 |
 | detector tau (us) | 1.03 | 1.57 | 0.63 |
-| trip ratio | 0.520 | 0.503 | 0.537 |
-| buffer lag into the switch gates (ns) | 0.91 | 0.98 | 0.86 |
+| trip lag (V) | 0.74 | 0.84 | 0.65 |
+| buffer lag into the switch gates (ns) | 0.88 | 0.94 | 0.83 |
 
 The model's peak rail over the discharge level is listed below (model,
 spec run). It stays below the 6.5 V limit up to 2 kV at every corner,
@@ -683,9 +683,9 @@ and below the 5.3 V design target up to 1.75 kV.
 
 | Level (kV) | 0.25 | 0.5 | 0.75 | 1.0 | 1.25 | 1.5 | 1.75 | 2.0 |
 |------------|------|-----|------|-----|------|-----|------|-----|
-| tt (V) | 2.23 | 2.82 | 3.26 | 3.75 | 4.23 | 4.71 | 5.18 | 5.67 |
-| slow (V) | 2.49 | 3.14 | 3.62 | 4.00 | 4.34 | 4.73 | 5.21 | 5.71 |
-| fast (V) | 2.08 | 2.68 | 3.21 | 3.71 | 4.19 | 4.67 | 5.14 | 5.62 |
+| tt (V) | 2.20 | 2.78 | 3.25 | 3.75 | 4.23 | 4.70 | 5.18 | 5.66 |
+| slow (V) | 2.45 | 3.09 | 3.55 | 3.93 | 4.27 | 4.73 | 5.21 | 5.70 |
+| fast (V) | 2.08 | 2.68 | 3.20 | 3.70 | 4.19 | 4.67 | 5.14 | 5.61 |
 
 ![Peak rail against discharge level](peak_level.png)
 
@@ -737,9 +737,11 @@ schematic. The runs are listed below.
 
 | Run | Command | Netlist |
 |-----|---------|---------|
-| LV sign-off | `signoff run signoff/fujclamp_lv.toml`, 2026-12-24 | schematic cells |
+| LV sign-off | `signoff run signoff/fujclamp_lv.toml`, 2026-12-24, before the absolute trip | schematic cells |
+| LV spec run | `signoff run signoff/fujclamp_lv.toml --only spec`, 2026-12-25, on the clamp with the absolute trip | schematic cells |
 | LV bench runs | `signoff sim signoff/fujclamp_lv.toml BENCH --corner tt,slow,fast`, 2026-12-24 | schematic cells |
-| LV crossings | `signoff sim crossings/fujclamp_lv_crossings.toml BENCH` at the five crossed corners, as `make crossings-lv` runs them, 2026-12-24 | schematic cells |
+| LV crossings | `make crossings-lv`, 2026-12-25, and the second bench at the five crossed corners through the same configuration | schematic cells |
+| LV sweeps | `make ramp-time` and `make step-fire`, 2026-12-25 (doc/ramp_time_lv.md, doc/step_fire_lv.md), and the ramp-time sweep of 2026-12-24 before the change | schematic cells |
 | LV switch size | `make lv-switch-size`, 2026-12-24 (doc/lv_switch_size.md) | schematic cells |
 | LV comparison | `make lv-compare`, 2026-12-24 (doc/lv_compare.md) | schematic cells; the kit's clamp from its schematic netlist |
 | LV leakage check | `make lv-leakage-check`, 2026-12-24 (doc/lv_leakage_check.md) | the kit's sg13g2_inv_1 |
@@ -771,23 +773,29 @@ rating, and the switch sees up to 2.19 V from drain to source there.
 ### 11.2 Results
 
 The rows and their figures at each corner are listed below (schematic,
-LV sign-off). The rows leakage and quiescent are judged at one corner
+LV spec run). The rows leakage and quiescent are judged at one corner
 each. gate_hold_mismatch takes eight mismatch samples at tt.
 
 | Row | Figure | tt | slow | fast | Limit |
 |-----|--------|----|------|------|-------|
 | clamp_typical, peak_rail | peak rail, 1.5 kV HBM (V) | 1.93 | 1.90 | 1.97 | 2.5 |
-| gate_rise | gate above 90% of the pad (ns) | 0.71 | 0.61 | 0.82 | 20 |
+| gate_rise | gate above 90% of the pad (ns) | 0.69 | 0.58 | 0.81 | 20 |
 | gate_hold | gate over rail at 300 ns | 0.956 | 0.965 | 0.946 | 0.5 or more |
 | gate_hold_mismatch | the same, worst of 8 samples | 0.9556 | | | 0.5 or more |
-| leakage | supply current at 1.32 V, 70 C (nA) | | | 2786 | 8000 |
+| leakage | supply current at 1.32 V, 70 C (nA) | | | 2789 | 8000 |
 | quiescent | supply current at 1.2 V, 27 C (nA) | 75.5 | | | 200 |
-| ramp_20us | switch current, 20 us ramp to 1.32 V (uA) | 0.144 | 0.795 | 2.70 | 10 |
-| ramp_1ms | switch current, 1 ms ramp to 1.32 V (uA) | 0.077 | 0.0058 | 2.70 | 10 |
+| ramp_20us | switch current, 20 us ramp to 1.32 V (uA) | 0.118 | 0.544 | 2.70 | 10 |
+| ramp_1ms | switch current, 1 ms ramp to 1.32 V (uA) | 0.077 | 0.0060 | 2.70 | 10 |
 | overshoot_stable | falling gate crossings, 1.2 to 3.0 V overshoot | 0 | 0 | 0 | 1 |
-| overshoot_fires | switch current during the overshoot (mA) | 673 | 774 | 599 | 100 or more |
+| overshoot_fires | switch current during the overshoot (mA) | 497 | 551 | 455 | 100 or more |
+| overshoot_firings, overshoot_long_firings | firings on the 400 ns and 2 us overshoots | 1, 1 | 1, 1 | 1, 1 | 1 |
 | overshoot_release | switch current 2 to 4 us after it (uA) | 0.070 | 0.0001 | 2.51 | 10 |
 | turnon_release | switch current 9 to 19 us after a 100 ns step through 20 ohm (uA) | 0.071 | 0.0001 | 2.70 | 10 |
+| turnon_firings | firings after the step | 1 | 1 | 1 | 1 |
+| powered_peak | peak rail, 1.5 kV HBM into the powered rail (V) | 2.17 | 2.11 | 2.21 | 2.5 |
+| powered_single | one firing and one release, hold set | yes | yes | yes | |
+| step_quiet | switch current on a 1.32 to 1.52 V step in 10 ns (uA) | 1.16 | 1.00 | 3.92 | 10 |
+| second_peak | peak rail, second discharge around the release (V) | 3.69 | 3.22 | 4.38 | 2.5, open |
 | negative_peak | most negative rail, -1.5 kV HBM (V) | -1.22 | -1.21 | -1.23 | -2.5 or above |
 | model_agreement | model against transistors at 1 A | | | | open, no model yet |
 
@@ -800,11 +808,12 @@ The waveforms of every bench were read at each corner. A 1.5 kV discharge
 reaches a first peak of 1.41 to 1.79 V within 0.3 ns, the gate follows
 within 1 ns, and the rail's plateau at 10 ns is the figure above. The gate
 stays above 0.82 of the rail from 5 to 300 ns. The overshoot fires the
-clamp once, with the rail at 2.51 to 2.54 V. The clamp holds the rail at
-0.99 to 1.08 V through the overshoot and then at 0.68 to 0.79 V on the
-1.2 V source, lets go once, 0.36 us (fast) to 1.85 us (slow) after the
-overshoot, and stays off. The turn-on fires once and lets go 0.83 to
-2.40 us after the step. Neither ramp fires the clamp.
+clamp once, with the rail at 1.86 to 2.01 V (2.51 to 2.54 V before the
+absolute trip). The clamp holds the rail at 0.99 to 1.08 V through the
+overshoot and then at 0.68 to 0.79 V on the 1.2 V source, lets go once,
+0.37 us (fast) to 1.87 us (slow) after the overshoot, and stays off. The
+turn-on fires once and lets go 0.80 to 2.34 us after the step. Neither
+ramp fires the clamp.
 
 Note that gate_rise times the gate against the pad, which the rail bus
 holds 0.29 V above the gate's own rail at 0.97 A. The gate therefore
@@ -828,29 +837,36 @@ capacitor is the planted fault lv_hold_capacitor, caught by the LV
 sign-off run. The hold sets H straight from the rail, without the 3.3 V
 hold's threshold drop, which would leave H at 0.6 V on a 1.08 V rail.
 
-An overshoot that outlasts the hold is let go twice, 2 ns apart, at
-every corner. As the rail jumps toward the overshoot's 3.0 V on release,
-the hold sense node follows it only through its weak P device, so the
-hold output is asserted again for about 2 ns and the rail falls back to
-1.1 V before the final release. Two remedies were tried and not kept,
-because each slowed the hold's set (failures entry 46).
+An overshoot that outlasts the hold is let go once, and the clamp does not
+fire again (overshoot_long_firings). HL's P sits in series with a P gated
+by B, so HL can rise only while the NOR holds B low, and the rail's jump
+toward the overshoot's 3.0 V on release can no longer lift it. Before
+this the clamp let go twice, 2 ns apart, at every corner (failures
+entries 46 and 51). The series P of 12 um lets HL rise 0.43 to 0.65 ns
+after A at the set, faster than the single 2 um P before it.
 
 ### 11.4 Standby
 
 The supply current by part at the fast corner is listed below (schematic,
-LV sign-off, idle bench, 1.32 V, 70 C). The slow corner draws 0.48 nA
-(LV bench runs).
+idle bench, 1.32 V, 70 C), before the absolute trip (LV sign-off) and now
+(LV spec run). The slow corner draws 0.49 nA (`signoff sim` of the idle
+bench, 2026-12-25).
 
-| Part | Current (nA) |
-|------|--------------|
-| switch, 1800 um | 2703.5 |
-| trigger: buffer | 62.1 |
-| trigger: hold | 9.9 |
-| trigger: detector | 0.29 |
-| diode n-wells by the PNP estimate | 0.52 |
-| gmin | 0.005 |
-| rest (diode channels and junctions, reverse units) | 9.9 |
-| total | 2786.3 |
+| Part | Before (nA) | Now (nA) |
+|------|-------------|----------|
+| switch, 1800 um | 2703.5 | 2703.5 |
+| trigger: buffer | 62.1 | 63.6 |
+| trigger: hold | 9.9 | 10.9 |
+| trigger: detector | 0.29 | 0.52 |
+| diode n-wells by the PNP estimate | 0.52 | 0.52 |
+| gmin | 0.005 | 0.005 |
+| rest (diode channels and junctions, reverse units) | 9.9 | 9.9 |
+| total | 2786.3 | 2789.0 |
+
+The trigger's own current rose from 72.3 to 75.0 nA at the fast corner,
+3.7%, and by 1.9 to 3.1% at slow and tt, within the change's budget of 5%.
+Most of the rise is gate tunnelling of the first stage's wider P and of
+the devices added to the hold (failures entry 51).
 
 The switch is 97% of the standby current. An sg13_lv NMOS at L 0.13 um
 leaks about 1.5 nA per um at this corner, and a longer channel leaks more,
