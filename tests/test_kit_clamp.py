@@ -98,6 +98,16 @@ def test_every_compared_bench_has_a_variant(bench):
     assert "v(xdut.bd)" not in deck
 
 
+def test_variant_drops_the_tops_nodesets():
+    bench = "\n".join(["* nodeset bench", ".include ../circuits/fujclamp.sp", "xdut pin 0 sw fujclamp",
+                       ".nodeset v(xdut.hb)=3.3 v(xdut.h)=0", "let a = v(xdut.g)"])
+    deck = variant_deck(bench, "nodeset", "kit_clamp.sp").splitlines()
+    assert not any(line.startswith(".nodeset") for line in deck)
+    assert deck[-1] == "let a = v(xdut.g)"
+    kept = variant_deck(bench, "nodeset", "kit_clamp.sp", probes=None).splitlines()
+    assert ".nodeset v(xdut.hb)=3.3 v(xdut.h)=0" in kept
+
+
 def test_variant_maps_inner_probes():
     bench = "\n".join(["* probe bench", ".include ../circuits/fujclamp.sp",
                        "xdut pin vss sw fujclamp pnp=0",
