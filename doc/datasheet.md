@@ -766,9 +766,10 @@ Note that the plateau of a 1.5 kV discharge, 1.90 to 1.97 V at the
 sign-off corners and 2.14 V at ss, 70 C with bcs passives (LV
 crossings), sits at the LV
 NMOS's minimum drain breakdown. The trigger's sg13_lv gates see up to
-2.0 V during that discharge and up to 2.5 V on the leading edge of a
-powered overshoot to 3.0 V before the clamp fires, above their 1.65 V
-rating, and the switch sees up to 2.19 V from drain to source there.
+2.0 V during that discharge, up to 2.0 V on the leading edge of a
+powered overshoot to 3.0 V before the clamp fires (2.5 V before the
+absolute trip) and up to 2.25 V under a discharge into the powered rail,
+above their 1.65 V rating, and the switch sees up to 2.19 V from drain to source there.
 
 ### 11.2 Results
 
@@ -900,18 +901,28 @@ rail (LV crossings).
 
 ### 11.5 Crossed corners
 
-The clamp's benches ran once at the five crossed corners (LV crossings).
-Every row held, the typical-only quiescent row aside. The worst figures
-are listed below.
+The clamp's benches ran once at the five crossed corners on the changed
+trigger (LV crossings). Every row held, the typical-only quiescent row
+and the open second_peak aside. The figures are listed below.
 
-| Figure | Worst | Crossing |
-|--------|-------|----------|
-| peak rail, 1.5 kV HBM | 2.14 V | ss, 70 C, bcs |
-| gate_rise | 0.83 ns | ff, 70 C, wcs |
-| switch current, 20 us ramp | 5.03 uA | ff, 70 C, wcs |
-| overshoot_fires | 499 mA | ff, 70 C, wcs |
-| overshoot_release | 2.51 uA | ff, 70 C, wcs |
-| supply current | 2786 nA | ff, 70 C, wcs |
+| Figure | ss, bcs, -20 C, 1.08 V | ss, bcs, 70 C, 1.08 V | ff, wcs, 70 C, 1.32 V | ff, wcs, -20 C, 1.32 V | ff, bcs, 70 C, 1.08 V | Limit |
+|--------|------|------|------|------|------|-------|
+| trigger's standby current (nA) | 0.22 | 2.31 | 75.0 | 7.34 | 62.2 | |
+| peak rail, 1.5 kV HBM (V) | 1.90 | 2.14 | 1.97 | 1.78 | 1.97 | 2.5 |
+| switch peak, 20 us ramp (uA) | 0.57 | 0.13 | 2.70 | 0.16 | 2.70 | 10 |
+| switch peak, 1 ms ramp (uA) | 0.0063 | 0.049 | 2.70 | 0.046 | 2.70 | 10 |
+| switch current after the overshoot (uA) | 0.0001 | 0.044 | 2.51 | 0.041 | 2.51 | 10 |
+| releases on the 2 us overshoot | 1 | 1 | 1 | 1 | 1 | |
+| switch current after the turn-on (uA) | 0.0001 | 0.041 | 2.70 | 0.046 | 2.30 | 10 |
+| firings after the turn-on | 1 | 1 | 1 | 1 | 1 | 1 |
+| powered peak (V) | 2.11 | 2.10 | 2.22 | 2.25 | 1.96 | 2.5 |
+| switch current on a 15% supply step (uA) | 1.01 | 1.17 | 3.91 | 1.13 | 3.92 | 10 |
+| second discharge, worst of three (V) | LVSEC1 | LVSEC2 | LVSEC3 | LVSEC4 | LVSEC5 | 2.5, open |
+
+At ff, 70 C with wcs passives, the tight case of the 20 us ramp before
+the change (5.03 uA, drawn at 0.2 V of rail), the largest current during
+the ramp is now 2.14 uA, and the row reads 2.70 uA, the switch's own
+standby current once the ramp has ended.
 
 A supply ramp wakes the trigger below 0.3 V of rail, where every stage
 sits half way, and a detector node that lags the rail by tau times the
@@ -972,3 +983,58 @@ clamp leaks least, but with no diode in series and 757 um of switch it
 peaks 4.4 V above the limit. fujclamp_lv therefore keeps the LV switch,
 and a rail whose standby budget is below a few microamperes when hot must
 take the thick-oxide switch with its area and the risk to its peak.
+
+### 11.8 Powered rail
+
+The 1.2 V clamp has the powered, step and second benches of the 3.3 V
+clamp (sections 6.4 to 6.6), at its own supply. Its first stage is an
+absolute trip too: a 6 um P at L 0.18 um against an N of 0.15 um by
+0.5 um, whose small gate draws little tunnelling current from the
+detector node. A P-strong inverter on BD holds A low while the detector
+reset is on, because the lower trip otherwise fired on the rail's jump
+into a 3.0 V overshoot on release. The table gives the figures before and
+after the change (schematic; before from `signoff sim` of the powered
+bench on the circuit before the change, doc/failures.md entry 49, after
+from the LV spec run).
+
+| Figure | tt | slow | fast | Limit |
+|--------|----|------|------|-------|
+| powered peak before (V) | 2.77 | 2.54 | 2.96 | |
+| powered peak now (V) | 2.17 | 2.11 | 2.21 | 2.5 |
+| first 0.1 A in the switch before (ns) | 2.18 | 2.05 | 2.26 | |
+| first 0.1 A in the switch now (ns) | 1.53 | 1.59 | 1.45 | |
+| firings and releases before | 1, 1 | 1, 1 | 2, 2 | |
+| firings and releases now | 1, 1 | 1, 1 | 1, 1 | one each |
+| largest switch Vds now (V) | 1.67 | 1.53 | 1.79 | |
+| supply current before (nA) | 75.5 | 0.48 | 2786 | 200 at tt, 8000 at fast |
+| supply current now (nA) | 75.5 | 0.49 | 2789 | 200 at tt, 8000 at fast |
+| fastest ramp that does not fire, before (us) | 3.44 | 3.17 | 6.41 | |
+| fastest ramp that does not fire, now (us) | 2.98 | 3.11 | 2.80 | |
+| smallest supply step from 1.32 V that fires (V) | 0.58 | 0.63 | 0.51 | 0.198 must not |
+
+The step row (1.32 to 1.52 V in 10 ns) reads 1.00 to 3.92 uA, the step's
+displacement current and, at the fast corner, the switch's standby
+current. The ramp times come from `make ramp-time` before and after the
+change, and the steps from `make step-fire` (doc/ramp_time_lv.md,
+doc/step_fire_lv.md). No step up to +0.8 V fired the clamp before the
+change.
+
+A second discharge around the release (row second_peak) is listed below
+(schematic, LV spec run). It is open in signoff/pending after three
+recorded attempts (doc/out_of_reach).
+
+| Second discharge | tt (V) | slow (V) | fast (V) | Limit |
+|------------------|--------|----------|----------|-------|
+| 200 ns before the release | 3.69 | 3.22 | 4.38 | 2.5 |
+| at the release | 1.80 | 1.81 | 1.87 | 2.5 |
+| 50 ns after the release | 2.19 | 1.87 | 2.31 | 2.5 |
+
+The discharges at and after the release are clamped, since the reset
+lets the detector node go and the first stage fires on the rail's rise. A
+discharge 200 ns before the release meets a hold near its end, which the
+rising rail ends 6 to 9 ns into the discharge, and the clamp fires again
+within 0.5 ns, with some chatter at tt and fast. A hold sense that lags
+the rail holds it at tt and slow, but not at the fast corner, where the
+hold of 0.72 us runs out during the discharge (doc/failures.md,
+entry 52).
+
