@@ -23,7 +23,7 @@ def main(folder, output):
             axis.plot(time[keep], waves["gate"][keep], colour + "--", label=f"gate, {corner}")
             axis.plot(time[keep], waves["hold"][keep], colour + ":", label=f"hold, {corner}")
     finish(figure, axes, ("firing, 5.00 to 5.05 us", "hold and release"), "time (us)",
-           "3.3 to 8 V overshoot of 400 ns from 10 ohm, extracted cells (signoff run signoff/fujclamp.toml)", output)
+           "3.3 to 8 V overshoot of 400 ns from 10 ohm, extracted cells (overshoot bench of signoff/fujclamp.toml)", output)
 
 
 if __name__ == "__main__":
