@@ -19,7 +19,8 @@ the rail. Its figure of merit is standby leakage when hot, 4.34 nA at
 3.6 V and 70 C, and it holds a 1.5 kV human-body-model discharge below
 6.5 V, into the unpowered rail (4.69 V) and into the powered one (5.40 V).
 A second discharge within about 200 ns before the hold ends is not held
-below 6.5 V (7.0 V), and that row stays open.
+below 6.5 V (7.0 V at worst, 7.2 V at a crossed corner), and that row
+stays open.
 
 fujclamp_lv is its 1.2 V version for the chip's power-gated 1.2 V rails
 (1.08 to 1.32 V), built from sg13_lv devices. It has one diode of four

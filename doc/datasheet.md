@@ -500,7 +500,8 @@ that lags the rail held the discharge to 5.7 V but then fired the clamp
 two or three times on the release into a 2 us overshoot, and a hold that
 sets itself again came too late at the slow corner (doc/failures.md,
 entry 52). The datasheet therefore states that a second discharge within
-about 200 ns before the end of a hold can reach 7.0 V.
+about 200 ns before the end of a hold can reach 7.0 V, and 7.2 V at the
+crossed corners (section 7).
 
 ## 7 Crossed corners
 

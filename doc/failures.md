@@ -694,7 +694,7 @@ second bench and on the overshoot, turn-on and powered benches.
 
 | Attempt | second_peak (V), tt / slow / fast | What else moved | Kept |
 |---------|-----------------------------------|-----------------|------|
-| 3.3 V, detector reset resistor 750 to 150 kOhm | 7.02 / 6.88 / 6.88 | the +50 ns and 0 cases now fire at once (4.4 to 5.4 V); the hold is 3 to 5% shorter; every other row held | yes |
+| 3.3 V, detector reset resistor 750 to 150 kOhm | 6.98 / 6.82 / 6.84 | the +50 ns and 0 cases now fire at once (4.4 to 5.4 V); the hold is 3 to 5% shorter; every other row held | yes |
 | 3.3 V, the hold re-set from the rail over a 20 to 40 ns lag while HB is low, with the shorter reset | 5.17 / 6.60 / 5.39 | the rail rises only about 1.2 V before the hold fails at slow, against a PMOS threshold of 0.9 V, so the re-set comes late; the slow hold grew by 0.4 us, into the overshoot_release window | no |
 | 3.3 V, the hold sense's P fed from the rail behind 50 kOhm and 0.76 pF, with the shorter reset | 5.70 / 5.67 / 5.65 | on the 2 us overshoot HB lags the rail's jump to 8 V on release, HL rises again, and the clamp fires two or three times (overshoot_long_firings) | no |
 | the same with HL's P also fed from that node | 5.91 / 7.51 / 6.50 | one firing on the long overshoot, but the slow case lost its margin | no |
@@ -707,5 +707,5 @@ detect: held by the clamp, the rail rises by about a volt from its held
 level, and the level of a held rail spans 1.7 to 2.7 V over the corners.
 A hold that restarts on a second discharge needs a sense of the rail
 against the level before the event, which the reset itself removes. The
-row second_peak stays open in both versions with its best figure, 7.02 V
+row second_peak stays open in both versions with its best figure, 6.98 V
 (3.3 V, extracted) and 4.38 V (1.2 V, schematic).

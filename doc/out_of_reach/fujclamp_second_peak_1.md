@@ -4,12 +4,12 @@ The detector reset's resistor went from 750 to 150 kOhm, so the reset lets
 X go 7 to 16 ns after the release instead of 120 to 280 ns. The change was
 first run on copies of the signoff decks with the folded detector changed
 (extracted cells), then drawn and kept, and the figures below come from
-`signoff sim signoff/fujclamp.toml second` at each corner.
+`signoff run signoff/fujclamp.toml --only spec` of 2026-12-25 (extracted).
 
 | Second discharge | tt (V) | slow (V) | fast (V) |
 |------------------|--------|----------|----------|
-| 200 ns before the release | 7.02 | 6.88 | 6.88 |
-| at the release | 4.49 | 4.51 | 4.42 |
+| 200 ns before the release | 6.98 | 6.82 | 6.84 |
+| at the release | 4.47 | 4.49 | 4.40 |
 | 50 ns after the release | 5.14 | 4.90 | 5.41 |
 | before the change, worst moment (50 ns after) | 10.66 | 10.35 | 10.63 |
 
