@@ -569,8 +569,8 @@ configuration, which CI runs whole.
      - The trip stays near one threshold above X.
      - The step bench and its row step_quiet (a 15% step in 10 ns from the
        top of the supply range) in both configurations, and
-       ``make step-fire``: the smallest firing step is 0.73 to 0.93 V
-       (3.3 V) and 0.52 to 0.65 V (1.2 V) (datasheet sections 6.5 and
+       ``make step-fire``: the smallest firing step is 0.74 to 0.95 V
+       (3.3 V) and 0.51 to 0.63 V (1.2 V) (datasheet sections 6.5 and
        11.8).
    * - L2
      - moderate

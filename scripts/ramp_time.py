@@ -75,6 +75,7 @@ METHOD = Method("ramp_time", SETTINGS,
 def main(settings_path, table):
     return run_sweep(METHOD, OUT, settings_path, table)
 
+
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: ramp_time.py SETTINGS.toml TABLE.md")

@@ -73,6 +73,7 @@ METHOD = Method("step_fire", SETTINGS,
 def main(settings_path, table):
     return run_sweep(METHOD, OUT, settings_path, table)
 
+
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: step_fire.py SETTINGS.toml TABLE.md")

@@ -47,7 +47,7 @@ the benches named in sections 5 to 7.
 
 | Pin  | Function | In operation | Limits |
 |------|----------|--------------|--------|
-| VDD  | protected rail | 0 V while gated off, 3.0 to 3.6 V while powered | a powered overshoot fires the clamp near 4.8 to 4.9 V and a supply step of 0.73 V or more in 10 ns fires it (section 6); a 1.5 kV discharge is held to 4.69 V, or 5.41 V on the powered rail, and a -1.5 kV one to -1.23 V (sections 5 and 6.4) |
+| VDD  | protected rail | 0 V while gated off, 3.0 to 3.6 V while powered | a powered overshoot fires the clamp near 4.8 to 4.9 V and a supply step of 0.74 V or more in 10 ns fires it (section 6); a 1.5 kV discharge is held to 4.69 V, or 5.41 V on the powered rail, and a -1.5 kV one to -1.23 V (sections 5 and 6.4) |
 | VSS  | ground and substrate ties of every cell; the reverse units' anodes over their own bus | 0 V | reference |
 | VSSC | source bus of the switch | joined to VSS at the ground pad in use | rises 0.2 V above VSS at 1 A through the estimated bus |
 
@@ -71,7 +71,7 @@ The ratings that the design relies on are listed below.
 | discharge | 1.5 kV HBM into the unpowered rail, 2 kV by the model (section 9) | the peak stays below the 5.3 V minimum drain breakdown of the sg13_hv NMOS up to 1.75 kV (model) |
 | negative discharge | -1.5 kV HBM into the unpowered rail | held by the reverse units (section 5.2) |
 | supply ramp, 0 to 3.6 V | 6.7 us or slower | faster ramps fire the clamp (section 6.1) |
-| supply step from 3.6 V in 10 ns | 0.72 V or less | larger steps fire the clamp (section 6.5) |
+| supply step from 3.6 V in 10 ns | 0.73 V or less | larger steps fire the clamp (section 6.5) |
 | powered overshoot | held for 0.64 to 1.63 us from its start | a longer overshoot is clamped only for the hold (section 6.2) |
 | powered discharge | 1.5 kV HBM into the rail held at its supply through 10 Ohm | one discharge (section 6.4); a second one within about 200 ns before the hold ends is not held below 6.5 V (section 6.6) |
 
@@ -459,13 +459,15 @@ step_quiet holds the switch current during the step and 2 us after it to
 10 uA. The current read there is the step's displacement current through
 the switch's capacitance, 3.50 to 3.63 uA at 0.3 ns into the edge (spec
 run), and the gate does not move. The smallest step that fires the clamp
-is listed below (extracted, `make step-fire`, doc/step_fire.md).
+is listed below (extracted, `make step-fire`, doc/step_fire.md, and the
+same sweep on the cells before the absolute trip, 2026-12-25, whose table
+is not kept).
 
 | Figure | tt | slow | fast |
 |--------|----|------|------|
-| smallest firing step from 3.6 V (V) | STEP_TT | STEP_SLOW | STEP_FAST |
-| largest step that does not fire (V) | PASS_TT | PASS_SLOW | PASS_FAST |
-| the same before the absolute trip (V) | BEFORE_TT | BEFORE_SLOW | BEFORE_FAST |
+| smallest firing step from 3.6 V (V) | 0.847 | 0.950 | 0.744 |
+| largest step that does not fire (V) | 0.841 | 0.944 | 0.738 |
+| smallest firing step before the absolute trip (V) | 1.275 | 1.252 | 1.109 |
 
 A trip set lower would bring the powered peak down further, at the cost of
 this margin. The fast corner, whose thresholds are lowest, sets it.
@@ -918,7 +920,7 @@ and the open second_peak aside. The figures are listed below.
 | firings after the turn-on | 1 | 1 | 1 | 1 | 1 | 1 |
 | powered peak (V) | 2.11 | 2.10 | 2.22 | 2.25 | 1.96 | 2.5 |
 | switch current on a 15% supply step (uA) | 1.01 | 1.17 | 3.91 | 1.13 | 3.92 | 10 |
-| second discharge, worst of three (V) | LVSEC1 | LVSEC2 | LVSEC3 | LVSEC4 | LVSEC5 | 2.5, open |
+| second discharge, worst of three (V) | 3.64 | 3.97 | 3.74 | 3.54 | 3.96 | 2.5, open |
 
 At ff, 70 C with wcs passives, the tight case of the 20 us ramp before
 the change (5.03 uA, drawn at 0.2 V of rail), the largest current during
