@@ -174,6 +174,7 @@ lv-compare:
 plots:
 	$(PYTHON) scripts/plot_hbm.py build/signoff/fujclamp/spec/hbm doc/hbm.png
 	$(PYTHON) scripts/plot_overshoot.py build/signoff/fujclamp/spec/overshoot doc/overshoot.png
+	$(PYTHON) scripts/plot_powered.py build/signoff/fujclamp/spec/powered doc/powered.png
 	$(PYTHON) scripts/plot_model.py build/signoff/fujclamp/spec/model doc/peak_level.png doc/clamp_iv.png
 	$(PYTHON) scripts/plot_layout.py doc/layout.png $(LAYOUTS)
 

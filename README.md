@@ -206,7 +206,7 @@ crossings/ outside CI, `make leakage-temperature`, `make ramp-time` and
 doc/leakage_temperature.csv (with its plot), doc/ramp_time.md and
 doc/ramp_time_lv.md, and doc/step_fire.md and doc/step_fire_lv.md (the
 smallest supply step that fires each clamp), `make plots` redraws doc/hbm.png,
-doc/overshoot.png, doc/peak_level.png, doc/clamp_iv.png and doc/layout.png
+doc/overshoot.png, doc/powered.png, doc/peak_level.png, doc/clamp_iv.png and doc/layout.png
 from the last sign-off run and the built GDS,
 `make well-network` compares a diode unit with and without the kit's bulk
 network, `make pnp-scaling` runs the one-device checks of the PNP

@@ -449,6 +449,14 @@ because the chain still has to lift the gate from 0 V once the first
 stage trips, where an unpowered rail carries the gate with it from the
 start. At the crossed corners the peak is 4.77 to 5.40 V (section 7).
 
+![Discharge into the powered rail](powered.png)
+
+The plot is drawn by scripts/plot_powered.py (`make plots`) from the spec
+run's waveforms (extracted). The rail's peak is a spike of about 2 ns
+before the switch takes the current, after which the rail follows the
+discharge near 3 V and is then held near 2 V by the supply's 10 Ohm until
+the hold ends.
+
 ### 6.5 Supply steps
 
 The LED-driver rail carries a switching load, and the hold would stretch
