@@ -22,11 +22,13 @@ vsw      sw     0    0
 * 'timestep too small' in a PNP estimate; a tighter truncation control
 * runs through. With the reverse units in the top it also stopped in an
 * ESD diode after 15 us of cycling at the fast corner, which a step of at
-* most 5 ns runs through.
+* most 5 ns ran through. With the absolute trip the cycling clamp of the
+* planted detector fault stopped at tt after 1.1 us, and a step of at
+* most 2 ns runs it through at the three corners.
 .option trtol=1
 
 .control
-tran 1n 20u 0 5n
+tran 1n 20u 0 2n
 
 let isw   = i(vsw)
 let rail  = v(pin)

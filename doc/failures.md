@@ -709,3 +709,18 @@ A hold that restarts on a second discharge needs a sense of the rail
 against the level before the event, which the reset itself removes. The
 row second_peak stays open in both versions with its best figure, 6.98 V
 (3.3 V, extracted) and 4.38 V (1.2 V, schematic).
+
+## 53 Three runs that stopped on the changed trigger
+
+Three decks stopped on the clamp with the absolute trip and the shorter
+reset, each before it printed a figure. The overshoot bench's operating
+point failed outright at tt, where it had taken gmin stepping before. It
+now gives ngspice the trigger's standby levels as nodesets, which the
+operating point meets at once. The overshoot bench's 2 us copy stopped
+with 'timestep too small' on its release into 8 V at ss, -20 C and bcs
+passives, which a step of at most 1 ns runs through. The turn-on bench
+with the planted detector fault, whose clamp cycles, stopped at tt after
+1.1 us, so the fault was not counted as caught. A step of at most 2 ns
+runs it through at the three corners, with 185 to 251 mA late in the run,
+and the clean bench's figures did not move in the third digit (`signoff
+sim` of each bench, and ngspice on copies of the failing runs).
