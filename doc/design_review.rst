@@ -519,7 +519,9 @@ configuration, which CI runs whole.
      - The rows turnon_firings, overshoot_firings and
        overshoot_long_firings (at most one firing from the event to the
        run's end, 5 to 19 us) in both configurations, met at every corner
-       and at the crossed corners of both clamps.
+       of both clamps and at the 3.3 V clamp's crossed corners. At the
+       1.2 V clamp's crossed corners the turn-on fired once and the long
+       overshoot let go once.
    * - R26
      - serious
      - A firing that does not set the hold lets the switch go with 0.9 A
