@@ -466,7 +466,7 @@ bench lifts the supply by 15% from the top of the range, from 3.6 to
 step_quiet holds the switch current during the step and 2 us after it to
 10 uA. The current read there is the step's displacement current through
 the switch's capacitance, 3.50 to 3.63 uA at 0.3 ns into the edge (spec
-run), and the gate does not move. The smallest step that fires the clamp
+run), and the gate stays below half the rail. The smallest step that fires the clamp
 is listed below (extracted, `make step-fire`, doc/step_fire.md, and the
 same sweep on the cells before the absolute trip, 2026-12-25, whose table
 is not kept).
