@@ -25,7 +25,7 @@ sign-off run without its planted faults.
 
 | Run | Command | Netlist |
 |-----|---------|---------|
-| sign-off | `signoff run signoff/fujclamp.toml`, 2026-12-24 | extracted cells |
+| sign-off | `signoff run signoff/fujclamp.toml` in CI (`.ci/run` on a clean clone), 2026-12-25 | extracted cells |
 | unit sign-off | `signoff run signoff/CELL.toml` for each drawn cell, 2026-12-24, and for the redrawn detector and buffer, 2026-12-25 | extracted cell |
 | spec run | `signoff run signoff/fujclamp.toml --only spec`, 2026-12-25, the rows alone without the faults, on the clamp with the absolute trip | extracted cells |
 | spec run before the trip | the same run of 2026-12-24, on the clamp before the absolute trip | extracted cells |
@@ -624,7 +624,7 @@ and only contacted ties, and the wide-metal spacing, on each built GDS.
 | Cell | LU.b, farthest N+ from a tie (um) | Closest space beside wide metal (um) |
 |------|-----------------------------------|--------------------------------------|
 | detector | no N+ outside a well | 0.50 (Metal2, limit 0.24) |
-| buffer | 6.57 | 0.50 (Metal1, limit 0.22) |
+| buffer | 6.57 | 0.30 (Metal1, limit 0.22) |
 | hold | 5.43 | 0.68 (Metal1, limit 0.22) |
 | diode unit | no N+ outside a well | 0.23 (Metal1, limit 0.22), 0.25 (Metal2, limit 0.24) |
 | switch unit | 6.85 | 0.90 (Metal1, limit 0.22) |
