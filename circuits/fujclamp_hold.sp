@@ -61,9 +61,9 @@ xpl  HL HB VDD VDD sg13_hv_pmos  w=4u   l=0.5u ng=1
 * the hold. 694.5 um of rhigh is 2.25 MOhm, three detector resistors, which
 * keeps the capacitor small enough for the set. The same rhigh and cap_cmim
 * as the detector make the hold track the detector's time constant over the
-* corners. 0.68 pF balances the shortest hold (0.69 us of a sustained
-* overshoot, fast corner) against the latest release (1.81 us after a
-* 400 ns overshoot, slow corner).
+* corners. 0.68 pF balances the shortest hold (0.64 us of a sustained
+* overshoot, fast corner) against the latest release (1.67 us after a
+* 400 ns overshoot, slow corner), both with the 150 kOhm detector reset.
 xr  H VSS VSS      rhigh     w=0.5u l=694.5u b=0
 xc  H VSS          cap_cmim  w=21.2u l=21.2u
 
