@@ -276,12 +276,14 @@ the final circuit, outside CI.
      - The detector reset, a PMOS across the detector's rhigh driven by
        the hold sense through a delay referred to the rail, keeps the
        detector node on the rail while the hold is set and for 120 to
-       280 ns after release.
+       280 ns after release with 750 kOhm, 7 to 16 ns with 150 kOhm.
      - The turnon bench and its own row turnon_release, one firing at every
        corner in ``signoff`` and ``make crossings``, and the planted fault
        reset_gate_on_rail. The review's turn-on decks (100 ns to 10 us, 5
        to 100 Ohm, 100 pF at fast and slow, 10 nF at fast) and its
-       brown-outs at fast each fired at most once a recovery and ended off.
+       brown-outs at fast each fired at most once a recovery and ended off
+       with the 750 kOhm reset. With 150 kOhm the 10 nF case fires after
+       every hold (D1), and the other decks were not rerun.
    * - T2
      - moderate
      - An overshoot longer than the hold, or a second one during it, was
@@ -581,6 +583,12 @@ configuration, which CI runs whole.
        while the NOR holds B low and a rail jump cannot lift it.
      - overshoot_long_firings and the overshoot bench's long_swings: one
        release at every corner and crossed corner (1.2 V schematic).
+   * - D1
+     - moderate
+     - At ff with wcs passives a 6.7 us ramp and a 0.73 V step fire the
+       clamp. With 10 nF on the rail it fires after every hold.
+     - Not mended, stated in the datasheet.
+     - Review decks, extracted, not rerun.
 
 A second discharge around the release (section 12.1 of the plan) is held
 by the row second_peak in both configurations, which stays open with

@@ -11,9 +11,12 @@ discharge into the rail in use is caught near the supply plus 0.8 to 1 V,
 not at twice the supply. A hold timer keeps the fired switch on
 for 0.58 to 1.64 us after one firing (the hold cell's own row at the
 sign-off corners, extracted, in `signoff run signoff/fujclamp_hold.toml`
-of 2026-12-24), so the clamp holds a powered rail steady instead of
-oscillating against the supply's impedance, and a detector reset keeps
-the rail's recovery on release from firing it again. Four reverse units of
+of 2026-12-24), and a detector reset holds the detector node on the rail
+until 7 to 16 ns after the release (datasheet section 3). A powered rail
+that recovers within that time, as 100 pF behind 10 to 20 Ohm does, is
+held steady instead of oscillating against the supply's impedance, and its
+recovery does not fire the clamp again. With 10 nF on the rail the clamp
+fires again after every hold (datasheet section 6.3). Four reverse units of
 the kit's ESD diodes carry a discharge of the other polarity from VSS to
 the rail. Its figure of merit is standby leakage when hot, 4.34 nA at
 3.6 V and 70 C, and it holds a 1.5 kV human-body-model discharge below
@@ -120,9 +123,11 @@ zero DRC errors, an LVS match and one row on the cell alone, listed in
 datasheet section 8 with the drawn areas. The drawn cells take
 46,400 um2; with an estimated 20,000 um2 of buses the clamp is about
 0.066 mm2. The model gives a peak rail of 5.61 to 5.70 V at 2 kV, against
-5.59 to 5.69 V on the extracted cells, and the minimum supply ramp time
-is 6.7 us (extracted, `make ramp-time` of 2026-12-25), against 8.9 us
-before the absolute trip.
+5.59 to 5.69 V on the extracted cells. The minimum supply ramp time at the
+sign-off corners is 6.7 us (extracted, `make ramp-time` of 2026-12-25),
+against 8.9 us before the absolute trip. At ff with wcs passives a 6.7 us
+ramp fires the clamp, and only the 20 us ramp has been shown not to
+(datasheet section 6.1).
 
 Before the absolute trip the powered discharge peaked at 6.81 to 7.09 V
 and the switch took 0.1 A 4.3 to 4.4 ns into the pulse. It now peaks at
@@ -140,7 +145,8 @@ models put between 0.03 and 0.68 nA (datasheet section 4). The kit's own
 An overshoot longer than the hold (0.64 us at the fast corner) is clamped
 only for the hold, as datasheet section 6 shows. A supply that rises
 faster than the minimum ramp time fires the clamp, which then draws 81 to
-92 nC from the supply over its hold (datasheet section 6.3).
+92 nC from the supply over its hold on the turn-on bench's 100 pF behind
+20 Ohm (datasheet section 6.3).
 
 ### The 1.2 V clamp
 

@@ -5,9 +5,12 @@ sensor and LED-driver rails. A 2000 um sg13_hv NMOS switch sits under two
 forward p+/n-well diodes made of sg13_hv PMOS drains. An rhigh/cap_cmim
 detector fires the switch through a tapered three-stage driver on a fast
 edge of the rail. A hold timer then keeps the switch on for 0.58 to 1.64 us
-after one firing, so a clamp that pulls down a powered rail holds it steady
-instead of oscillating, and a detector reset keeps the rail's recovery on
-release from firing the clamp again. Four reverse units of kit ESD diodes
+after one firing, and a detector reset holds the detector node on the rail
+until 7 to 16 ns after the release. A powered rail that recovers within
+that time, such as 100 pF behind 10 to 20 Ohm, is therefore held steady
+instead of oscillating, and its recovery does not fire the clamp again.
+With 10 nF on the rail the clamp fires again after every hold, as
+section 6.3 shows. Four reverse units of kit ESD diodes
 carry a discharge of the other polarity from VSS to the rail. The clamp
 holds a 1.5 kV human-body discharge to 4.69 V at worst, a -1.5 kV one to
 -1.23 V, and leaks 4.34 nA at 3.6 V and 70 C. The detector's first stage
@@ -38,6 +41,7 @@ sign-off run without its planted faults.
 | crossings | the benches of `make crossings`, 2026-12-25 (section 7) | extracted cells |
 | kit comparison | `make kit-clamp`, 2026-12-25 (doc/kit_clamp.md) | extracted cells; the kit's clamp from its schematic netlist |
 | PNP scaling | `make pnp-scaling`, one-device runs, 2026-12-24 | kit pnpMPA and the project's estimate |
+| review runs | decks of a review of the ratings, at ff with wcs passives and with up to 10 nF on the rail, run outside the project and not repeated in it (design review, D1) | extracted cells |
 | schematic runs | decks run outside CI on the schematic cells before they were drawn | schematic |
 
 ## 1 Pins
@@ -47,7 +51,7 @@ the benches named in sections 5 to 7.
 
 | Pin  | Function | In operation | Limits |
 |------|----------|--------------|--------|
-| VDD  | protected rail | 0 V while gated off, 3.0 to 3.6 V while powered | a powered overshoot fires the clamp near 4.8 to 4.9 V and a supply step of 0.74 V or more in 10 ns fires it (section 6); a 1.5 kV discharge is held to 4.69 V, or 5.41 V on the powered rail, and a -1.5 kV one to -1.23 V (sections 5 and 6.4) |
+| VDD  | protected rail | 0 V while gated off, 3.0 to 3.6 V while powered | a powered overshoot fires the clamp near 4.8 to 4.9 V (section 6.2). At the sign-off corners a supply ramp of 6.7 us or slower and a step of 0.73 V or less in 10 ns do not fire it, but at ff with wcs passives a 6.7 us ramp and a 0.73 V step do (sections 6.1 and 6.5). A 1.5 kV discharge is held to 4.69 V, or 5.41 V on the powered rail, and a -1.5 kV one to -1.23 V (sections 5 and 6.4) |
 | VSS  | ground and substrate ties of every cell; the reverse units' anodes over their own bus | 0 V | reference |
 | VSSC | source bus of the switch | joined to VSS at the ground pad in use | rises 0.2 V above VSS at 1 A through the estimated bus |
 
@@ -70,10 +74,11 @@ The ratings that the design relies on are listed below.
 | temperature | -20 to 70 C | |
 | discharge | 1.5 kV HBM into the unpowered rail, 2 kV by the model (section 9) | the peak stays below the 5.3 V minimum drain breakdown of the sg13_hv NMOS up to 1.75 kV (model) |
 | negative discharge | -1.5 kV HBM into the unpowered rail | held by the reverse units (section 5.2) |
-| supply ramp, 0 to 3.6 V | 6.7 us or slower | faster ramps fire the clamp (section 6.1) |
-| supply step from 3.6 V in 10 ns | 0.73 V or less | larger steps fire the clamp (section 6.5) |
-| powered overshoot | held for 0.64 to 1.63 us from its start | a longer overshoot is clamped only for the hold (section 6.2) |
-| powered discharge | 1.5 kV HBM into the rail held at its supply through 10 Ohm | one discharge (section 6.4); a second one within about 200 ns before the hold ends is not held below 6.5 V (section 6.6) |
+| supply ramp, 0 to 3.6 V | 6.7 us or slower at the sign-off corners | faster ramps can fire the clamp (section 6.1). At ff with wcs passives a 6.7 us ramp fires it, and only the 20 us ramp has been shown not to |
+| supply step from 3.6 V in 10 ns | 0.73 V or less at the sign-off corners | larger steps can fire the clamp (section 6.5). At ff with wcs passives a 0.73 V step fires it, and only the 15% step (0.54 V) has been shown not to |
+| rail capacitance | 100 pF behind the source's 10 Ohm (overshoot bench) or 20 Ohm (turn-on bench) | the release rows are met with it. With 10 nF the clamp fires again after every hold and the overshoot release row is missed (section 6.3) |
+| powered overshoot | held for 0.64 to 1.63 us from its start, from 10 Ohm with 100 pF on the rail | a longer overshoot is clamped only for the hold (section 6.2) |
+| powered discharge | 1.5 kV HBM into the rail held at its supply through 10 Ohm with 50 pF on the rail | one discharge (section 6.4); a second one within about 200 ns before the hold ends is not held below 6.5 V (section 6.6) |
 
 The simulated devices have no breakdown. The sg13_hv NMOS drain breakdown
 of 5.3 V is therefore a design target, not a simulated limit. A powered
@@ -125,9 +130,9 @@ the rail, and from then on only H keeps the switch on. H decays through
 2.25 MOhm until the hold sense, whose trip sits near one threshold voltage
 (0.56 to 0.70 V), lets HL fall. B then rises within 3 ns, the release N
 device dumps H, and the gate falls in about 5 ns. The reset stays on until
-7 to 16 ns after the release, so X follows the rail back to its supply and
-the clamp does not take that jump for a new edge, and then lets X go, so a
-discharge that follows the release is seen as a new edge. The reset's
+7 to 16 ns after the release, so X follows a rail that is back at its
+supply by then and the clamp does not take that jump for a new edge, and
+then lets X go, so a discharge that follows the release is seen as a new edge. The reset's
 times come from the powered bench with the reset's gate saved, on the
 extracted cells at tt, slow and fast (2026-12-25). The reset was on for
 120 to 280 ns after the release with 750 kOhm, which left the detector
@@ -314,12 +319,20 @@ the fastest passing ramp before the absolute trip (the same sweep of
 | slow | 8.92 | 13.50 | 6.68 | 1.28 | 6.54 |
 | fast | 6.68 | 14.07 | 6.15 | 6.78 | 6.02 |
 
-The minimum supply ramp time is therefore 6.7 us, set by the slow corner,
-whose detector time constant is longest. A passing ramp now draws at most
-1.4 uA at tt and slow, and a ramp 2% faster fires the clamp. The first
-absolute trip drew its current below 1 V of rail, where its weak N, driven
-from the lagging X, lost to the wide P. With the N's gate on the rail the
-first stage holds A low there (doc/failures.md, entry 50).
+The minimum supply ramp time at the sign-off corners is therefore 6.7 us,
+set by the slow corner, whose detector time constant is longest. A passing
+ramp now draws at most 1.4 uA at tt and slow, and a ramp 2% faster fires
+the clamp. The first absolute trip drew its current below 1 V of rail,
+where its weak N, driven from the lagging X, lost to the wide P. With the
+N's gate on the rail the first stage holds A low there (doc/failures.md,
+entry 50).
+
+The sweep runs at tt, slow and fast only, where process and passives move
+together. At ff with wcs passives the detector's time constant is near the
+slow corner's (1.27 and 1.56 us at 70 and -20 C, section 7) while the fast
+devices trip the first stage at a smaller lag, and there a 6.7 us ramp
+fires the clamp (extracted, review runs). Of the ramps run at that
+crossing only the 20 us one is shown not to fire (section 7).
 
 ### 6.2 Overshoot, release and stability
 
@@ -402,17 +415,24 @@ Almost all of the charge is the clamp's: while the hold runs, the switch
 takes the supply's current through 20 Ohm with the rail near 1.7 V. At
 100 such turn-ons a second the clamp's own part averages 9.17 uA (tt),
 8.71 uA (slow) and 8.05 uA (fast), 1,850 times the standby leakage at the
-fast corner and about 47,000 times at tt. A
-power gate that ramps the rail no faster than the minimum ramp time
-(section 6.1) does not fire the clamp and costs only the charge of the
-rail's own capacitance. The kit's rail clamp, which has no hold, draws
+fast corner and about 47,000 times at tt. At
+the sign-off corners a power gate that ramps the rail no faster than the
+minimum ramp time (section 6.1) does not fire the clamp and costs only the
+charge of the rail's own capacitance. At ff with wcs passives a ramp of
+the minimum time fires it. The kit's rail clamp, which has no hold, draws
 29 to 48 nC a turn-on on the same bench (section 10).
 
-Any supply edge faster than the minimum ramp time fires the clamp in the
-same way and draws the supply's current for about a microsecond. Turn-ons
-of 100 ns to 10 us through 5 to 100 Ohm each fired at most once in
-schematic runs, with 100 pF on the rail at the fast and slow corners and
-with 10 nF at the fast corner.
+On a rail that recovers within 7 to 16 ns of the release, as the bench's
+100 pF behind 20 Ohm does, any supply edge faster than the minimum ramp
+time fires the clamp in the same way and draws the supply's current for
+about a microsecond. Turn-ons of 100 ns to 10 us through 5 to 100 Ohm with
+100 pF on the rail each fired at most once at the fast and slow corners,
+in schematic runs with the 750 kOhm reset that were not repeated on the
+present trigger. With 10 nF on the rail, turn-ons through 5 to 100 Ohm
+fire the clamp again after every hold, and the rail does not reach the
+supply (extracted, review runs). The reset lets the detector node go while
+such a rail is still recovering through the supply's resistance, and the
+rail's further rise trips the first stage as a new edge.
 
 A discharge into the powered rail is treated in section 6.4, and a
 second discharge near the release in section 6.6.
@@ -477,8 +497,11 @@ is not kept).
 | largest step that does not fire (V) | 0.841 | 0.944 | 0.738 |
 | smallest firing step before the absolute trip (V) | 1.275 | 1.252 | 1.109 |
 
-A trip set lower would bring the powered peak down further, at the cost of
-this margin. The fast corner, whose thresholds are lowest, sets it.
+The sweep runs at the sign-off corners only. At ff with wcs passives a
+0.73 V step fires the clamp (extracted, review runs), and of the steps run
+there only the 15% step is shown not to (section 7). A trip set lower would
+bring the powered peak down further, at the cost of this margin. Of the
+sign-off corners the fast one, whose thresholds are lowest, sets it.
 
 ### 6.6 A second discharge
 
