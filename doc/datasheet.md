@@ -76,7 +76,7 @@ The ratings that the design relies on are listed below.
 | negative discharge | -1.5 kV HBM into the unpowered rail | held by the reverse units (section 5.2) |
 | supply ramp, 0 to 3.6 V | 6.7 us or slower at the sign-off corners | faster ramps can fire the clamp (section 6.1). At ff with wcs passives a 6.7 us ramp fires it, and only the 20 us ramp has been shown not to |
 | supply step from 3.6 V in 10 ns | 0.73 V or less at the sign-off corners | larger steps can fire the clamp (section 6.5). At ff with wcs passives a 0.73 V step fires it, and only the 15% step (0.54 V) has been shown not to |
-| rail capacitance | 100 pF behind the source's 10 Ohm (overshoot bench) or 20 Ohm (turn-on bench) | the release rows are met with it. With 10 nF the clamp fires again after every hold and the overshoot release row is missed (section 6.3) |
+| rail capacitance | 100 pF behind the source's 10 Ohm (overshoot bench) or 20 Ohm (turn-on bench) | the release rows are met with it. With 10 nF the clamp fires again after every hold and the overshoot release row is missed (extracted, review runs, with the cause in section 6.3) |
 | powered overshoot | held for 0.64 to 1.63 us from its start, from 10 Ohm with 100 pF on the rail | a longer overshoot is clamped only for the hold (section 6.2) |
 | powered discharge | 1.5 kV HBM into the rail held at its supply through 10 Ohm with 50 pF on the rail | one discharge (section 6.4); a second one within about 200 ns before the hold ends is not held below 6.5 V (section 6.6) |
 
@@ -132,11 +132,11 @@ the rail, and from then on only H keeps the switch on. H decays through
 device dumps H, and the gate falls in about 5 ns. The reset stays on until
 7 to 16 ns after the release, so X follows a rail that is back at its
 supply by then and the clamp does not take that jump for a new edge, and
-then lets X go, so a discharge that follows the release is seen as a new edge. The reset's
-times come from the powered bench with the reset's gate saved, on the
-extracted cells at tt, slow and fast (2026-12-25). The reset was on for
-120 to 280 ns after the release with 750 kOhm, which left the detector
-blind to a second discharge in that time (section 6.6).
+then lets X go, so a discharge that follows the release is seen as a new
+edge. The reset's times come from the powered bench with the reset's gate
+saved, on the extracted cells at tt, slow and fast (2026-12-25). The reset
+was on for 120 to 280 ns after the release with 750 kOhm, which left the
+detector blind to a second discharge in that time (section 6.6).
 
 The diode-connected P device leaves H a threshold below the rail. A 20 us
 supply ramp that half arms the trigger below 1 V therefore lifts H by no
