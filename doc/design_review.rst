@@ -283,7 +283,9 @@ the final circuit, outside CI.
        to 100 Ohm, 100 pF at fast and slow, 10 nF at fast) and its
        brown-outs at fast each fired at most once a recovery and ended off
        with the 750 kOhm reset. With 150 kOhm the 10 nF case fires after
-       every hold (D1), and the other decks were not rerun.
+       every hold, and so do the 100 pF turn-ons in 100 ns through 50 and
+       100 Ohm (D1). The brown-outs and the slower turn-ons were not
+       rerun.
    * - T2
      - moderate
      - An overshoot longer than the hold, or a second one during it, was
@@ -585,10 +587,11 @@ configuration, which CI runs whole.
        release at every corner and crossed corner (1.2 V schematic).
    * - D1
      - moderate
-     - At ff with wcs passives a 6.7 us ramp and a 0.73 V step fire the
-       clamp. With 10 nF on the rail it fires after every hold.
-     - Not mended, stated in the datasheet.
-     - Review decks, extracted, not rerun.
+     - At ff with wcs passives a 6.7 us ramp or 0.73 V step fires the
+       clamp. With 10 nF, or 100 pF behind 50 or 100 Ohm, it fires after
+       every hold.
+     - Not mended.
+     - Extracted review decks, not rerun.
 
 A second discharge around the release (section 12.1 of the plan) is held
 by the row second_peak in both configurations, which stays open with

@@ -15,12 +15,13 @@ of 2026-12-24), and a detector reset holds the detector node on the rail
 until 7 to 16 ns after the release (datasheet section 3). A powered rail
 that recovers within that time, as 100 pF behind 10 to 20 Ohm does, is
 held steady instead of oscillating against the supply's impedance, and its
-recovery does not fire the clamp again. With 10 nF on the rail the clamp
-fires again after every hold (datasheet section 6.3). Four reverse units of
-the kit's ESD diodes carry a discharge of the other polarity from VSS to
-the rail. Its figure of merit is standby leakage when hot, 4.34 nA at
-3.6 V and 70 C, and it holds a 1.5 kV human-body-model discharge below
-6.5 V, into the unpowered rail (4.69 V) and into the powered one (5.40 V).
+recovery does not fire the clamp again. With 10 nF on the rail, or 100 pF
+behind 50 or 100 Ohm, the clamp fires again after every hold (datasheet
+section 6.3). Four reverse units of the kit's ESD diodes carry a
+discharge of the other polarity from VSS to the rail. Its figure of merit
+is standby leakage when hot, 4.34 nA at 3.6 V and 70 C, and it holds a
+1.5 kV human-body-model discharge below 6.5 V, into the unpowered rail
+(4.69 V) and into the powered one (5.40 V).
 A second discharge within about 200 ns before the hold ends is not held
 below 6.5 V (7.0 V at worst, 7.2 V at a crossed corner), and that row
 stays open.

@@ -9,13 +9,13 @@ after one firing, and a detector reset holds the detector node on the rail
 until 7 to 16 ns after the release. A powered rail that recovers within
 that time, such as 100 pF behind 10 to 20 Ohm, is therefore held steady
 instead of oscillating, and its recovery does not fire the clamp again.
-With 10 nF on the rail the clamp fires again after every hold, as
-section 6.3 shows. Four reverse units of kit ESD diodes
-carry a discharge of the other polarity from VSS to the rail. The clamp
-holds a 1.5 kV human-body discharge to 4.69 V at worst, a -1.5 kV one to
--1.23 V, and leaks 4.34 nA at 3.6 V and 70 C. The detector's first stage
-trips at a fixed lag of the rail above the detector node, so a discharge
-into the powered rail is held to 5.41 V at worst.
+With 10 nF on the rail, or 100 pF behind 50 or 100 Ohm, the clamp fires
+again after every hold, as section 6.3 shows. Four reverse units of kit
+ESD diodes carry a discharge of the other polarity from VSS to the rail.
+The clamp holds a 1.5 kV human-body discharge to 4.69 V at worst, a
+-1.5 kV one to -1.23 V, and leaks 4.34 nA at 3.6 V and 70 C. The
+detector's first stage trips at a fixed lag of the rail above the detector
+node, so a discharge into the powered rail is held to 5.41 V at worst.
 
 All six cells (detector, buffer, hold, diode unit, switch unit and reverse
 unit) are drawn in Magic and simulated from their extracted netlists, with Magic's
@@ -41,7 +41,7 @@ sign-off run without its planted faults.
 | crossings | the benches of `make crossings`, 2026-12-25 (section 7) | extracted cells |
 | kit comparison | `make kit-clamp`, 2026-12-25 (doc/kit_clamp.md) | extracted cells; the kit's clamp from its schematic netlist |
 | PNP scaling | `make pnp-scaling`, one-device runs, 2026-12-24 | kit pnpMPA and the project's estimate |
-| review runs | decks of a review of the ratings, at ff with wcs passives and with up to 10 nF on the rail, run outside the project and not repeated in it (design review, D1) | extracted cells |
+| review runs | decks of a review of the ratings, at ff with wcs passives, with up to 10 nF on the rail and with 100 pF behind 50 and 100 Ohm, run outside the project and not repeated in it (design review, D1) | extracted cells |
 | schematic runs | decks run outside CI on the schematic cells before they were drawn | schematic |
 
 ## 1 Pins
@@ -76,7 +76,7 @@ The ratings that the design relies on are listed below.
 | negative discharge | -1.5 kV HBM into the unpowered rail | held by the reverse units (section 5.2) |
 | supply ramp, 0 to 3.6 V | 6.7 us or slower at the sign-off corners | faster ramps can fire the clamp (section 6.1). At ff with wcs passives a 6.7 us ramp fires it, and only the 20 us ramp has been shown not to |
 | supply step from 3.6 V in 10 ns | 0.73 V or less at the sign-off corners | larger steps can fire the clamp (section 6.5). At ff with wcs passives a 0.73 V step fires it, and only the 15% step (0.54 V) has been shown not to |
-| rail capacitance | 100 pF behind the source's 10 Ohm (overshoot bench) or 20 Ohm (turn-on bench) | the release rows are met with it. With 10 nF the clamp fires again after every hold and the overshoot release row is missed (extracted, review runs, with the cause in section 6.3) |
+| rail capacitance | 100 pF behind the source's 10 Ohm (overshoot bench) or 20 Ohm (turn-on bench) | the release rows are met with it. With 10 nF on the rail, or 100 pF behind 50 or 100 Ohm, the clamp fires again after every hold, and with 10 nF the overshoot release row is missed (extracted, review runs, with the cause in section 6.3) |
 | powered overshoot | held for 0.64 to 1.63 us from its start, from 10 Ohm with 100 pF on the rail | a longer overshoot is clamped only for the hold (section 6.2) |
 | powered discharge | 1.5 kV HBM into the rail held at its supply through 10 Ohm with 50 pF on the rail | one discharge (section 6.4); a second one within about 200 ns before the hold ends is not held below 6.5 V (section 6.6) |
 
@@ -425,14 +425,13 @@ the minimum time fires it. The kit's rail clamp, which has no hold, draws
 On a rail that recovers within 7 to 16 ns of the release, as the bench's
 100 pF behind 20 Ohm does, any supply edge faster than the minimum ramp
 time fires the clamp in the same way and draws the supply's current for
-about a microsecond. Turn-ons of 100 ns to 10 us through 5 to 100 Ohm with
-100 pF on the rail each fired at most once at the fast and slow corners,
-in schematic runs with the 750 kOhm reset that were not repeated on the
-present trigger. With 10 nF on the rail, turn-ons through 5 to 100 Ohm
-fire the clamp again after every hold, and the rail does not reach the
-supply (extracted, review runs). The reset lets the detector node go while
-such a rail is still recovering through the supply's resistance, and the
-rail's further rise trips the first stage as a new edge.
+about a microsecond. With 100 pF behind 50 or 100 Ohm a turn-on in 100 ns
+fires the clamp again after every hold at the sign-off corners, and so
+does a turn-on through 5 to 100 Ohm with 10 nF on the rail. In both the
+rail does not reach the supply (extracted, review runs). The reset lets
+the detector node go while such a rail is still recovering through the
+supply's resistance, and the rail's further rise trips the first stage as
+a new edge.
 
 A discharge into the powered rail is treated in section 6.4, and a
 second discharge near the release in section 6.6.
