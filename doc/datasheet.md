@@ -41,7 +41,7 @@ sign-off run without its planted faults.
 | crossings | the benches of `make crossings`, 2026-12-25 (section 7) | extracted cells |
 | kit comparison | `make kit-clamp`, 2026-12-25 (doc/kit_clamp.md) | extracted cells; the kit's clamp from its schematic netlist |
 | PNP scaling | `make pnp-scaling`, one-device runs, 2026-12-24 | kit pnpMPA and the project's estimate |
-| review runs | decks of a review of the ratings, at ff with wcs passives, with up to 10 nF on the rail and with 100 pF behind 50 and 100 Ohm, run outside the project and not repeated in it (design review, D1) | extracted cells |
+| review runs | decks of a review of the ratings (design review, D1), run outside the project and not repeated in it | extracted cells |
 | schematic runs | decks run outside CI on the schematic cells before they were drawn | schematic |
 
 ## 1 Pins
@@ -51,7 +51,7 @@ the benches named in sections 5 to 7.
 
 | Pin  | Function | In operation | Limits |
 |------|----------|--------------|--------|
-| VDD  | protected rail | 0 V while gated off, 3.0 to 3.6 V while powered | a powered overshoot fires the clamp near 4.8 to 4.9 V (section 6.2). At the sign-off corners a supply ramp of 6.7 us or slower and a step of 0.73 V or less in 10 ns do not fire it, but at ff with wcs passives a 6.7 us ramp and a 0.73 V step do (sections 6.1 and 6.5). A 1.5 kV discharge is held to 4.69 V, or 5.41 V on the powered rail, and a -1.5 kV one to -1.23 V (sections 5 and 6.4) |
+| VDD  | protected rail | 0 V while gated off, 3.0 to 3.6 V while powered | a powered overshoot fires the clamp near 4.8 to 4.9 V (section 6.2), and supply ramps and steps beyond the ratings can fire it (section 2). A 1.5 kV discharge is held to 4.69 V, or 5.41 V on the powered rail, and a -1.5 kV one to -1.23 V (sections 5 and 6.4) |
 | VSS  | ground and substrate ties of every cell; the reverse units' anodes over their own bus | 0 V | reference |
 | VSSC | source bus of the switch | joined to VSS at the ground pad in use | rises 0.2 V above VSS at 1 A through the estimated bus |
 
